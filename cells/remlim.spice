@@ -1,0 +1,22 @@
+* ============================================================================
+* remlim.spice              REMLIM top level
+* ============================================================================
+
+* The leaf blocks come from their own files (remlim_bias, remlim_replica,
+* remlim_front, remlim_gain, remlim_buffer, remlim_offset).
+.subckt remlim vdd vss inp inn outp outn fast acq
+
+xbias   vdd vss vtail nbias rout rtail remlim_bias
+xrep    vdd vss vtail fast rout rtail remlim_replica
+
+xfront  vdd vss inp inn s1p s1n corp corn vtail nbias fast remlim_front
+
+* untapered: at 24 um a stage input is already close to the 50 fF load
+xgain2  vdd vss s1p s1n s2p s2n vtail fast remlim_gain w=24
+xgain3  vdd vss s2p s2n s3p s3n vtail fast remlim_gain w=24
+xgain4  vdd vss s3p s3n s4p s4n vtail fast remlim_gain w=24
+xbuffer vdd vss s4p s4n outp outn vtail fast remlim_buffer w=24
+
+xoffset vdd vss outp outn corp corn nbias fast acq remlim_offset
+
+.ends remlim

@@ -1,0 +1,85 @@
+* ============================================================================
+* remlim_bias.spice         reference, replica and tail bias
+* ============================================================================
+
+.subckt remlim_bias vdd vss vtail nbias rout rtail
+
+.param rbl = 24
+
+* ----------------------------------------------------------------------------
+* Beta-multiplier reference, about 20 uA
+* ----------------------------------------------------------------------------
+
+* long devices for matching; K = 4 between the two NMOS
+xr1  ng   ng   vss  vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xr2  pg   ng   rs   vss sg13_lv_nmos w=8u l=1u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.2u
+xrb  rs   vss  vss rppd w=1u l='rbl*1u'
+xr3  pg   pg   vdd  vdd sg13_lv_pmos w=4u l=1u ng=2 ad=0.76p as=1.36p pd=4.76u ps=8.68u
+xr4  ng   pg   vdd  vdd sg13_lv_pmos w=4u l=1u ng=2 ad=0.76p as=1.36p pd=4.76u ps=8.68u
+
+* start-up: pulls the PMOS gates down until the NMOS side conducts
+xs1  pg   su   vss  vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xs2  su   vss  vdd  vdd sg13_lv_pmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xs3  su   ng   vss  vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* ----------------------------------------------------------------------------
+* Reference copies
+* ----------------------------------------------------------------------------
+
+* nbias: 10 uA into a 2/1 diode for the offset loop
+xc1  nbias pg  vdd  vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xnb  nbias nbias vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* most tail current the chain may take: 14 times the reference, so that the
+* cold corner, where the reference is weakest, still reaches the clamp
+xc3  vtail pg  vdd  vdd sg13_lv_pmos w=56u l=1u ng=4 ad=10.6p as=15.9p pd=32.8u ps=49.5u
+
+* OTA tails, 40 uA each
+xc4  ot   pg   vdd  vdd sg13_lv_pmos w=8u l=1u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.2u
+xc5  ct   nbias vss vss sg13_lv_nmos w=8u l=1u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.2u
+
+* clamp and headroom references from one rppd divider: the output common
+* mode may fall 23 % of vdd below vdd (0.55 V of swing at 1.2 V), and the
+* replica tail node is held at 10.5 % of vdd; ratios of like resistors track
+* no process or temperature corner
+xda  vdd    vclamp vss rppd w=0.5u l=11u
+xdm  vclamp vhr    vss rppd w=0.5u l=32u
+xdb  vhr    vss    vss rppd w=0.5u l=5u
+
+* ----------------------------------------------------------------------------
+* Tail diode and the two steal devices
+* ----------------------------------------------------------------------------
+
+* same L and finger width as the stage tail legs; whichever loop binds
+* steals the excess, the other one idles with its gate near vss
+xmd  vtail vtail vss vss sg13_lv_nmos w=5u l=0.26u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+xms  vtail oout vss  vss sg13_lv_nmos w=5u l=0.26u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+xmc  vtail cm   vss  vss sg13_lv_nmos w=5u l=0.26u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+xcv  vtail vss cap_cmim w=30u l=30u
+
+* ----------------------------------------------------------------------------
+* Headroom OTA: steals tail current when the replica tail node falls below vhr
+* ----------------------------------------------------------------------------
+
+xpa  oout rtail ot  vdd sg13_lv_pmos w=8u l=0.5u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.2u
+xpb  od   vhr   ot  vdd sg13_lv_pmos w=8u l=0.5u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.2u
+xna  od   od    vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xnb2 oout od    vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xcc  oout vss cap_cmim w=20u l=20u
+
+* ----------------------------------------------------------------------------
+* Clamp OTA: steals tail current when the replica swing exceeds the clamp
+* ----------------------------------------------------------------------------
+
+* An NMOS pair at this common mode cannot pull its output below about 0.3 V,
+* so its output drives a PMOS whose current is mirrored into the steal device.
+* cout falls as rout falls below vclamp.
+xka  cd   rout   ct  vss sg13_lv_nmos w=8u l=0.5u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.2u
+xkb  cout vclamp ct  vss sg13_lv_nmos w=8u l=0.5u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.2u
+xkc  cd   cd     vdd vdd sg13_lv_pmos w=4u l=1u ng=2 ad=0.76p as=1.36p pd=4.76u ps=8.68u
+xkd  cout cd     vdd vdd sg13_lv_pmos w=4u l=1u ng=2 ad=0.76p as=1.36p pd=4.76u ps=8.68u
+xck  cout vss cap_cmim w=20u l=20u
+xke  cm   cout   vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=8.68u
+xkf  cm   cm     vss vss sg13_lv_nmos w=2u l=0.26u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+.ends remlim_bias
