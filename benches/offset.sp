@@ -28,12 +28,13 @@ let vout_mv = (v(outp)-v(outn))*1000
 let corr_v = v(xdut.corp)-v(xdut.corn)
 let corr_cm_v = (v(xdut.corp)+v(xdut.corn))/2
 print vout_mv corr_v corr_cm_v
+set vout_mv = "$&vout_mv"
 
 * mid-band gain refers the residual output offset to the pins
-ac lin 1 100meg 100meg
+ac lin 3 100meg 102meg
 let gain = mag(v(outp)-v(outn))/mag(v(inp)-v(inn))
-let gain_mid = gain[0]
-let offset_mv = op1.vout_mv/gain_mid
+meas ac gain_mid find gain at=100meg
+let offset_mv = $vout_mv/gain_mid
 print gain_mid offset_mv
 .endc
 .end

@@ -6,11 +6,11 @@ REMLIM startup: bias start-up from a 1 us supply ramp
 .param fast=1 acq=0
 .include ../cells/remlim.spice
 
-vdd  vdd  0 pwl(0 0 1u {vdd})
-vfst fast 0 pwl(0 0 1u {fast*vdd})
-vacq acq  0 pwl(0 0 1u {acq*vdd})
+vdd  vdd  0 dc {vdd} pwl(0 0 1u {vdd})
+vfst fast 0 dc {fast*vdd} pwl(0 0 1u {fast*vdd})
+vacq acq  0 dc {acq*vdd} pwl(0 0 1u {acq*vdd})
 
-vcm  cm   0 pwl(0 0 1u {vdd-0.1})
+vcm  cm   0 dc {vdd-0.1} pwl(0 0 1u {vdd-0.1})
 rsp  cm   inp 50
 rsn  cm   inn 50
 
@@ -22,17 +22,20 @@ cln  outn 0 50f
 .control
 set num_threads=1
 
-* The operating point at full supply is the conducting state. The transient
+* The operating point at full supply (the sources' DC values) is the
+* conducting state; the transient starts from the sources' values at zero. The transient
 * from zero must end there; a reference that stays dead ends elsewhere and
 * must not count as settled.
 op
 let vtail_op = v(xdut.vtail)
 let vref_op = v(xdut.xbias.ng)
 print vtail_op vref_op
+set vtail_op = "$&vtail_op"
+set vref_op = "$&vref_op"
 
 tran 10n 20u 0 10n
-let tail_err = abs(v(xdut.vtail)/op1.vtail_op - 1)
-let ref_err = abs(v(xdut.xbias.ng)/op1.vref_op - 1)
+let tail_err = abs(v(xdut.vtail)/$vtail_op - 1)
+let ref_err = abs(v(xdut.xbias.ng)/$vref_op - 1)
 let worst = tail_err
 let k = 0
 let n = length(worst)
