@@ -143,18 +143,21 @@ xsq2 sq acq tq2a vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.6
 xsq3 tq2a fast tq2 vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmq2 tq2 ntail ns_q2 vss sg13_lv_nmos w=240u l=2u ng=30 ad=45.6p as=48p pd=251.4u ps=268u
 xrq2 ns_q2 vss vss rppd w=0.5u l=3.2u
-* PMOS loads, half of each leg a side, switched with their legs
-xpq1p corp vcmfb ps_pq1p vdd sg13_lv_pmos w=24u l=4u ng=3 ad=5.76p as=5.76p pd=33.44u ps=33.44u
+* PMOS loads, half of each leg a side, switched with their legs. A unit is
+* W/L 2/1: the unit's ratio on a sixteenth of its gate area, so that the
+* loads hang little capacitance on vcmfb. At 8/4 they put 8 pF there, and
+* the common mode sagged by 0.25 V through the acquisition.
+xpq1p corp vcmfb ps_pq1p vdd sg13_lv_pmos w=6u l=1u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u
 xrq1p lq1p ps_pq1p vss rppd w=0.5u l=76.667u
 xsq1p lq1p acq_b vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xpq1n corn vcmfb ps_pq1n vdd sg13_lv_pmos w=24u l=4u ng=3 ad=5.76p as=5.76p pd=33.44u ps=33.44u
+xpq1n corn vcmfb ps_pq1n vdd sg13_lv_pmos w=6u l=1u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u
 xrq1n lq1n ps_pq1n vss rppd w=0.5u l=76.667u
 xsq1n lq1n acq_b vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xpq2p corp vcmfb ps_pq2p vdd sg13_lv_pmos w=120u l=4u ng=15 ad=24p as=24p pd=134u ps=134u
+xpq2p corp vcmfb ps_pq2p vdd sg13_lv_pmos w=30u l=1u ng=15 ad=6p as=6p pd=38u ps=38u
 xrq2p lq2p ps_pq2p vss rppd w=0.5u l=15.333u
 xsq2p lq2p acq_b lq2pa vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xsq3p lq2pa fast_b vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xpq2n corn vcmfb ps_pq2n vdd sg13_lv_pmos w=120u l=4u ng=15 ad=24p as=24p pd=134u ps=134u
+xpq2n corn vcmfb ps_pq2n vdd sg13_lv_pmos w=30u l=1u ng=15 ad=6p as=6p pd=38u ps=38u
 xrq2n lq2n ps_pq2n vss rppd w=0.5u l=15.333u
 xsq2n lq2n acq_b lq2na vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xsq3n lq2na fast_b vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
