@@ -34,10 +34,10 @@ xnb  nbias nbias vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u 
 * cold corner, where the reference is weakest, still reaches the clamp
 xc3  vtail pg  vdd  vdd sg13_lv_pmos w=56u l=1u ng=4 ad=10.6p as=15.9p pd=32.8u ps=49.5u
 
-* OTA tails, 20 uA each: little gm, so that with the 2.4 pF on each OTA
+* OTA tails, 10 uA each: little gm, so that with the 2.4 pF on each OTA
 * output the loops cross unity near 10 MHz, below the vtail node's pole
-xc4  ot   pg   vdd  vdd sg13_lv_pmos w=4u l=1u ng=2 ad=0.76p as=1.36p pd=4.76u ps=8.68u
-xc5  ct   nbias vss vss sg13_lv_nmos w=4u l=1u ng=2 ad=0.76p as=1.36p pd=4.76u ps=8.68u
+xc4  ot   pg   vdd  vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xc5  ct   nbias vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * clamp and headroom references from one rppd divider: the output common
 * mode may fall 23 % of vdd below vdd (0.55 V of swing at 1.2 V), and the

@@ -61,14 +61,14 @@ xrnref  ns_ref vss vss rppd w=0.5u l=96u
 * degenerated pair's gm rises again above its source node's pole, and a
 * long-channel pair's drain transcapacitance fed the input through to the
 * capacitors above about 1 MHz, inside the loop.
-xr1p senp qp vss rhigh w=0.5u l=4u
-xr1n senn qn vss rhigh w=0.5u l=4u
-xr3p qp   qc vss rhigh w=0.5u l=20u
-xr3n qn   qc vss rhigh w=0.5u l=20u
-xr2p qp   mp vss rhigh w=0.5u l=20u
-xr2n qn   mn vss rhigh w=0.5u l=20u
-xr4p mp   mc vss rhigh w=0.5u l=3u
-xr4n mn   mc vss rhigh w=0.5u l=3u
+xr1p senp qp vss rhigh w=0.5u l=10u
+xr1n senn qn vss rhigh w=0.5u l=10u
+xr3p qp   qc vss rhigh w=0.5u l=4.5u
+xr3n qn   qc vss rhigh w=0.5u l=4.5u
+xr2p qp   mp vss rhigh w=0.5u l=14u
+xr2n qn   mn vss rhigh w=0.5u l=14u
+xr4p mp   mc vss rhigh w=0.5u l=7.6u
+xr4n mn   mc vss rhigh w=0.5u l=7.6u
 * the sink on the shunt's centre draws 16 units through both series arms,
 * which shifts the main taps' common mode about 0.25 V below the outputs'
 * and leaves the difference alone; the sense pins carry 3 uA each
@@ -137,28 +137,28 @@ xgqno gqn acq_b vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u p
 xmqp corn gqp sq vss sg13_lv_nmos w=4u l=2u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
 xmqn corp gqn sq vss sg13_lv_nmos w=4u l=2u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
 xsq1 sq acq tq1 vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmq1 tq1 ntail ns_q1 vss sg13_lv_nmos w=48u l=2u ng=6 ad=9.12p as=11.52p pd=50.28u ps=66.88u
-xrq1 ns_q1 vss vss rppd w=0.5u l=16u
+xmq1 tq1 ntail ns_q1 vss sg13_lv_nmos w=128u l=2u ng=16 ad=24.32p as=26.72p pd=134.08u ps=150.68u
+xrq1 ns_q1 vss vss rppd w=0.5u l=6u
 xsq2 sq acq tq2a vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xsq3 tq2a fast tq2 vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmq2 tq2 ntail ns_q2 vss sg13_lv_nmos w=240u l=2u ng=30 ad=45.6p as=48p pd=251.4u ps=268u
-xrq2 ns_q2 vss vss rppd w=0.5u l=3.2u
+xmq2 tq2 ntail ns_q2 vss sg13_lv_nmos w=320u l=2u ng=40 ad=60.8p as=63.2p pd=335.2u ps=351.8u
+xrq2 ns_q2 vss vss rppd w=0.5u l=2.4u
 * PMOS loads, half of each leg a side, switched with their legs. A unit is
 * W/L 2/1: the unit's ratio on a sixteenth of its gate area, so that the
 * loads hang little capacitance on vcmfb. At 8/4 they put 8 pF there, and
 * the common mode sagged by 0.25 V through the acquisition.
-xpq1p corp vcmfb ps_pq1p vdd sg13_lv_pmos w=6u l=1u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u
-xrq1p lq1p ps_pq1p vss rppd w=0.5u l=76.667u
+xpq1p corp vcmfb ps_pq1p vdd sg13_lv_pmos w=16u l=1u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u
+xrq1p lq1p ps_pq1p vss rppd w=0.5u l=28.75u
 xsq1p lq1p acq_b vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xpq1n corn vcmfb ps_pq1n vdd sg13_lv_pmos w=6u l=1u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u
-xrq1n lq1n ps_pq1n vss rppd w=0.5u l=76.667u
+xpq1n corn vcmfb ps_pq1n vdd sg13_lv_pmos w=16u l=1u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u
+xrq1n lq1n ps_pq1n vss rppd w=0.5u l=28.75u
 xsq1n lq1n acq_b vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xpq2p corp vcmfb ps_pq2p vdd sg13_lv_pmos w=30u l=1u ng=15 ad=6p as=6p pd=38u ps=38u
-xrq2p lq2p ps_pq2p vss rppd w=0.5u l=15.333u
+xpq2p corp vcmfb ps_pq2p vdd sg13_lv_pmos w=40u l=1u ng=20 ad=7.6p as=8.2p pd=47.6u ps=52.2u
+xrq2p lq2p ps_pq2p vss rppd w=0.5u l=11.5u
 xsq2p lq2p acq_b lq2pa vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xsq3p lq2pa fast_b vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xpq2n corn vcmfb ps_pq2n vdd sg13_lv_pmos w=30u l=1u ng=15 ad=6p as=6p pd=38u ps=38u
-xrq2n lq2n ps_pq2n vss rppd w=0.5u l=15.333u
+xpq2n corn vcmfb ps_pq2n vdd sg13_lv_pmos w=40u l=1u ng=20 ad=7.6p as=8.2p pd=47.6u ps=52.2u
+xrq2n lq2n ps_pq2n vss rppd w=0.5u l=11.5u
 xsq2n lq2n acq_b lq2na vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xsq3n lq2na fast_b vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 

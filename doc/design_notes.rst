@@ -6,6 +6,32 @@ Each note records a design failure met while building the schematic chain,
 its cause and its fix. Figures come from ngspice runs of the schematic at the
 corner named, with the kit's typical or corner models (pre_layout=1).
 
+Stage count, current density and taper
+======================================
+
+Chosen with ``python3 model/budget.py`` (the equations of the plan's sections
+3.2 to 3.4, fed by the device bench's figures for sg13_lv_nmos at L = 0.13 um;
+model, not simulation). Six stages of 24 um at 50 uA/um in fast mode
+(25 uA/um in low-power mode), untapered, give:
+
+========== ======= ============ ========== =========== ==========
+corner     swing V fast gain dB fast GHz   low-power   power mW
+                                           GHz
+========== ======= ============ ========== =========== ==========
+typ        0.550   31.2         3.20       1.68        18.6
+slow_hot   0.482   25.1         2.91       1.54        13.5
+slow_cold  0.416   28.5         2.88       1.51        12.0
+fast_cold  0.550   33.1         3.48       1.82        22.8
+========== ======= ============ ========== =========== ==========
+
+Five stages miss the 24 dB gain row at slow_hot (note 4). Seven or more
+stages lower each stage's bandwidth further for gain that no row asks for.
+A taper toward the load gains nothing here: at 24 um a stage's input is
+already close to the 50 fF sampler load, so the last node's pole is within
+7 % of the others. The fast-mode bandwidth row (3 GHz) is out of reach of
+this topology at slow_hot and slow_cold by the model (2.91 and 2.88 GHz); the
+schematic chain agrees (signoff/pending holds the measured figures).
+
 1. Reference-set swing collapsed at the cold corners
 ====================================================
 
@@ -66,3 +92,82 @@ with 2 um fingers, has about 1.3 times the pair's C_gd, because every finger
 end adds fringe capacitance. The dummies now have 4 um fingers (half the
 finger count), which keeps their width at half the pair's and raised the
 chain's fast-mode bandwidth by 1 % at typ and slow_hot.
+
+6. Long-channel integrator pair fed its input through to the capacitors
+======================================================================
+
+The first offset integrator set its small gm with W/L 1/20 input devices.
+Such a device's drain transcapacitance equals its gm near 1 MHz, so above
+that the integrator became a capacitive divider with inverted phase. With the
+loop closed the chain's response rose 4 dB between 3 and 20 MHz and drooped
+to 1 GHz (ac bench, typ, low-power mode: 3.3 dB peaking, 1.12 GHz). A
+resistor-degenerated short pair was tried next: its gm rose again above the
+source node's pole, with the same result. The integrator now divides its
+input with an rhigh ladder and uses a short, cascoded pair in weak inversion;
+peaking fell to 0.06 dB and the loop's phase margin to 80 to 90 degrees.
+
+7. Idle half-pairs joined the integrator's outputs
+==================================================
+
+The half of the integrator pair that serves fast mode only, and the
+acquisition pair, were first switched off at their tails alone. With the
+gates still on the inputs, the two devices of an idle pair conduct in series
+through their floating common source and short corp to corn: R_out fell to
+0.6 Mohm. Their gates are now parted from the inputs and pulled to vss.
+
+8. Unit copies in weak inversion did not scale
+==============================================
+
+The integrator's currents are copies of a 0.32 uA unit in weak inversion. A
+tail of two units drawn as one 16 um finger with its degeneration resistor
+at twice the width gave three units, and the output common mode fell from
+0.70 to 0.56 V: the threshold depends on width and rppd's sheet resistance
+on its width, and both count exponentially here. Every multiple is now drawn
+as fingers of the unit's 8 um, with the unit's resistor width and a
+divided length.
+
+9. Acquisition loads loaded the common-mode control
+===================================================
+
+The acquisition pair's PMOS loads, 18 units a side drawn at the unit's
+8/4 um, hung 8 pF on the common-mode control node. Through the 160 ns of
+acquisition the outputs' common mode sagged by 0.25 V, and the fast-mode
+residual when ready rose was 4.1 mV (acquire bench, typ). Drawn at W/L 2/1
+(the same ratio on a sixteenth of the area) the sag is gone and the residual
+is 0.54 mV.
+
+10. The stimulus's first level was cancelled as an offset
+=========================================================
+
+The PRBS sources held the first bit's level from t = 0, so the operating
+point saw 12.5 mV of DC at the pins and the closed offset loop cancelled it.
+When the data started, every bit was shifted by that much: the eye fell from
+944 to 580 mV and the whole bench counted 68 errors at typ. The sources now
+hold zero before the first bit (model/prbs.py --hold 0).
+
+11. Clamp amplifier ran in triode
+=================================
+
+The clamp OTA's PMOS mirror (W/L 4/1) needed 0.69 V of V_SG at 20 uA, which
+put its diode node at 0.51 V, just above the input pair's common source
+(0.47 V): the pair ran in triode and the clamp loop's DC gain was 0.5, so
+the clamp barely held the swing (loop_replica bench, typ: no unity-gain
+crossing). The mirror is now 32/0.5 and the headroom OTA's NMOS mirror
+16/0.5. The loop then gained 24 dB but crossed unity at 55 to 69 MHz with
+24 to 36 degrees of margin, near the vtail node's pole. The OTA tails are
+now 10 uA and their output capacitors 40 x 40 um: 72 degrees (low-power
+mode) and 80 degrees (fast mode) at typ, 68.5 degrees at worst (fast_cold,
+low-power mode; loop_replica bench, schematic). At 20 uA fast_cold had 59.6
+degrees.
+
+12. Acquisition slewed too slowly at the slow corners
+====================================================
+
+With three units a side in low-power mode the acquisition pair's full
+current charged the integrating capacitors at about 0.7 V/us at slow_hot,
+too slowly to reach the correction that 15 mV needs within 160 ns: 2.96 mV
+was left when ready rose (acquire bench, slow_hot, low-power mode). The pair
+now has eight units a side in low-power mode and 28 in fast mode, and its
+taps divide the input by 0.27 instead of 0.72, so its small-signal gm is
+about where it was while its slew rate is 2.7 times higher. Worst residual
+after the change: 1.14 mV (slow_hot, fast mode).
