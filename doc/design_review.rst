@@ -75,7 +75,7 @@ finding with its severity, the fix taken and the test or run that covers it.
        residual.
      - medium
      - gm-C integrator with megohm output resistance, T_DC at least 30.
-     - offset row, loop_offset (tdc_db)
+     - offset row, loop_offset (dc_loop_db)
    * - R9
      - The dummy adds about 0.36 fF/um against a Miller saving of
        0.15 fF/um at A = 1.9.
@@ -103,3 +103,57 @@ finding with its severity, the fix taken and the test or run that covers it.
      - low
      - Noise referred to the pins.
      - noise bench (stretch)
+
+2. Cases from a second reading of the plan
+==========================================
+
+A second reading of the plan and the specification, with no simulation,
+raised four cases. Each was checked with the shortest run that shows it; the
+table keeps those that held for the plan, with what covers them now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - No row sees acquisition from an uncorrected offset: whole starts
+       settled and without mismatch, offset is an operating point. In
+       low-power mode the limited chain lets the correction only slew, and
+       ready could rise with several mV left.
+     - high
+     - The project's own row acquire: from 15 mV of either sign with the
+       capacitors at no correction, at most 2 mV when ready rises, both
+       modes, every corner. The acquisition pair's current was raised for
+       slew (design note 12).
+     - acquire row (met at every corner, worst 1.14 mV at slow_hot, fast
+       mode)
+   * - S2
+     - A start-up bench that settles against its own end value passes when
+       the reference never starts.
+     - high
+     - The startup bench settles against the conducting operating point at
+       full supply (vtail and the reference's gate) and reports the whole
+       run, 20 us, when either ends outside 1 %. No run with a dead
+       reference was made: with the start-up device removed, the supply
+       ramp still started the reference (typ, 1.05 us).
+     - startup row
+   * - S3
+     - ready can rise microseconds before the bias has settled, so the
+       boosted acquisition is spent on a chain without current.
+     - medium
+     - remlim_ctrl waits at least 1000 cycles (the 10 us start-up limit)
+       after reset release before acq, and needs a valid supply at release;
+       the 4-cycle wait stays for mode changes.
+     - waits: remlim_ctrl and its power-up bench are not built
+   * - S4
+     - The binding chain rows are judged on the schematic front, while the
+       fast-mode bandwidth sits at the topology's limit.
+     - high
+     - The extracted front, from the scripted layout, replaces the schematic
+       front in every binding chain bench; a missing netlist fails the run.
+     - waits: the front's layout is not built
