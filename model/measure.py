@@ -44,7 +44,11 @@ def _vector(name, values, minimum):
         raise MeasureError(f"{name} is complex, a real vector is needed")
     if raw.dtype.kind not in "iuf":
         raise MeasureError(f"{name} is not a numeric vector")
-    array = raw.astype(float)
+    return _shaped(name, raw.astype(float), minimum)
+
+
+def _shaped(name, array, minimum):
+    """The array itself, if it is one-dimensional, long enough and finite."""
     if array.ndim != 1:
         raise MeasureError(f"{name} must be one-dimensional, not of shape {array.shape}")
     if array.size < minimum:
@@ -466,14 +470,7 @@ def _complex_vector(name, values, minimum):
         array = np.asarray(values, dtype=complex)
     except (TypeError, ValueError) as error:
         raise MeasureError(f"{name} is not a numeric vector") from error
-    if array.ndim != 1:
-        raise MeasureError(f"{name} must be one-dimensional, not of shape {array.shape}")
-    if array.size < minimum:
-        raise MeasureError(f"{name} has {array.size} points, at least {minimum} are needed")
-    if not np.all(np.isfinite(array)):
-        raise MeasureError(f"{name} holds {np.count_nonzero(~np.isfinite(array))} "
-                           "non-finite values")
-    return array
+    return _shaped(name, array, minimum)
 
 
 def _sweep(freq, minimum=MIN_SWEEP_POINTS):

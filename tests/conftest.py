@@ -1,10 +1,11 @@
 # ============================================================================
-# conftest.py               Import path of the project's model package
+# conftest.py               Import paths of the model package and test helpers
 # ============================================================================
 
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-if str(ROOT) not in sys.path:
-    sys.path.insert(0, str(ROOT))
+for folder in (ROOT, ROOT / "tests"):
+    if str(folder) not in sys.path:
+        sys.path.insert(0, str(folder))

@@ -12,6 +12,7 @@ import numpy as np
 import pytest
 
 from model import measure
+from helpers import figures, run_cli, write_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
 BOLTZMANN = 1.380649e-23
@@ -26,35 +27,8 @@ def sweep(start, stop, points_per_decade=40):
     return np.logspace(start, stop, count)
 
 
-def write_wrdata(path, scale_name, scale, columns):
-    names = [scale_name]
-    values = [scale]
-    for name, column in columns.items():
-        if np.iscomplexobj(column):
-            names += [name, name]
-            values += [column.real, column.imag]
-        else:
-            names.append(name)
-            values.append(column)
-    lines = ["".join(f" {name:<15}" for name in names)]
-    for row in zip(*values):
-        lines.append("".join(f"{value: .8e} " for value in row))
-    path.write_text("\n".join(lines) + "\n")
 
 
-def run_cli(folder, *arguments):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, str(ROOT / "model" / "measure.py"), *arguments],
-                          capture_output=True, text=True, cwd=ROOT, env=environment)
-
-
-def figures(stdout):
-    values = {}
-    for line in stdout.splitlines():
-        name, equals, number = line.partition(" = ")
-        assert equals, line
-        values[name] = float(number)
-    return values
 
 
 def run_ngspice(folder, name, lines):

@@ -13,6 +13,7 @@ import numpy as np
 import pytest
 
 from model import measure, prbs
+from helpers import figures, run_cli, write_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
@@ -423,21 +424,6 @@ def test_wrdata_transient_names(probe):
     assert np.all(np.diff(named.scale) > 0)
 
 
-def write_wrdata(path, scale_name, scale, columns):
-    """Write a file exactly as ngspice wrdata does with the default numdgt."""
-    names = [scale_name]
-    values = [scale]
-    for name, column in columns.items():
-        if np.iscomplexobj(column):
-            names += [name, name]
-            values += [column.real, column.imag]
-        else:
-            names.append(name)
-            values.append(column)
-    lines = ["".join(f" {name:<15}" for name in names)]
-    for row in zip(*values):
-        lines.append("".join(f"{value: .8e} " for value in row))
-    path.write_text("\n".join(lines) + "\n")
 
 
 NAMES = " time            v              \n"
@@ -475,19 +461,6 @@ def test_missing_wrdata_raises(tmp_path):
 # Command line
 # ----------------------------------------------------------------------------
 
-def run_cli(folder, *arguments):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, str(ROOT / "model" / "measure.py"), *arguments],
-                          capture_output=True, text=True, cwd=ROOT, env=environment)
-
-
-def figures(stdout):
-    values = {}
-    for line in stdout.splitlines():
-        name, equals, number = line.partition(" = ")
-        assert equals, line
-        values[name] = float(number)
-    return values
 
 
 def test_cli_bandwidth(tmp_path):
