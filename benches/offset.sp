@@ -1,4 +1,4 @@
-REMLIM offset: input-referred offset after cancellation, loop closed
+REMLIM offset: input-referred offset after cancellation, correction range and loop DC gain
 * ============================================================================
 * offset.sp                 residual offset at the operating point
 * ============================================================================
@@ -36,5 +36,43 @@ let gain = mag(v(outp)-v(outn))/mag(v(inp)-v(inn))
 meas ac gain_mid find gain at=100meg
 let offset_mv = $vout_mv/gain_mid
 print gain_mid offset_mv
+set gain_mid = "$&gain_mid"
+
+* Correction range and DC loop gain: an offset added at the pins, in 5 mV
+* steps of the open source (2.5 mV at the pins). The residual is the output
+* difference over the mid-band gain. The range is the largest added offset,
+* each way, before the residual has moved 1 mV from its value with nothing
+* added: it is the range left beyond this sample's own offset. The loop's
+* DC gain is the added offset over the residual's change across the centre,
+* less one.
+dc vsp -0.1 0.1 0.005
+let vpin = v(inp)-v(inn)
+let vres = (v(outp)-v(outn))/$gain_mid
+let n = length(vpin)
+let mid = (n-1)/2
+let k = mid
+while k < n-1
+  if abs(vres[k+1] - vres[mid]) > 1e-3
+    break
+  end
+  let k = k + 1
+end
+let range_pos_mv = vpin[k]*1000
+let k = mid
+while k > 0
+  if abs(vres[k-1] - vres[mid]) > 1e-3
+    break
+  end
+  let k = k - 1
+end
+let range_neg_mv = -vpin[k]*1000
+let corr_range_mv = range_pos_mv
+if range_neg_mv < range_pos_mv
+  let corr_range_mv = range_neg_mv
+end
+let dres = vres[mid+1] - vres[mid-1]
+let dpin = vpin[mid+1] - vpin[mid-1]
+let loop_dc_gain = dpin/dres - 1
+print range_pos_mv range_neg_mv corr_range_mv loop_dc_gain
 .endc
 .end

@@ -41,6 +41,6 @@ tran 2p 355n 0 5p
 let vout = v(outp)-v(outn)
 linearize vout
 wrdata whole.dat vout
-rusage cputime
+rusage time
 .endc
 .end

@@ -46,17 +46,19 @@ cwin in_n vss 8f
 
 * wide, near weak inversion, so its sources stay above 0.12 V with the gates
 * at 0.7 V; 2 kohm between the split tails makes the steering linear over
-* about +-0.4 V; 0.3 mA across the input stage load gives about +-34 mV
-* of range at the input
+* about +-0.4 V. Tails of 4 x 4.75 um (about 0.38 mA in fast mode) give at
+* least 25 mV of range each way at the pins in both modes (offset bench);
+* at 3.75 um the range was 24.3 mV at slow_hot (fast mode) and slow_cold
+* (low-power mode)
 xc1  in_p corp cs1 vss sg13_lv_nmos w=32u l=0.26u ng=8 ad=7.6p as=9.1p pd=41.52u ps=51.6u
 xc2  in_n corn cs2 vss sg13_lv_nmos w=32u l=0.26u ng=8 ad=7.6p as=9.1p pd=41.52u ps=51.6u
 xcd  cs1  cs2  vss rppd w=1u l=7.5u
-xct1a cs1 vtail vss   vss sg13_lv_nmos w=3.75u l=0.26u ng=1 ad=1.28p as=1.28p pd=8.18u ps=8.18u
-xct1b cs1 vtail clb1  vss sg13_lv_nmos w=3.75u l=0.26u ng=1 ad=1.28p as=1.28p pd=8.18u ps=8.18u
-xcs1  clb1 fast vss   vss sg13_lv_nmos w=3.75u l=0.13u ng=1 ad=1.28p as=1.28p pd=8.18u ps=8.18u
-xct2a cs2 vtail vss   vss sg13_lv_nmos w=3.75u l=0.26u ng=1 ad=1.28p as=1.28p pd=8.18u ps=8.18u
-xct2b cs2 vtail clb2  vss sg13_lv_nmos w=3.75u l=0.26u ng=1 ad=1.28p as=1.28p pd=8.18u ps=8.18u
-xcs2  clb2 fast vss   vss sg13_lv_nmos w=3.75u l=0.13u ng=1 ad=1.28p as=1.28p pd=8.18u ps=8.18u
+xct1a cs1 vtail vss   vss sg13_lv_nmos w=4.75u l=0.26u ng=1 ad=1.62p as=1.62p pd=10.18u ps=10.18u
+xct1b cs1 vtail clb1  vss sg13_lv_nmos w=4.75u l=0.26u ng=1 ad=1.62p as=1.62p pd=10.18u ps=10.18u
+xcs1  clb1 fast vss   vss sg13_lv_nmos w=4.75u l=0.13u ng=1 ad=1.62p as=1.62p pd=10.18u ps=10.18u
+xct2a cs2 vtail vss   vss sg13_lv_nmos w=4.75u l=0.26u ng=1 ad=1.62p as=1.62p pd=10.18u ps=10.18u
+xct2b cs2 vtail clb2  vss sg13_lv_nmos w=4.75u l=0.26u ng=1 ad=1.62p as=1.62p pd=10.18u ps=10.18u
+xcs2  clb2 fast vss   vss sg13_lv_nmos w=4.75u l=0.13u ng=1 ad=1.62p as=1.62p pd=10.18u ps=10.18u
 
 * ----------------------------------------------------------------------------
 * Gain stage 1, w = 24

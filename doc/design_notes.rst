@@ -171,3 +171,13 @@ now has eight units a side in low-power mode and 28 in fast mode, and its
 taps divide the input by 0.27 instead of 0.72, so its small-signal gm is
 about where it was while its slew rate is 2.7 times higher. Worst residual
 after the change: 1.14 mV (slow_hot, fast mode).
+
+13. Correction range short of 25 mV at two corners
+==================================================
+
+The offset bench sweeps an offset added at the pins and finds how far the
+loop can follow it. With correction tails of 4 x 3.75 um (0.3 mA in fast
+mode) the range was 24.3 mV each way at slow_hot in fast mode and at
+slow_cold in low-power mode, against the 25 mV of finding R7. The tails are
+now 4 x 4.75 um; the worst range is 27.0 mV (slow_hot, fast mode), at about
+0.1 mW more.

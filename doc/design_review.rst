@@ -11,8 +11,9 @@ cases through it (headroom, range, stability and start-up at the worst
 corner, the budgets, the CPU time of the longest run) and reported only faults
 that they could show. The plan was then revised. The table below keeps each
 finding with its severity, the fix taken and the test or run that covers it.
-"Open" means the covering run exists but the row is not yet met, and
-"waits" means the covering part is not built yet.
+"Covered" means the covering run exists and its row is met, "open" that
+the run exists but the row is not yet met, and "waits" that the covering
+part is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -30,79 +31,86 @@ finding with its severity, the fix taken and the test or run that covers it.
      - high
      - Balanced replica at the chain's own common mode. A headroom loop holds
        its tail node at 0.12 V, a clamp loop limits the swing to 0.55 V.
-     - replica bench (swing, tail V_DS), gain_fast at slow_hot and slow_cold
+     - covered: replica bench (swing, tail V_DS), gain_fast at slow_hot and
+       slow_cold
    * - R2
      - The gain formula ignored r_o (g_m r_o about 20), so five stages of
        1.9 gave only 23.9 dB at typ.
      - high
      - Gain with r_o, stage count from device data (six stages).
-     - device bench, gain_fast
+     - covered: device bench, gain_fast
    * - R3
      - A buffer twice gain3's width loaded gain3 with 120 fF, a 6 GHz pole.
      - high
      - Every node budgeted with its real load. The budget shows a taper buys
        nothing at 24 um, so the six stages are equal.
-     - bw_fast, bw_lp at slow_hot, per-node poles of the budget
+     - bw_lp covered; bw_fast open at slow_hot and slow_cold; per-node
+       poles of the budget
    * - R4
      - Six stages at 40 to 60 uA/um reach only 2.2 to 3.5 GHz at slow_hot by
        hand, 1.13 GHz in low-power mode.
      - high
      - Device bench first, then n, density and taper from the budget. Low
        power halves current and doubles loads.
-     - device bench, budget, bw_fast (open at the slow corners), bw_lp
+     - device bench, budget and bw_lp covered; bw_fast open at the slow
+       corners
    * - R5
      - 50 ohm to vdd at an input common mode of vdd - 0.3 V draws 6 mA a
        side, 33 mW against 24 mW.
      - high
      - Differential termination with a decoupled centre tap and a weak
        pull-up.
-     - power_fast, input_cm bench
+     - covered: power_fast, input_cm bench
    * - R6
      - At vdd - 0.3 V input common mode the input stage tail is in deep triode
        at slow_cold.
      - medium
      - Input common mode specified as vdd - 0.15 V to vdd.
-     - input_cm bench at both ends
+     - covered: input_cm bench at both ends
    * - R7
      - The correction range (about +-10 mV) is below the 3 sigma raw offset
        (12 to 16 mV).
      - high
      - Range of at least +-25 mV at the input in both modes.
-     - offset row over 50 samples, correction voltage printed by the offset
-       bench
+     - covered: offset row over 50 samples; correction_range row (the
+       project's own) and the range each sample leaves, both printed by the
+       offset bench
    * - R8
      - A resistor-loaded low-pass gives T_DC of about 8 and 1.4 mV of 3 sigma
        residual.
      - medium
      - gm-C integrator with megohm output resistance, T_DC at least 30.
-     - offset row, loop_offset (dc_loop_db)
+     - covered: offset row, loop_offset (dc_loop_db), offset bench
+       (loop_dc_gain)
    * - R9
      - The dummy adds about 0.36 fF/um against a Miller saving of
        0.15 fF/um at A = 1.9.
      - medium
      - Budgeted. The stage bench measures the stage with C_N, without the
        dummy and with 0.7 and 1.3 times C_N.
-     - gain_stage bench, peaking
+     - covered: gain_stage bench, peaking
    * - R10
      - Switching only the loads to low-power mode asks 2.4 mA through
        520 ohm, and the stages collapse.
      - medium
      - Tail leg and load segment switch together in every stage and in the
        replica.
-     - whole bench with the mode change inside the run, function rows
+     - covered: whole bench with the mode change inside the run,
+       function rows
    * - R11
      - With the logic acting, the whole-circuit run is 480 to 800 ns, 10 to
        27 minutes a corner.
      - medium
      - Start from a settled operating point, 16 acquisition cycles, long
        sequences as make targets.
-     - CPU time of the whole bench (datasheet)
+     - covered: analysis time of the whole bench at each corner
+       (README); the logic is not in the run yet
    * - R12
      - ngspice refers input noise to the source, behind the 2:1 divider, so
        it reads twice the pin noise.
      - low
      - Noise referred to the pins.
-     - noise bench (stretch)
+     - covered: noise bench (stretch)
 
 2. Cases from a second reading of the plan
 ==========================================
