@@ -1,6 +1,6 @@
-REMLIM overdrive: 1 Vppd PRBS7 at 6 Gb/s in fast mode, eye and stage headroom
+REMLIM overdrive: 1 Vppd PRBS7 at 6 Gb/s in fast mode, output swing and stage headroom
 * ============================================================================
-* overdrive.sp              eye and tail headroom under full overdrive
+* overdrive.sp              output swing and tail headroom under full overdrive
 * ============================================================================
 
 .param fast=1 acq=0 amp=1
@@ -11,7 +11,8 @@ vdd  vdd  0 {vdd}
 vfst fast 0 {fast*vdd}
 vacq acq  0 {acq*vdd}
 
-* amplitude is the differential peak-to-peak at the pins
+* amplitude is the differential peak-to-peak at the pins, half the open
+* source's because of the 100 ohm termination
 vcm  cm   0 {vdd-0.1}
 esp  sp   cm bits_fast 0 {amp/2}
 esn  sn   cm bits_fast 0 {-amp/2}

@@ -5,11 +5,11 @@ REMLIM design review
 1. Findings on the plan
 =======================
 
-The plan was reviewed before design work by reviewers who had no part in it
-and were given only the specification and the plan. They worked concrete
-cases through it (headroom, range, stability and start-up at the worst
-corner, the budgets, the CPU time of the longest run) and reported only faults
-that they could show. The plan was then revised. The table below keeps each
+Before design work, a review that had no part in the plan and saw only the
+specification and the plan worked concrete cases through it (headroom,
+range, stability and start-up at the worst corner, the budgets, the CPU time
+of the longest run) and reported only faults that it could show. The plan
+was then revised. The table below keeps each
 finding with its severity, the fix taken and the test or run that covers it.
 "Covered" means the covering run exists and its row is met, "open" that
 the run exists but the row is not yet met, and "waits" that the covering

@@ -33,28 +33,33 @@ Ports of `remlim` (cells/remlim.spice): `vdd vss inp inn outp outn fast acq`.
 
 ## Results
 
-Figures of `signoff run signoff/remlim.toml` on the schematic netlists (source: schematic, no layout
-extracted), worst over the corners typ, slow_hot, slow_cold and fast_cold unless a corner is named.
-Mismatch: 50 fixed-seed samples at typ.
+Figures of `signoff run signoff/remlim.toml`, as `.ci/run` ran it in a clean clone, on the schematic
+netlists (source: schematic; no layout is extracted yet). Worst over the corners typ, slow_hot,
+slow_cold and fast_cold unless a corner is named; mismatch: 50 fixed-seed samples at typ.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| gain, fast mode | >= 24 dB | 29.2 dB (slow_hot); 34.4 dB typ | met |
-| bandwidth, fast mode | >= 3 GHz | 2.77 GHz (slow_cold), 2.79 GHz (slow_hot); 3.14 GHz typ | missed, pending |
+| gain, fast mode | >= 24 dB | 28.9 dB (slow_hot); 34.5 dB typ | met |
+| bandwidth, fast mode | >= 3 GHz | 2.77 GHz (slow_cold), 2.78 GHz (slow_hot); 3.13 GHz typ | missed, pending |
 | bandwidth, low-power mode | >= 1.2 GHz | 1.43 GHz (slow_cold); 1.60 GHz typ | met |
-| peaking, both modes | <= 1.5 dB | 0.21 dB | met |
-| eye, 25 mVppd PRBS7 at 6 Gb/s | >= 200 mVppd | 608 mVppd (slow_hot) | met |
-| offset after cancellation, 3 sigma | +-2 mV | -1.65 to +1.94 mV (typ, 50 samples) | met |
-| fast-mode power, typ | <= 24 mW | 19.4 mW | met |
+| peaking, both modes | <= 1.5 dB | 0.23 dB (slow_cold) | met |
+| eye, 25 mVppd PRBS7 at 6 Gb/s | >= 200 mVppd | 589 mVppd (slow_hot); 994 mVppd typ | met |
+| offset after cancellation, mean +- 3 sigma | +-2 mV | 1.95 mV (typ, 50 samples): 2.5 % of margin | met |
+| fast-mode power, typ | <= 24 mW | 19.5 mW | met |
 | bit errors, whole circuit (6 Gb/s, mode change, 2.5 Gb/s) | 0 | 0 at every corner | met |
-| offset loop phase margin | >= 60 deg | 75.3 deg (fast_cold, acq, low-power) | met |
-| replica loop phase margin | >= 60 deg | 68.5 deg (fast_cold, low-power) | met |
+| offset loop phase margin | >= 60 deg | 74.3 deg (fast_cold, acq, low-power mode) | met |
+| replica loop phase margin | >= 60 deg | 68.5 deg (fast_cold, low-power mode) | met |
 | start-up from a 1 us ramp | <= 10 us | 1.29 us (slow_cold) | met |
-| acquisition from 15 mV, residual at ready (own row) | +-2 mV | 1.14 mV (slow_hot, fast mode) | met |
+| acquisition from 15 mV, residual at ready (own row) | +-2 mV | 0.89 mV (slow_hot, fast mode) | met |
+| correction range each way (own row) | >= 25 mV | 27.0 mV (slow_hot, fast mode) | met |
 | S11 up to 3 GHz (stretch) | >= 10 dB | 21.5 dB | met |
-| input noise (stretch) | <= 250 uVrms | 213 uVrms (slow_hot, fast mode) | met |
-| offset loop low corner (stretch) | <= 1000 kHz | 2078 kHz (fast_cold); 891 kHz typ | missed |
+| input noise (stretch) | <= 250 uVrms | 216 uVrms (slow_hot, fast mode) | met |
+| offset loop low corner (stretch) | <= 1000 kHz | 2217 kHz (fast_cold); 958 kHz typ | missed |
 | model, remlim_ctrl rows | | not built | pending |
+
+The whole bench (6 Gb/s, mode change and acquisition, 2.5 Gb/s: 355 ns) took 161 to 174 s of
+ngspice analysis time a corner (`rusage time`, one thread) in that run. The CI run took 3 min 38 s
+of wall time on an 8-core machine.
 
 Plots (from `make plots`, schematic, typ): `doc/plots/ac_typ.png` (gain against frequency, both
 modes) and `doc/plots/eye_typ.png` (the 6 Gb/s eye).
