@@ -23,9 +23,9 @@ cln  outn 0 50f
 set num_threads=1
 
 * The operating point at full supply (the sources' DC values) is the
-* conducting state; the transient starts from the sources' values at zero. The transient
-* from zero must end there; a reference that stays dead ends elsewhere and
-* must not count as settled.
+* conducting state. The transient starts from the sources' values at time
+* zero and must end in that state; a reference that stays dead ends
+* elsewhere and must not count as settled.
 op
 let vtail_op = v(xdut.vtail)
 let vref_op = v(xdut.xbias.ng)

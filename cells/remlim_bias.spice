@@ -35,7 +35,8 @@ xnb  nbias nbias vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u 
 xc3  vtail pg  vdd  vdd sg13_lv_pmos w=56u l=1u ng=4 ad=10.6p as=15.9p pd=32.8u ps=49.5u
 
 * OTA tails, 10 uA each: little gm, so that with the 2.4 pF on each OTA
-* output the loops cross unity near 10 MHz, below the vtail node's pole
+* output the loops cross unity at 8 to 19 MHz, below the vtail node's pole
+* (loop_replica bench, all corners)
 xc4  ot   pg   vdd  vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xc5  ct   nbias vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
@@ -64,7 +65,8 @@ xcv  vtail vss cap_cmim w=30u l=30u
 
 xpa  oout rtail ot  vdd sg13_lv_pmos w=8u l=0.5u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.2u
 xpb  od   vhr   ot  vdd sg13_lv_pmos w=8u l=0.5u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.2u
-* wide NMOS mirror: little V_GS, so od stays well below the pair's sources
+* wide NMOS mirror: little V_GS, so od (0.26 V at typ) stays well below
+* the pair's sources (0.66 V)
 xna  od   od    vss vss sg13_lv_nmos w=16u l=0.5u ng=4 ad=3.04p as=4.24p pd=19.04u ps=28.4u
 xnb2 oout od    vss vss sg13_lv_nmos w=16u l=0.5u ng=4 ad=3.04p as=4.24p pd=19.04u ps=28.4u
 * dominant pole of the headroom loop
@@ -79,15 +81,15 @@ xcc  oout vss cap_cmim w=40u l=40u
 * cout falls as rout falls below vclamp.
 xka  cd   rout   ct  vss sg13_lv_nmos w=8u l=0.5u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.2u
 xkb  cout vclamp ct  vss sg13_lv_nmos w=8u l=0.5u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.2u
-* wide PMOS mirror: 0.45 V of V_SG at 20 uA keeps cd near 0.75 V, well
-* above the pair's sources (0.5 V); at 4/1 it needed 0.69 V and left the
-* pair in triode
+* wide PMOS mirror: little V_SG keeps cd (0.84 V at typ) well above the
+* pair's sources (0.56 V); at 4/1 it needed 0.69 V and left the pair in
+* triode
 xkc  cd   cd     vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
 xkd  cout cd     vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
 * dominant pole of the clamp loop
 xck  cout vss cap_cmim w=40u l=40u
-* wide, so that the steal it needs leaves cout inside the OTA's output
-* range (0.6 to 1.1 V)
+* wide, so that the steal it needs leaves cout (0.69 V at typ) above the
+* pair's sources
 xke  cm   cout   vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 ad=3.04p as=4.24p pd=19.04u ps=28.4u
 xkf  cm   cm     vss vss sg13_lv_nmos w=2u l=0.26u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 

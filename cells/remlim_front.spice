@@ -25,7 +25,7 @@ xin1 in_p inp  in_p  vss sg13_lv_nmos w=12u l=0.13u ng=3 ad=1.14p as=1.14p pd=7.
 xin2 in_n inn  in_n  vss sg13_lv_nmos w=12u l=0.13u ng=3 ad=1.14p as=1.14p pd=7.2u ps=7.2u
 
 * loads 11 % below the chain's 5.5 kohm.um, because the correction pair's
-* 0.3 mA also flows in them and the output common mode must match gain1's
+* current also flows in them and the output common mode must match gain1's
 xil1 in_p imidp vss rppd w=2u l=0.97u
 xil2 in_n imidn vss rppd w=2u l=0.97u
 xiu1 imidp vdd  vss rppd w=2u l=1.52u
@@ -46,7 +46,8 @@ cwin in_n vss 8f
 
 * wide, near weak inversion, so its sources stay above 0.12 V with the gates
 * at 0.7 V; 2 kohm between the split tails makes the steering linear over
-* about +-0.4 V. Tails of 4 x 4.75 um (about 0.38 mA in fast mode) give at
+* about +-0.4 V. Tails of 4 x 4.75 um (about 0.38 mA in fast mode, scaled
+* from 0.3 mA at 3.75 um) give at
 * least 25 mV of range each way at the pins in both modes (offset bench);
 * at 3.75 um the range was 24.3 mV at slow_hot (fast mode) and slow_cold
 * (low-power mode)

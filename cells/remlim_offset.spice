@@ -10,9 +10,10 @@
 *
 * Figures of the offset_cell bench at typ (schematic), gm as 2 di/dv:
 *   fast mode       gm 4.0 uS, DC gain 33, R_out 8.2 Mohm, 11 uA
-*   low-power mode  gm 0.82 uS, DC gain 26, R_out 31 Mohm
-*   acq, fast mode  gm 62 uS (15x), 24 uA while acq is high
-* plus 3 uA drawn from each sense pin by the level shift. All currents are
+*   low-power mode  gm 0.81 uS, DC gain 34, R_out 42 Mohm, 8.3 uA
+*   acq, fast mode  gm 32 uS (8x), 31 uA while acq is high
+*   acq, low-power  gm 14 uS (17x), 14 uA while acq is high
+* plus 3.1 uA drawn from each sense pin by the level shift. All currents are
 * copies of one unit, 0.32 uA at typ, so gm, R_out and the common mode
 * follow the beta multiplier.
 
@@ -29,8 +30,8 @@ xifp fast_b fast vdd vdd sg13_lv_pmos w=1u   l=0.13u ad=0.34p as=0.34p pd=2.68u 
 * ----------------------------------------------------------------------------
 * Unit current, about 0.32 uA at typ
 * ----------------------------------------------------------------------------
-* a small fraction of the 10 uA nbias diode (2/1): W/L 0.5/14, deep in weak
-* inversion, gives 0.32 uA at typ
+* a small fraction of the 10 uA nbias diode (2/1): W/L 0.5/14 gives
+* 0.32 uA at typ (operating point of the cell with an ideal 10 uA)
 xmref pmirror nbias vss vss sg13_lv_nmos w=0.5u l=14u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * PMOS unit diode: L = 4 um and 120 kohm degeneration (rppd 0.5/230) make
 * every PMOS copy match to a few percent without a cascode
@@ -53,10 +54,10 @@ xrnref  ns_ref vss vss rppd w=0.5u l=96u
 * ----------------------------------------------------------------------------
 * Input attenuator, also the isolation from the buffer outputs
 * ----------------------------------------------------------------------------
-* A ladder of rhigh (about 3.3 kohm/um at 0.5 um): series 13 kohm to the
-* acquisition taps q, 2 x 65 kohm across them, series 65 kohm to the main
-* taps m, 2 x 10 kohm across those. The shunts' centres are differential
-* grounds, so only the difference is divided: by 0.72 at q and 0.10 at m.
+* A ladder of rhigh (about 3.3 kohm/um at 0.5 um): series 33 kohm to the
+* acquisition taps q, 2 x 15 kohm across them, series 46 kohm to the main
+* taps m, 2 x 25 kohm across those. The shunts' centres are differential
+* grounds, so only the difference is divided: by 0.27 at q and 0.097 at m.
 * Dividing the input, not degenerating the pair, sets the small gm: a
 * degenerated pair's gm rises again above its source node's pole, and a
 * long-channel pair's drain transcapacitance fed the input through to the
@@ -70,8 +71,9 @@ xr2n qn   mn vss rhigh w=0.5u l=14u
 xr4p mp   mc vss rhigh w=0.5u l=7.6u
 xr4n mn   mc vss rhigh w=0.5u l=7.6u
 * the sink on the shunt's centre draws 16 units through both series arms,
-* which shifts the main taps' common mode about 0.25 V below the outputs'
-* and leaves the difference alone; the sense pins carry 3 uA each
+* which shifts the q taps' common mode 0.10 V and the main taps' 0.25 V
+* below the outputs' (offset_cell bench operating point, typ) and leaves
+* the difference alone
 xsmc mc vdd mcs vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmmc mcs ntail ns_mc vss sg13_lv_nmos w=128u l=2u ng=16 ad=24.32p as=26.72p pd=134.08u ps=150.68u
 xrmc ns_mc vss vss rppd w=0.5u l=6u
@@ -90,9 +92,9 @@ xman dp mn sa vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xswa sa vdd ta vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmta ta ntail ns_ta vss sg13_lv_nmos w=16u l=2u ng=2 ad=3.04p as=5.44p pd=17.52u ps=32.68u
 xrta ns_ta vss vss rppd w=0.5u l=48u
-* cascodes shared by both halves, gates on the centre of the q shunt: the
-* outputs' common mode, 0.25 V above the pair's gates, so the pair's V_DS
-* follows the level shift. They raise R_out by their own gain.
+* cascodes shared by both halves, gates on the centre of the q shunt,
+* 0.14 V above the pair's gates, so the pair's V_DS (0.14 V at typ) follows
+* the level shift. They raise R_out by their own gain.
 xkcn corn qc dn vss sg13_lv_nmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 xkcp corp qc dp vss sg13_lv_nmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 * one PMOS unit a side as load; its gate is the common-mode control
@@ -125,11 +127,15 @@ xrlbn loadbn ps_lbn vss rppd w=0.5u l=57.5u
 xslbn loadbn fast_b vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * ----------------------------------------------------------------------------
-* Acquisition pair (acq high): about 16x the main pair's gm in each mode
+* Acquisition pair (acq high): 17x the main pair's gm in low-power mode,
+* 8x in fast mode, sized for slew rate
 * ----------------------------------------------------------------------------
-* On the q taps, which carry seven times more of the input than m. W/L
-* 4/2. Leg 1 (3 units a side) runs while acq is high, leg 2 (15 units)
-* only while acq and fast are both high: two switches in series. Its gates are gated like half B's.
+* On the q taps, which carry 2.8 times more of the input than m. W/L 4/2.
+* Leg 1 (8 units a side) runs while acq is high, leg 2 (20 units) only
+* while acq and fast are both high: two switches in series. Eight units in
+* low-power mode slew the capacitors fast enough to remove 15 mV within the
+* 160 ns of acq at slow_hot; three did not. Its gates are gated like half
+* B's.
 xgqp  gqp acq_b qp  vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xgqpo gqp acq_b vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xgqn  gqn acq_b qn  vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u

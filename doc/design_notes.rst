@@ -3,8 +3,11 @@ REMLIM design notes
 =====================
 
 Each note records a design failure met while building the schematic chain,
-its cause and its fix. Figures come from ngspice runs of the schematic at the
-corner named, with the kit's typical or corner models (pre_layout=1).
+its cause and its fix. Every figure is from the schematic (no layout is
+extracted yet) at the corner named. A bench name means that bench in
+benches/, run alone with ``signoff sim``; "the CI run" means ``signoff run``
+as ``.ci/run`` ran it on the commit that closed the first cut; "scratch
+deck" means an ngspice deck made for the diagnosis and not kept.
 
 Stage count, current density and taper
 ======================================
@@ -38,7 +41,7 @@ schematic chain agrees (signoff/pending holds the measured figures).
 The first bias set the chain's swing clamp as a copy of the beta-multiplier
 current into the tail diode. The reference runs near weak inversion, so its
 current fell from 18.8 uA at typ to 11.4 uA at slow_cold, and the replica
-swing fell from 0.50 V to 0.32 V there, costing every stage gain where the
+swing fell from 0.50 V to 0.32 V there (bias cell alone, scratch deck), costing every stage gain where the
 headroom was not the limit.
 
 The clamp now compares the replica's output common mode with a tap of an rppd
@@ -47,7 +50,8 @@ divider at 77 % of vdd (0.55 V of swing at 1.2 V), and the headroom loop's
 track no process or temperature corner. The tail diode is fed with 14 times
 the reference current, enough for the cold corner, and each loop steals the
 excess that it must. Replica swing after the fix (schematic, remlim_bias with
-one stage): 0.57 V typ, 0.48 V slow_hot, 0.47 V slow_cold, 0.61 V fast_cold.
+one stage, scratch deck). In the whole chain now (replica bench): 0.58 V
+typ, 0.52 V slow_hot, 0.45 V slow_cold, 0.62 V fast_cold.
 
 2. Clamp amplifier could not turn its steal device off
 =======================================================
@@ -61,7 +65,8 @@ current.
 
 The OTA output now drives a PMOS whose drain current is mirrored into the
 steal device, so the output's high level turns the steal fully off. The fault
-showed at one operating point of the bias cell at fast_cold.
+showed at one operating point of the bias cell at fast_cold (scratch
+deck).
 
 3. First gain stage starved of tail voltage at the slow corners
 ==============================================================
@@ -70,41 +75,52 @@ The input stage sits at an input common mode near vdd, so its tail has about
 0.4 V across it, while the replica's tail has 0.12 V. Its tail legs therefore
 carry more current than the replica's, its output common mode sits lower than
 the replica's, and gain stage 1 (whose inputs it drives) had only 0.05 V on
-its tail node at slow_cold. The input stage loads are now 11 % below the
-chain's 5.5 kohm.um to carry the correction pair's 0.3 mA, and a further 12 %
-below that for the tail excess. Gain stage 1's tail node is then within
-30 mV of the replica's at every corner (0.18 V typ, 0.09 V slow_cold).
+its tail node at slow_cold (scratch deck of the chain). The input stage
+loads are now 11 % below the chain's 5.5 kohm.um to carry the correction
+pair's current, and a further 12 % below that for the tail excess. With the
+correction tails of note 13, gain stage 1's tail node sits 25 to 41 mV below
+the replica's (replica bench: 0.16 V against 0.19 V at typ, 0.064 V against
+0.105 V at slow_hot, 0.077 V against 0.106 V at slow_cold, 0.24 V against
+0.28 V at fast_cold). That is still a little headroom short at slow_hot;
+making the loads a further 5 % lower won only 4 to 9 mV and was not kept.
 
 4. Five stages left slow_hot short of gain
 ==========================================
 
 A first chain of five tapered stages (16, 16, 20, 24 and 28 um) reached
 28.3 dB and 3.10 GHz at typ, but 22.8 dB at slow_hot, where the headroom loop
-holds the swing at 0.48 V and g_m/I_D is lowest. Six untapered stages of
-24 um give 28.1 dB at slow_hot, as the budget model predicted. The price is
-bandwidth (section 5).
+holds the swing near 0.48 V and g_m/I_D is lowest (ac bench on that chain,
+whose netlist was not kept). Six untapered stages of 24 um give 28.9 dB at
+slow_hot in the CI run; the budget model, which leaves out the neutralization
+and the loops, gives 25.1 dB. The price is bandwidth: 2.78 GHz at slow_hot.
 
 5. Half-width dummies over-neutralize
 =====================================
 
-The device bench shows that a cut-off dummy of half the pair's width, drawn
-with 2 um fingers, has about 1.3 times the pair's C_gd, because every finger
-end adds fringe capacitance. The dummies now have 4 um fingers (half the
-finger count), which keeps their width at half the pair's and raised the
-chain's fast-mode bandwidth by 1 % at typ and slow_hot.
+The device bench, run at typ with the dummy drawn in 2 um fingers, showed
+that a cut-off dummy of half the pair's width has about 1.3 times the pair's
+C_gd, because every finger end adds fringe capacitance. The dummies now have
+4 um fingers (half the finger count), which keeps their width at half the
+pair's and raised the chain's fast-mode bandwidth by 1 % at typ and slow_hot
+(ac bench before and after).
 
 6. Long-channel integrator pair fed its input through to the capacitors
 ======================================================================
 
 The first offset integrator set its small gm with W/L 1/20 input devices.
 Such a device's drain transcapacitance equals its gm near 1 MHz, so above
-that the integrator became a capacitive divider with inverted phase. With the
+that the integrator became a capacitive divider with inverted phase (the
+cell alone, scratch deck: 33 dB below its DC gain and flat from 10 MHz). With the
 loop closed the chain's response rose 4 dB between 3 and 20 MHz and drooped
 to 1 GHz (ac bench, typ, low-power mode: 3.3 dB peaking, 1.12 GHz). A
 resistor-degenerated short pair was tried next: its gm rose again above the
 source node's pole, with the same result. The integrator now divides its
-input with an rhigh ladder and uses a short, cascoded pair in weak inversion;
-peaking fell to 0.06 dB and the loop's phase margin to 80 to 90 degrees.
+input with an rhigh ladder and uses a short pair in weak inversion. A
+short pair at the outputs' common mode sat with 0.07 V across it, in
+triode, and the cell's DC gain fell to 0.2 (scratch deck); a level shift
+(a current sink on the ladder's centre) and cascodes fixed that. Peaking
+fell to 0.06 dB (ac bench, typ) and the loop's phase margin rose to 80 to
+90 degrees (loop_offset bench, typ).
 
 7. Idle half-pairs joined the integrator's outputs
 ==================================================
@@ -113,7 +129,7 @@ The half of the integrator pair that serves fast mode only, and the
 acquisition pair, were first switched off at their tails alone. With the
 gates still on the inputs, the two devices of an idle pair conduct in series
 through their floating common source and short corp to corn: R_out fell to
-0.6 Mohm. Their gates are now parted from the inputs and pulled to vss.
+0.6 Mohm (the cell alone, scratch deck, typ). Their gates are now parted from the inputs and pulled to vss.
 
 8. Unit copies in weak inversion did not scale
 ==============================================
@@ -121,7 +137,7 @@ through their floating common source and short corp to corn: R_out fell to
 The integrator's currents are copies of a 0.32 uA unit in weak inversion. A
 tail of two units drawn as one 16 um finger with its degeneration resistor
 at twice the width gave three units, and the output common mode fell from
-0.70 to 0.56 V: the threshold depends on width and rppd's sheet resistance
+0.70 to 0.56 V (operating point of the cell alone, scratch deck, typ): the threshold depends on width and rppd's sheet resistance
 on its width, and both count exponentially here. Every multiple is now drawn
 as fingers of the unit's 8 um, with the unit's resistor width and a
 divided length.
@@ -130,19 +146,21 @@ divided length.
 ===================================================
 
 The acquisition pair's PMOS loads, 18 units a side drawn at the unit's
-8/4 um, hung 8 pF on the common-mode control node. Through the 160 ns of
-acquisition the outputs' common mode sagged by 0.25 V, and the fast-mode
-residual when ready rose was 4.1 mV (acquire bench, typ). Drawn at W/L 2/1
+8/4 um, hung about 8 pF (by gate area) on the common-mode control node. Through the 160 ns of
+acquisition the outputs' common mode sagged by 0.25 V (the acquire bench's
+transient, typ), and the fast-mode residual when ready rose was 4.1 mV
+(acquire bench, typ). Drawn at W/L 2/1
 (the same ratio on a sixteenth of the area) the sag is gone and the residual
-is 0.54 mV.
+is 0.54 mV (acquire bench, typ).
 
 10. The stimulus's first level was cancelled as an offset
 =========================================================
 
 The PRBS sources held the first bit's level from t = 0, so the operating
 point saw 12.5 mV of DC at the pins and the closed offset loop cancelled it.
-When the data started, every bit was shifted by that much: the eye fell from
-944 to 580 mV and the whole bench counted 68 errors at typ. The sources now
+When the data started, every bit was shifted by that much: the eye bench
+gave 580 mV and the whole bench counted 68 errors at typ; with the sources
+fixed the same benches gave 944 mV and no error. The sources now
 hold zero before the first bit (model/prbs.py --hold 0).
 
 11. Clamp amplifier ran in triode
@@ -154,11 +172,11 @@ put its diode node at 0.51 V, just above the input pair's common source
 the clamp barely held the swing (loop_replica bench, typ: no unity-gain
 crossing). The mirror is now 32/0.5 and the headroom OTA's NMOS mirror
 16/0.5. The loop then gained 24 dB but crossed unity at 55 to 69 MHz with
-24 to 36 degrees of margin, near the vtail node's pole. The OTA tails are
+24 to 36 degrees of margin (loop_replica bench, typ), near the vtail node's pole. The OTA tails are
 now 10 uA and their output capacitors 40 x 40 um: 72 degrees (low-power
 mode) and 80 degrees (fast mode) at typ, 68.5 degrees at worst (fast_cold,
 low-power mode; loop_replica bench, schematic). At 20 uA fast_cold had 59.6
-degrees.
+degrees (signoff run before the change).
 
 12. Acquisition slewed too slowly at the slow corners
 ====================================================
@@ -170,7 +188,7 @@ was left when ready rose (acquire bench, slow_hot, low-power mode). The pair
 now has eight units a side in low-power mode and 28 in fast mode, and its
 taps divide the input by 0.27 instead of 0.72, so its small-signal gm is
 about where it was while its slew rate is 2.7 times higher. Worst residual
-after the change: 1.14 mV (slow_hot, fast mode).
+after the change: 0.89 mV (slow_hot, fast mode, the CI run).
 
 13. Correction range short of 25 mV at two corners
 ==================================================
@@ -179,5 +197,6 @@ The offset bench sweeps an offset added at the pins and finds how far the
 loop can follow it. With correction tails of 4 x 3.75 um (0.3 mA in fast
 mode) the range was 24.3 mV each way at slow_hot in fast mode and at
 slow_cold in low-power mode, against the 25 mV of finding R7. The tails are
-now 4 x 4.75 um; the worst range is 27.0 mV (slow_hot, fast mode), at about
-0.1 mW more.
+now 4 x 4.75 um; the worst range is 27.0 mV (slow_hot, fast mode, offset
+bench and the CI run). Fast-mode power at typ rose from 19.42 to 19.51 mW
+(the eye bench in the CI runs before and after).

@@ -9,7 +9,8 @@ Before design work, a review that had no part in the plan and saw only the
 specification and the plan worked concrete cases through it (headroom,
 range, stability and start-up at the worst corner, the budgets, the CPU time
 of the longest run) and reported only faults that it could show. The plan
-was then revised. The table below keeps each
+was then revised. The figures in the failing cases are the review's hand
+figures on the plan, not simulations. The table below keeps each
 finding with its severity, the fix taken and the test or run that covers it.
 "Covered" means the covering run exists and its row is met, "open" that
 the run exists but the row is not yet met, and "waits" that the covering
@@ -138,8 +139,8 @@ table keeps those that held for the plan, with what covers them now.
        capacitors at no correction, at most 2 mV when ready rises, both
        modes, every corner. The acquisition pair's current was raised for
        slew (design note 12).
-     - acquire row (met at every corner, worst 1.14 mV at slow_hot, fast
-       mode)
+     - acquire row (met at every corner in the CI run, schematic: worst
+       0.89 mV at slow_hot, fast mode)
    * - S2
      - A start-up bench that settles against its own end value passes when
        the reference never starts.
@@ -148,7 +149,8 @@ table keeps those that held for the plan, with what covers them now.
        full supply (vtail and the reference's gate) and reports the whole
        run, 20 us, when either ends outside 1 %. No run with a dead
        reference was made: with the start-up device removed, the supply
-       ramp still started the reference (typ, 1.05 us).
+       ramp still started the reference (startup bench on a copy without
+       the device, typ, schematic: 1.05 us).
      - startup row
    * - S3
      - ready can rise microseconds before the bias has settled, so the

@@ -3,10 +3,7 @@
 # ============================================================================
 
 import math
-import os
 import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -14,7 +11,6 @@ import pytest
 from model import measure
 from helpers import figures, run_cli, write_wrdata
 
-ROOT = Path(__file__).resolve().parents[1]
 BOLTZMANN = 1.380649e-23
 
 
@@ -25,10 +21,6 @@ BOLTZMANN = 1.380649e-23
 def sweep(start, stop, points_per_decade=40):
     count = int(round((stop - start) * points_per_decade)) + 1
     return np.logspace(start, stop, count)
-
-
-
-
 
 
 def run_ngspice(folder, name, lines):

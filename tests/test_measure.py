@@ -3,10 +3,8 @@
 # ============================================================================
 
 import math
-import os
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -424,8 +422,6 @@ def test_wrdata_transient_names(probe):
     assert np.all(np.diff(named.scale) > 0)
 
 
-
-
 NAMES = " time            v              \n"
 ROW = " 0.00000000e+00  1.00000000e+00 \n"
 ROW3 = " 0.00000000e+00  1.00000000e+00  2.00000000e+00 \n"
@@ -460,7 +456,6 @@ def test_missing_wrdata_raises(tmp_path):
 # ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
-
 
 
 def test_cli_bandwidth(tmp_path):
