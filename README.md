@@ -44,7 +44,7 @@ slow_cold and fast_cold unless a corner is named; mismatch: 50 fixed-seed sample
 | bandwidth, low-power mode | >= 1.2 GHz | 1.43 GHz (slow_cold); 1.60 GHz typ | met |
 | peaking, both modes | <= 1.5 dB | 0.23 dB (slow_cold) | met |
 | eye, 25 mVppd PRBS7 at 6 Gb/s | >= 200 mVppd | 589 mVppd (slow_hot); 994 mVppd typ | met |
-| offset after cancellation, mean +- 3 sigma | +-2 mV | 1.95 mV (typ, 50 samples): 2.5 % of margin | met |
+| offset after cancellation, mean +- 3 sigma | +-2 mV | -1.66 to +1.95 mV (typ, 50 samples): 2.5 % of margin | met |
 | fast-mode power, typ | <= 24 mW | 19.5 mW | met |
 | bit errors, whole circuit (6 Gb/s, mode change, 2.5 Gb/s) | 0 | 0 at every corner | met |
 | offset loop phase margin | >= 60 deg | 74.3 deg (fast_cold, acq, low-power mode) | met |
@@ -57,9 +57,9 @@ slow_cold and fast_cold unless a corner is named; mismatch: 50 fixed-seed sample
 | offset loop low corner (stretch) | <= 1000 kHz | 2217 kHz (fast_cold); 958 kHz typ | missed |
 | model, remlim_ctrl rows | | not built | pending |
 
-The whole bench (6 Gb/s, mode change and acquisition, 2.5 Gb/s: 355 ns) took 161 to 174 s of
-ngspice analysis time a corner (`rusage time`, one thread) in that run. The CI run took 3 min 38 s
-of wall time on an 8-core machine.
+The whole bench (6 Gb/s, mode change and acquisition, 2.5 Gb/s: 355 ns) took 161 to 169 s of
+ngspice analysis time a corner (`rusage time`, one thread) in that run. The whole CI run took
+3 min 31 s of wall time on an 8-core machine.
 
 Plots (from `make plots`, schematic, typ): `doc/plots/ac_typ.png` (gain against frequency, both
 modes) and `doc/plots/eye_typ.png` (the 6 Gb/s eye).
