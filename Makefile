@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/remlim.toml
 SIM     := build/sim
 
-.PHONY: all chain plots blocks test signoff check clean
+.PHONY: all chain plots blocks crossings test signoff check clean
 
 all: chain plots
 
@@ -30,6 +30,23 @@ blocks:
 	for corner in typ slow_hot slow_cold; do \
 	  $(SIGNOFF) sim $(CONFIG) device --corner $$corner --out build/device/$$corner || exit 1; \
 	done
+
+# ----------------------------------------------------------------------------
+# Crossings, once outside CI: each block's shortest bench
+# ----------------------------------------------------------------------------
+
+CROSSINGS      := ss_bcs_hot ss_bcs_cold ff_wcs_hot ff_wcs_cold fast_hot_low
+BLOCK_BENCHES  := replica gain_stage input_cm overdrive offset_cell startup ac
+
+crossings:
+	mkdir -p build/crossings
+	for corner in $(CROSSINGS); do \
+	  $(SIGNOFF) sim signoff/remlim_crossings.toml $(BLOCK_BENCHES) --corner $$corner \
+	    --out build/crossings/$$corner > build/crossings/$$corner.txt || exit 1; \
+	done
+	$(SIGNOFF) sim $(CONFIG) $(BLOCK_BENCHES) --corner slow_cold --out build/crossings/slow_cold \
+	  > build/crossings/slow_cold.txt
+	cat build/crossings/*.txt
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -42,11 +42,11 @@ xc5  ct   nbias vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u p
 
 * clamp and headroom references from one rppd divider: the output common
 * mode may fall 23 % of vdd below vdd (0.55 V of swing at 1.2 V), and the
-* replica tail node is held at 10.5 % of vdd; ratios of like resistors track
+* replica tail node is held at 7 % of vdd; ratios of like resistors track
 * no process or temperature corner
 xda  vdd    vclamp vss rppd w=0.5u l=11u
-xdm  vclamp vhr    vss rppd w=0.5u l=32u
-xdb  vhr    vss    vss rppd w=0.5u l=5u
+xdm  vclamp vhr    vss rppd w=0.5u l=33.6u
+xdb  vhr    vss    vss rppd w=0.5u l=3.4u
 
 * ----------------------------------------------------------------------------
 * Tail diode and the two steal devices
@@ -54,9 +54,9 @@ xdb  vhr    vss    vss rppd w=0.5u l=5u
 
 * same L and finger width as the stage tail legs; whichever loop binds
 * steals the excess, the other one idles with its gate near vss
-xmd  vtail vtail vss vss sg13_lv_nmos w=5u l=0.26u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-xms  vtail oout vss  vss sg13_lv_nmos w=5u l=0.26u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-xmc  vtail cm   vss  vss sg13_lv_nmos w=5u l=0.26u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+xmd  vtail vtail vss vss sg13_lv_nmos w=10u l=0.26u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
+xms  vtail oout vss  vss sg13_lv_nmos w=10u l=0.26u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
+xmc  vtail cm   vss  vss sg13_lv_nmos w=10u l=0.26u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
 xcv  vtail vss cap_cmim w=30u l=30u
 
 * ----------------------------------------------------------------------------

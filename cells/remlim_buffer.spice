@@ -4,31 +4,33 @@
 
 * w is the pair width per side in um, a multiple of 8. Loads scale as 1/w and
 * tails as w, so every instance has the same swing and current density
-* (50 uA/um per side at the 0.55 V clamp, 5.5 kohm.um of fast-mode load).
+* (58 uA/um per side at the 0.55 V clamp, 4.8 kohm.um of fast-mode load).
 * rppd of 2 um width: 130 ohm per um of length plus 17.5 ohm of heads.
 .subckt remlim_buffer vdd vss inp inn outp outn vtail fast w=28
 
 * derived sizes
 .param nf    = 'w/2'
+.param nleg  = '2*nf'
+.param npair = 'w/4'
 .param wdum  = 'w/2'
-.param wleg  = '2.5*w'
+.param wleg  = '5*w'
 .param wbyp  = '1.5*w'
-.param rlow  = '(4400/w - 17.5)/130'
-.param rup   = '(6600/w - 17.5)/130'
+.param rlow  = '(3700/w - 17.5)/130'
+.param rup   = '(5900/w - 17.5)/130'
 
-* pair: 2 um fingers, drains shared between finger pairs
-xm1 outn inp tail vss sg13_lv_nmos w='w*1u' l=0.13u ng='nf'
-+ ad='w*0.19p' as='w*0.19p+0.6p' pd='w*1.19u' ps='w*1.19u+4.6u'
-xm2 outp inn tail vss sg13_lv_nmos w='w*1u' l=0.13u ng='nf'
-+ ad='w*0.19p' as='w*0.19p+0.6p' pd='w*1.19u' ps='w*1.19u+4.6u'
+* pair: 4 um fingers, drains shared between finger pairs
+xm1 outn inp tail vss sg13_lv_nmos w='w*1u' l=0.13u ng='npair'
++ ad='w*0.19p' as='w*0.19p+0.76p' pd='w*1.095u' ps='w*1.095u+4.38u'
+xm2 outp inn tail vss sg13_lv_nmos w='w*1u' l=0.13u ng='npair'
++ ad='w*0.19p' as='w*0.19p+0.76p' pd='w*1.095u' ps='w*1.095u+4.38u'
 
-* neutralization: cut-off dummies of half the pair width, drawn as gate
-* fingers in the opposite drain, so their two overlaps match the pair's C_gd
-* and their diffusion is one shared strip
-xn1 outp inp outp vss sg13_lv_nmos w='wdum*1u' l=0.13u ng='nf/4'
-+ ad='wdum*0.095p' as='wdum*0.095p' pd='wdum*0.6u' ps='wdum*0.6u'
-xn2 outn inn outn vss sg13_lv_nmos w='wdum*1u' l=0.13u ng='nf/4'
-+ ad='wdum*0.095p' as='wdum*0.095p' pd='wdum*0.6u' ps='wdum*0.6u'
+* neutralization: cut-off dummies of half the pair width, one 4 um gate
+* finger in each drain strip of the opposite device; each adds one contacted
+* strip of diffusion to the output it loads
+xn1 outp inp outp vss sg13_lv_nmos w='wdum*1u' l=0.13u ng='npair/2'
++ ad='wdum*0.19p' as='wdum*0.19p' pd='wdum*1.095u' ps='wdum*1.095u'
+xn2 outn inn outn vss sg13_lv_nmos w='wdum*1u' l=0.13u ng='npair/2'
++ ad='wdum*0.19p' as='wdum*0.19p' pd='wdum*1.095u' ps='wdum*1.095u'
 
 * loads: lower segment always in, upper segment bypassed in fast mode
 xrl1 outp midp vss rppd w=2u l='rlow*1u'
@@ -40,13 +42,15 @@ xbp1 midp fastb vdd vdd sg13_lv_pmos w='wbyp*1u' l=0.13u ng='nf/2'
 xbp2 midn fastb vdd vdd sg13_lv_pmos w='wbyp*1u' l=0.13u ng='nf/2'
 + ad='wbyp*0.19p' as='wbyp*0.19p' pd='(wbyp/2)*2.38u' ps='(wbyp/2)*2.38u'
 
-* tail: leg a always on, leg b switched off in low-power mode
-xta tail vtail vss vss sg13_lv_nmos w='wleg*1u' l=0.26u ng='nf'
-+ ad='wleg*0.19p' as='wleg*0.19p+1.5p' pd='w*2.69u' ps='w*2.69u+10.6u'
-xtb tail vtail legb vss sg13_lv_nmos w='wleg*1u' l=0.26u ng='nf'
-+ ad='wleg*0.19p' as='wleg*0.19p+1.5p' pd='w*2.69u' ps='w*2.69u+10.6u'
-xsw legb fast vss vss sg13_lv_nmos w='wleg*1u' l=0.13u ng='nf'
-+ ad='wleg*0.19p' as='wleg*0.19p+1.5p' pd='w*2.69u' ps='w*2.69u+10.6u'
+* tail: leg a always on, leg b switched off in low-power mode; legs twice
+* the first cut's width, so that the replica's 7 % of vdd of tail V_DS leaves
+* them near saturation
+xta tail vtail vss vss sg13_lv_nmos w='wleg*1u' l=0.26u ng='nleg'
++ ad='wleg*0.19p' as='wleg*0.19p+1.9p' pd='wleg*1.076u' ps='wleg*1.076u+10.76u'
+xtb tail vtail legb vss sg13_lv_nmos w='wleg*1u' l=0.26u ng='nleg'
++ ad='wleg*0.19p' as='wleg*0.19p+1.9p' pd='wleg*1.076u' ps='wleg*1.076u+10.76u'
+xsw legb fast vss vss sg13_lv_nmos w='wleg*1u' l=0.13u ng='nleg'
++ ad='wleg*0.19p' as='wleg*0.19p+1.9p' pd='wleg*1.076u' ps='wleg*1.076u+10.76u'
 
 * mode inverter
 xip fastb fast vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u

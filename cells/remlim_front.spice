@@ -19,23 +19,28 @@ xtu  ctap vdd vss rppd w=1u l=38u
 * Input stage, w = 24
 * ----------------------------------------------------------------------------
 
-xi1  in_n inp  itail vss sg13_lv_nmos w=24u l=0.13u ng=12 ad=4.56p as=5.16p pd=28.56u ps=33.16u
-xi2  in_p inn  itail vss sg13_lv_nmos w=24u l=0.13u ng=12 ad=4.56p as=5.16p pd=28.56u ps=33.16u
-xin1 in_p inp  in_p  vss sg13_lv_nmos w=12u l=0.13u ng=3 ad=1.14p as=1.14p pd=7.2u ps=7.2u
-xin2 in_n inn  in_n  vss sg13_lv_nmos w=12u l=0.13u ng=3 ad=1.14p as=1.14p pd=7.2u ps=7.2u
+* 4 um fingers, each dummy a gate finger in a drain strip of the opposite
+* device, so each drain strip is split in two contacted strips
+xi1  in_n inp  itail vss sg13_lv_nmos w=24u l=0.13u ng=6 ad=4.56p as=5.32p pd=26.28u ps=30.66u
+xi2  in_p inn  itail vss sg13_lv_nmos w=24u l=0.13u ng=6 ad=4.56p as=5.32p pd=26.28u ps=30.66u
+xin1 in_p inp  in_p  vss sg13_lv_nmos w=12u l=0.13u ng=3 ad=2.28p as=2.28p pd=13.14u ps=13.14u
+xin2 in_n inn  in_n  vss sg13_lv_nmos w=12u l=0.13u ng=3 ad=2.28p as=2.28p pd=13.14u ps=13.14u
 
-* loads 11 % below the chain's 5.5 kohm.um, because the correction pair's
+* loads 22 % below the chain's 4.8 kohm.um, because the correction pair's
 * current also flows in them and the output common mode must match gain1's
-xil1 in_p imidp vss rppd w=2u l=0.97u
-xil2 in_n imidn vss rppd w=2u l=0.97u
-xiu1 imidp vdd  vss rppd w=2u l=1.52u
-xiu2 imidn vdd  vss rppd w=2u l=1.52u
+xil1 in_p imidp vss rppd w=2u l=0.795u
+xil2 in_n imidn vss rppd w=2u l=0.795u
+xiu1 imidp vdd  vss rppd w=2u l=1.345u
+xiu2 imidn vdd  vss rppd w=2u l=1.345u
 xib1 imidp fastb vdd vdd sg13_lv_pmos w=36u l=0.13u ng=6 ad=6.84p as=6.84p pd=32.3u ps=32.3u
 xib2 imidn fastb vdd vdd sg13_lv_pmos w=36u l=0.13u ng=6 ad=6.84p as=6.84p pd=32.3u ps=32.3u
 
-xita itail vtail vss   vss sg13_lv_nmos w=60u l=0.26u ng=12 ad=11.4p as=12.9p pd=64.56u ps=75.16u
-xitb itail vtail ilegb vss sg13_lv_nmos w=60u l=0.26u ng=12 ad=11.4p as=12.9p pd=64.56u ps=75.16u
-xisw ilegb fast  vss   vss sg13_lv_nmos w=60u l=0.13u ng=12 ad=11.4p as=12.9p pd=64.56u ps=75.16u
+* tail legs three quarters of the chain's: the input common mode sits
+* higher, so this tail has more V_DS than the replica's and would carry
+* too much current at full width (replica bench, tail_vds_input)
+xita itail vtail vss   vss sg13_lv_nmos w=90u l=0.26u ng=18 ad=17.1p as=19.0p pd=96.8u ps=107.6u
+xitb itail vtail ilegb vss sg13_lv_nmos w=90u l=0.26u ng=18 ad=17.1p as=19.0p pd=96.8u ps=107.6u
+xisw ilegb fast  vss   vss sg13_lv_nmos w=90u l=0.13u ng=18 ad=17.1p as=19.0p pd=96.8u ps=107.6u
 
 cwip in_p vss 8f
 cwin in_n vss 8f
@@ -44,42 +49,43 @@ cwin in_n vss 8f
 * Offset correction pair on the input stage loads
 * ----------------------------------------------------------------------------
 
-* wide, near weak inversion, so its sources stay above 0.12 V with the gates
-* at 0.7 V; 2 kohm between the split tails makes the steering linear over
-* about +-0.4 V. Tails of 4 x 4.75 um (about 0.38 mA in fast mode, scaled
-* from 0.3 mA at 3.75 um) give at
-* least 25 mV of range each way at the pins in both modes (offset bench);
-* at 3.75 um the range was 24.3 mV at slow_hot (fast mode) and slow_cold
-* (low-power mode)
-xc1  in_p corp cs1 vss sg13_lv_nmos w=32u l=0.26u ng=8 ad=7.6p as=9.1p pd=41.52u ps=51.6u
-xc2  in_n corn cs2 vss sg13_lv_nmos w=32u l=0.26u ng=8 ad=7.6p as=9.1p pd=41.52u ps=51.6u
+* Wide and near weak inversion, so its sources stay above 0.07 V with the
+* gates at 0.7 V. 2 kohm between the split tails keeps the steering linear
+* over about +-0.4 V. The cascodes (gate at vdd) hang 8 um of drain on the
+* input stage outputs instead of the pair's 32 um. The tails scale with the
+* stage tail legs, so the range stays at least 25 mV each way at the pins in
+* both modes (offset bench)
+xc1  ccp  corp cs1 vss sg13_lv_nmos w=32u l=0.26u ng=8 ad=7.6p as=9.1p pd=41.52u ps=51.6u
+xc2  ccn  corn cs2 vss sg13_lv_nmos w=32u l=0.26u ng=8 ad=7.6p as=9.1p pd=41.52u ps=51.6u
 xcd  cs1  cs2  vss rppd w=1u l=7.5u
-xct1a cs1 vtail vss   vss sg13_lv_nmos w=4.75u l=0.26u ng=1 ad=1.62p as=1.62p pd=10.18u ps=10.18u
-xct1b cs1 vtail clb1  vss sg13_lv_nmos w=4.75u l=0.26u ng=1 ad=1.62p as=1.62p pd=10.18u ps=10.18u
-xcs1  clb1 fast vss   vss sg13_lv_nmos w=4.75u l=0.13u ng=1 ad=1.62p as=1.62p pd=10.18u ps=10.18u
-xct2a cs2 vtail vss   vss sg13_lv_nmos w=4.75u l=0.26u ng=1 ad=1.62p as=1.62p pd=10.18u ps=10.18u
-xct2b cs2 vtail clb2  vss sg13_lv_nmos w=4.75u l=0.26u ng=1 ad=1.62p as=1.62p pd=10.18u ps=10.18u
-xcs2  clb2 fast vss   vss sg13_lv_nmos w=4.75u l=0.13u ng=1 ad=1.62p as=1.62p pd=10.18u ps=10.18u
+xcc1 in_p vdd  ccp vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+xcc2 in_n vdd  ccn vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+xct1a cs1 vtail vss   vss sg13_lv_nmos w=9.5u l=0.26u ng=2 ad=1.81p as=3.23p pd=10.26u ps=20.36u
+xct1b cs1 vtail clb1  vss sg13_lv_nmos w=9.5u l=0.26u ng=2 ad=1.81p as=3.23p pd=10.26u ps=20.36u
+xcs1  clb1 fast vss   vss sg13_lv_nmos w=9.5u l=0.13u ng=2 ad=1.81p as=3.23p pd=10.26u ps=20.36u
+xct2a cs2 vtail vss   vss sg13_lv_nmos w=9.5u l=0.26u ng=2 ad=1.81p as=3.23p pd=10.26u ps=20.36u
+xct2b cs2 vtail clb2  vss sg13_lv_nmos w=9.5u l=0.26u ng=2 ad=1.81p as=3.23p pd=10.26u ps=20.36u
+xcs2  clb2 fast vss   vss sg13_lv_nmos w=9.5u l=0.13u ng=2 ad=1.81p as=3.23p pd=10.26u ps=20.36u
 
 * ----------------------------------------------------------------------------
 * Gain stage 1, w = 24
 * ----------------------------------------------------------------------------
 
-xg1  outn in_p gtail vss sg13_lv_nmos w=24u l=0.13u ng=12 ad=4.56p as=5.16p pd=28.56u ps=33.16u
-xg2  outp in_n gtail vss sg13_lv_nmos w=24u l=0.13u ng=12 ad=4.56p as=5.16p pd=28.56u ps=33.16u
-xgn1 outp in_p outp  vss sg13_lv_nmos w=12u l=0.13u ng=3 ad=1.14p as=1.14p pd=7.2u ps=7.2u
-xgn2 outn in_n outn  vss sg13_lv_nmos w=12u l=0.13u ng=3 ad=1.14p as=1.14p pd=7.2u ps=7.2u
+xg1  outn in_p gtail vss sg13_lv_nmos w=24u l=0.13u ng=6 ad=4.56p as=5.32p pd=26.28u ps=30.66u
+xg2  outp in_n gtail vss sg13_lv_nmos w=24u l=0.13u ng=6 ad=4.56p as=5.32p pd=26.28u ps=30.66u
+xgn1 outp in_p outp  vss sg13_lv_nmos w=12u l=0.13u ng=3 ad=2.28p as=2.28p pd=13.14u ps=13.14u
+xgn2 outn in_n outn  vss sg13_lv_nmos w=12u l=0.13u ng=3 ad=2.28p as=2.28p pd=13.14u ps=13.14u
 
-xgl1 outp gmidp vss rppd w=2u l=1.275u
-xgl2 outn gmidn vss rppd w=2u l=1.275u
-xgu1 gmidp vdd  vss rppd w=2u l=1.98u
-xgu2 gmidn vdd  vss rppd w=2u l=1.98u
+xgl1 outp gmidp vss rppd w=2u l=1.05u
+xgl2 outn gmidn vss rppd w=2u l=1.05u
+xgu1 gmidp vdd  vss rppd w=2u l=1.755u
+xgu2 gmidn vdd  vss rppd w=2u l=1.755u
 xgb1 gmidp fastb vdd vdd sg13_lv_pmos w=36u l=0.13u ng=6 ad=6.84p as=6.84p pd=32.3u ps=32.3u
 xgb2 gmidn fastb vdd vdd sg13_lv_pmos w=36u l=0.13u ng=6 ad=6.84p as=6.84p pd=32.3u ps=32.3u
 
-xgta gtail vtail vss   vss sg13_lv_nmos w=60u l=0.26u ng=12 ad=11.4p as=12.9p pd=64.56u ps=75.16u
-xgtb gtail vtail glegb vss sg13_lv_nmos w=60u l=0.26u ng=12 ad=11.4p as=12.9p pd=64.56u ps=75.16u
-xgsw glegb fast  vss   vss sg13_lv_nmos w=60u l=0.13u ng=12 ad=11.4p as=12.9p pd=64.56u ps=75.16u
+xgta gtail vtail vss   vss sg13_lv_nmos w=120u l=0.26u ng=24 ad=22.8p as=24.7p pd=129.1u ps=139.9u
+xgtb gtail vtail glegb vss sg13_lv_nmos w=120u l=0.26u ng=24 ad=22.8p as=24.7p pd=129.1u ps=139.9u
+xgsw glegb fast  vss   vss sg13_lv_nmos w=120u l=0.13u ng=24 ad=22.8p as=24.7p pd=129.1u ps=139.9u
 
 cwop outp vss 8f
 cwon outn vss 8f

@@ -54,19 +54,29 @@ def stage_gain(gm, r_load, r_out):
     return gm * parallel(r_load, r_out)
 
 
-def node_capacitance_ff(own, following=None):
-    """Node at the output of a stage, own and following are dicts of per-um
-    figures with the pair width; no following stage means the sampler load."""
-    own_part = (own["cdb"] + 2.0 * own["cgd"]) * own["width"] \
-        + own["cn_strip"] * DUMMY_RATIO * own["width"]
+def node_contributors_ff(own, following=None):
+    """Capacitance at the output of a stage by contributor. own and following
+    are dicts of per-um figures with the pair width; no following stage means
+    the sampler load. own may carry "extra", a dict of named loads in fF."""
+    parts = {
+        "own drain": own["cdb"] * own["width"],
+        "own 2 C_gd": 2.0 * own["cgd"] * own["width"],
+        "own dummy strip": own["cn_strip"] * DUMMY_RATIO * own["width"] * own.get("strip_scale", 1.0),
+    }
     if following is None:
-        load_part = SAMPLER_FF
+        parts["sampler"] = SAMPLER_FF
     else:
         # C_gs here is all gate capacitance that is not to the drain, so
         # C_gs + 2 C_gd is C_gg + C_gd.
-        load_part = (following["cgg"] + following["cgd"]) * following["width"] \
-            + following["cn_gb"] * DUMMY_RATIO * following["width"]
-    return own_part + load_part + WIRE_FF
+        parts["next gate"] = (following["cgg"] + following["cgd"]) * following["width"]
+        parts["next dummy gate"] = following["cn_gb"] * DUMMY_RATIO * following["width"]
+    parts["wire"] = own.get("wire", WIRE_FF)
+    parts.update(own.get("extra", {}))
+    return parts
+
+
+def node_capacitance_ff(own, following=None):
+    return sum(node_contributors_ff(own, following).values())
 
 
 def pole_hz(resistance, capacitance_ff):
@@ -175,7 +185,7 @@ def settle_density(design, loads, corner, device):
     return 0.5 * (low + high)
 
 
-def evaluate(design, corner, device, typ_corner, typ_device, mode):
+def evaluate(design, corner, device, typ_corner, typ_device, mode, options=None):
     loads = design_loads(design, typ_corner, typ_device)
     scale = corner.resistor_factor * (2.0 if mode == "low" else 1.0)
     loads = [resistor * scale for resistor in loads]
@@ -196,8 +206,16 @@ def evaluate(design, corner, device, typ_corner, typ_device, mode):
             "cn_strip": device.scalar("cn_strip_ff_um"), "cn_gb": device.scalar("cn_gb_ff_um"),
         })
 
+    options = options or {}
+    for index, stage in enumerate(stages):
+        stage["strip_scale"] = options.get("strip_scale", 1.0)
+        stage["wire"] = options.get("wire_ff", WIRE_FF)
+        if index == 0 and "correction_ff" in options:
+            stage["extra"] = {"correction": options["correction_ff"]}
+
     for index, stage in enumerate(stages):
         following = stages[index + 1] if index + 1 < len(stages) else None
+        stage["parts_ff"] = node_contributors_ff(stage, following)
         stage["c_node_ff"] = node_capacitance_ff(stage, following)
         stage["pole_hz"] = pole_hz(stage["r_node"], stage["c_node_ff"])
 
@@ -249,6 +267,65 @@ def margins(results):
     worst_fast = min(result["fast"]["bandwidth_hz"] for result in results.values()) / 1e9
     worst_low = min(result["low"]["bandwidth_hz"] for result in results.values()) / 1e9
     return worst_gain, worst_fast, worst_low
+
+
+# ----------------------------------------------------------------------------
+# Bandwidth levers
+# ----------------------------------------------------------------------------
+
+CORRECTION_UM = 32.0        # correction pair width on the input stage's output
+CASCODE_UM    = 8.0         # correction cascode width
+CORRECTION_DENSITY = 15.0   # uA/um, near weak inversion
+
+
+def correction_load_ff(device, width):
+    return (device.at("cdb_ff_um", CORRECTION_DENSITY) + device.at("cgd_ff_um", CORRECTION_DENSITY)) * width
+
+
+def lever_options(device):
+    """The first cut and each lever on its own, as (name, tail V_DS,
+    density, evaluate options). The device bench's dummy strip is one
+    contacted strip per dummy finger, as drawn in the opposite drain; the
+    first cut's schematic gave the dummy half of that."""
+    first_cut = {"strip_scale": 0.5, "correction_ff": correction_load_ff(device, CORRECTION_UM)}
+    drawn = dict(first_cut, strip_scale=1.0)
+    cascode = dict(drawn, correction_ff=correction_load_ff(device, CASCODE_UM))
+    return [
+        ("first cut (schematic dummy strip, direct correction)", 0.12, 50.0, first_cut),
+        ("A: dummy strip as drawn", 0.12, 50.0, drawn),
+        ("A+B: correction through an 8 um cascode", 0.12, 50.0, cascode),
+        ("A+B+C: tail V_DS 0.08 V, loads 9 % lower", 0.08, 55.0, cascode),
+        ("wire at 4 fF a node (A+B+C)", 0.08, 55.0, dict(cascode, wire_ff=4.0)),
+    ]
+
+
+def price_levers(devices, all_corners, corners):
+    global TAIL_VDS
+    kept = TAIL_VDS
+    try:
+        for name in corners:
+            corner, device = all_corners[name], devices[name]
+            levers = lever_options(device)
+
+            TAIL_VDS = levers[0][1]
+            base = evaluate(Design(6, levers[0][2], 1.0, 24.0), corner, device,
+                            all_corners["typ"], devices["typ"], "fast", levers[0][3])
+            print(f"{name}: node capacitance of the first cut, fast mode, fF by contributor")
+            labels = list(dict.fromkeys(label for stage in base["stages"] for label in stage["parts_ff"]))
+            print("  " + f"{'node':>4}  " + "  ".join(f"{label:>15}" for label in labels) + f"  {'total':>6}")
+            for index, stage in enumerate(base["stages"], start=1):
+                cells = "  ".join(f"{stage['parts_ff'].get(label, 0.0):>15.1f}" for label in labels)
+                print(f"  {index:>4}  {cells}  {stage['c_node_ff']:>6.1f}")
+
+            print(f"{name}: each lever, fast mode")
+            for label, tail_vds, density, options in levers:
+                TAIL_VDS = tail_vds
+                result = evaluate(Design(6, density, 1.0, 24.0), corner, device,
+                                  all_corners["typ"], devices["typ"], "fast", options)
+                print(f"  {label:<52}  {result['gain_db']:>6.2f} dB  {result['bandwidth_hz'] / 1e9:>5.2f} GHz")
+            print()
+    finally:
+        TAIL_VDS = kept
 
 
 # ----------------------------------------------------------------------------
@@ -304,6 +381,7 @@ def main(argv=None):
     parser.add_argument("--corners", nargs="+", default=list(DEFAULT_CORNERS))
     parser.add_argument("--cached", help="JSON of device figures under build/, read or written")
     parser.add_argument("--search", action="store_true", help="scan n, density, taper and width")
+    parser.add_argument("--levers", action="store_true", help="price each bandwidth lever by node")
     parser.add_argument("--gain-margin-db", type=float, default=1.0)
     parser.add_argument("--bandwidth-margin", type=float, default=0.1)
     args = parser.parse_args(argv)
@@ -327,6 +405,9 @@ def main(argv=None):
     needed = list(dict.fromkeys(["typ", *args.corners]))
     try:
         devices = {name: Device(table) for name, table in load(needed, args.cached).items()}
+        if args.levers:
+            price_levers(devices, all_corners, args.corners)
+            return 0
         if args.search:
             search(devices, all_corners, args.corners, args.gain_margin_db, args.bandwidth_margin, 15)
             return 0
