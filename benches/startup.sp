@@ -1,16 +1,21 @@
-REMLIM startup: bias start-up from a 1 us supply ramp
+REMLIM startup: bias start-up from 1 us and 100 us supply ramps and from the zero-current state
 * ============================================================================
 * startup.sp                bias start-up against the conducting state
 * ============================================================================
 
 .param fast=1 acq=0
+.param ramp=1u start=0 dead=0
 .include ../cells/remlim.spice
 
-vdd  vdd  0 dc {vdd} pwl(0 0 1u {vdd})
-vfst fast 0 dc {fast*vdd} pwl(0 0 1u {fast*vdd})
-vacq acq  0 dc {acq*vdd} pwl(0 0 1u {acq*vdd})
+* ----------------------------------------------------------------------------
+* Supply and pins
+* ----------------------------------------------------------------------------
 
-vcm  cm   0 dc {vdd-0.1} pwl(0 0 1u {vdd-0.1})
+vdd  vdd  0 dc {vdd}        pwl(0 {start*vdd}        {ramp} {vdd})
+vfst fast 0 dc {fast*vdd}   pwl(0 {start*fast*vdd}   {ramp} {fast*vdd})
+vacq acq  0 dc {acq*vdd}    pwl(0 {start*acq*vdd}    {ramp} {acq*vdd})
+vcm  cm   0 dc {vdd-0.1}    pwl(0 {start*(vdd-0.1)}  {ramp} {vdd-0.1})
+
 rsp  cm   inp 50
 rsn  cm   inn 50
 
@@ -19,13 +24,21 @@ xdut vdd 0 inp inn outp outn fast acq remlim
 clp  outp 0 50f
 cln  outn 0 50f
 
+* Zero-current state of the beta-multiplier, held only through the
+* transient's initial solution. With dead = 0 the same lines pin the gates
+* to 0 V at zero supply, where every node already sits.
+.ic v(xdut.xbias.pg)={dead*vdd} v(xdut.xbias.ng)=0 v(xdut.xbias.rs)=0
+
 .control
 set num_threads=1
+save v(xdut.vtail) v(xdut.xbias.ng)
 
-* The operating point at full supply (the sources' DC values) is the
-* conducting state. The transient starts from the sources' values at time
-* zero and must end in that state; a reference that stays dead ends
-* elsewhere and must not count as settled.
+* ----------------------------------------------------------------------------
+* Conducting state at full supply
+* ----------------------------------------------------------------------------
+
+* The operating point takes the sources' DC values, full supply. A case
+* whose bias stays dead ends away from it and reports its whole run.
 op
 let vtail_op = v(xdut.vtail)
 let vref_op = v(xdut.xbias.ng)
@@ -33,34 +46,81 @@ print vtail_op vref_op
 set vtail_op = "$&vtail_op"
 set vref_op = "$&vref_op"
 
-tran 10n 20u 0 10n
-let tail_err = abs(v(xdut.vtail)/$vtail_op - 1)
-let ref_err = abs(v(xdut.xbias.ng)/$vref_op - 1)
-let worst = tail_err
-let k = 0
-let n = length(worst)
-while k < n
-  if ref_err[k] > worst[k]
-    let worst[k] = ref_err[k]
-  end
-  let k = k + 1
-end
-let end_error_pct = worst[n-1]*100
-print end_error_pct
+* ----------------------------------------------------------------------------
+* Cases
+* ----------------------------------------------------------------------------
 
-* last sample outside 1 %, counted back from the end
-let k = n - 1
-while k > 0
-  if worst[k] > 0.01
-    break
+* 1 us ramp, 100 us ramp, zero-current state at full supply. The 100 us
+* ramp is timed from the end of its ramp, because the bias follows the
+* supply until then. The other two are timed from zero. The slow ramp's
+* internal step is held to 20 ns because a late start of the reference
+* stopped it with a time step too small at 100 ns.
+set case_ramp  = ( 1u   100u  1u   )
+set case_start = ( 0    0     1    )
+set case_dead  = ( 0    0     1    )
+set case_t0    = ( 0    100u  0    )
+set case_stop  = ( 20u  120u  20u  )
+set case_step  = ( 10n  100n  10n  )
+set case_max   = ( 10n  20n   10n  )
+
+foreach c 1 2 3
+  alterparam ramp = $case_ramp[$c]
+  alterparam start = $case_start[$c]
+  alterparam dead = $case_dead[$c]
+  reset
+  tran $case_step[$c] $case_stop[$c] 0 $case_max[$c]
+
+  * worst of the two relative errors at every sample
+  let tail_err = abs(v(xdut.vtail)/$vtail_op - 1)
+  let ref_err = abs(v(xdut.xbias.ng)/$vref_op - 1)
+  let worst = (tail_err + ref_err + abs(tail_err - ref_err))/2
+  let n = length(worst)
+  let end_pct = worst[n-1]*100
+  set end_$c = "$&end_pct"
+
+  * last sample outside 1 %, counted back from the end
+  let k = n - 1
+  while k > 0
+    if worst[k] > 0.01
+      break
+    end
+    let k = k - 1
   end
-  let k = k - 1
+  let settle = (time[k] - $case_t0[$c])*1e6
+  if settle < 0
+    let settle = 0
+  end
+  if worst[n-1] > 0.01
+    let settle = (time[n-1] - $case_t0[$c])*1e6
+    echo "startup: case $c ends outside 1 % of the conducting state"
+  end
+  set settle_$c = "$&settle"
 end
-let settle_us = time[k]*1e6
-if worst[n-1] > 0.01
-  let settle_us = time[n-1]*1e6
-  echo "startup: bias ends outside 1 % of the conducting state"
+
+* ----------------------------------------------------------------------------
+* Figures
+* ----------------------------------------------------------------------------
+
+let settle_ramp_1us_us = $settle_1
+let settle_ramp_100us_us = $settle_2
+let settle_dead_us = $settle_3
+print settle_ramp_1us_us settle_ramp_100us_us settle_dead_us
+
+let end_error_pct = $end_1
+if $end_2 > end_error_pct
+  let end_error_pct = $end_2
 end
-print settle_us
+if $end_3 > end_error_pct
+  let end_error_pct = $end_3
+end
+let settle_us = settle_ramp_1us_us
+if settle_ramp_100us_us > settle_us
+  let settle_us = settle_ramp_100us_us
+end
+if settle_dead_us > settle_us
+  let settle_us = settle_dead_us
+end
+print end_error_pct settle_us
+rusage time
 .endc
 .end

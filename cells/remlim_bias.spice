@@ -30,12 +30,14 @@ xs3  su   ng   vss  vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u
 xc1  nbias pg  vdd  vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xnb  nbias nbias vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
-* most tail current the chain may take: 14 times the reference, so that the
-* cold corner, where the reference is weakest, still reaches the clamp
-xc3  vtail pg  vdd  vdd sg13_lv_pmos w=56u l=1u ng=4 ad=10.6p as=15.9p pd=32.8u ps=49.5u
+* most tail current the chain may take: 16 times the reference, so that the
+* cold corner, where the reference is weakest, still reaches the headroom
+* limit; at 14 times neither loop stole at slow_cold in fast mode and the
+* replica loop had no gain (loop_replica bench)
+xc3  vtail pg  vdd  vdd sg13_lv_pmos w=64u l=1u ng=4 ad=12.2p as=18.2p pd=36.8u ps=55.5u
 
 * OTA tails, 10 uA each: little gm, so that with the 2.4 pF on each OTA
-* output the loops cross unity at 8 to 19 MHz, below the vtail node's pole
+* output the loops cross unity at 0.3 to 22 MHz, below the vtail node's pole
 * (loop_replica bench, all corners)
 xc4  ot   pg   vdd  vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xc5  ct   nbias vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -53,7 +55,8 @@ xdb  vhr    vss    vss rppd w=0.5u l=3.4u
 * ----------------------------------------------------------------------------
 
 * same L and finger width as the stage tail legs; whichever loop binds
-* steals the excess, the other one idles with its gate near vss
+* steals the excess, the other one idles with its gate held just below
+* threshold
 xmd  vtail vtail vss vss sg13_lv_nmos w=10u l=0.26u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
 xms  vtail oout vss  vss sg13_lv_nmos w=10u l=0.26u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
 xmc  vtail cm   vss  vss sg13_lv_nmos w=10u l=0.26u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
@@ -72,6 +75,15 @@ xnb2 oout od    vss vss sg13_lv_nmos w=16u l=0.5u ng=4 ad=3.04p as=4.24p pd=19.0
 * dominant pole of the headroom loop
 xcc  oout vss cap_cmim w=40u l=40u
 
+* idle clamp: a follower holds oout a little below the level at which xms
+* conducts, so that after a mode change this loop starts to steal from near
+* its threshold instead of from vss. xhd1 copies xms, and the follower is an
+* eighth of xhd2's width, which leaves an idle steal below 0.1 uA.
+xhb  hb   pg    vdd  vdd sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xhd2 hb   hb    hm   vss sg13_lv_nmos w=16u l=0.5u ng=4 ad=3.04p as=4.24p pd=19.04u ps=28.4u
+xhd1 hm   hm    vss  vss sg13_lv_nmos w=10u l=0.26u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
+xhf  vdd  hb    oout vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
 * ----------------------------------------------------------------------------
 * Clamp OTA: steals tail current when the replica swing exceeds the clamp
 * ----------------------------------------------------------------------------
@@ -86,11 +98,22 @@ xkb  cout vclamp ct  vss sg13_lv_nmos w=8u l=0.5u ng=4 ad=1.52p as=2.12p pd=9.52
 * triode
 xkc  cd   cd     vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
 xkd  cout cd     vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
-* dominant pole of the clamp loop
-xck  cout vss cap_cmim w=40u l=40u
+* dominant pole of the clamp loop, larger than the headroom loop's: at
+* 40 x 40 um the clamp loop kept only 60.7 degrees at fast_cold in
+* low-power mode (loop_replica bench)
+xck  cout vss cap_cmim w=46u l=46u
 * wide, so that the steal it needs leaves cout (0.69 V at typ) above the
 * pair's sources
 xke  cm   cout   vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 ad=3.04p as=4.24p pd=19.04u ps=28.4u
 xkf  cm   cm     vss vss sg13_lv_nmos w=2u l=0.26u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* idle clamp: a follower holds cout a little above the level at which xke
+* conducts, sized as the headroom loop's. Through the xkf mirror the idle
+* steal is larger, 1.4 uA at slow_cold in fast mode against the 5 uA that
+* the headroom loop steals there. A narrower follower slowed the hand-over.
+xcb  cb   nbias vss  vss sg13_lv_nmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xcd2 cb   cb    cm1  vdd sg13_lv_pmos w=16u l=0.5u ng=4 ad=3.04p as=4.24p pd=19.04u ps=28.4u
+xcd1 cm1  cm1   vdd  vdd sg13_lv_pmos w=16u l=0.5u ng=4 ad=3.04p as=4.24p pd=19.04u ps=28.4u
+xcf  vss  cb    cout vdd sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 .ends remlim_bias
