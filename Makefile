@@ -26,7 +26,7 @@ plots: chain
 # ----------------------------------------------------------------------------
 
 blocks:
-	$(SIGNOFF) sim $(CONFIG) gain_stage replica input_cm overdrive offset_cell --corner typ --out build/blocks
+	$(SIGNOFF) sim $(CONFIG) gain_stage replica mode_settle input_cm overdrive offset_cell --corner typ --out build/blocks
 	for corner in typ slow_hot slow_cold; do \
 	  $(SIGNOFF) sim $(CONFIG) device --corner $$corner --out build/device/$$corner || exit 1; \
 	done
@@ -35,18 +35,25 @@ blocks:
 # Crossings, once outside CI: each block's shortest bench
 # ----------------------------------------------------------------------------
 
-CROSSINGS      := ss_bcs_hot ss_bcs_cold ff_wcs_hot ff_wcs_cold fast_hot_low
-BLOCK_BENCHES  := replica gain_stage input_cm overdrive offset_cell startup ac
+CROSSINGS      := slow_cold ss_bcs_hot ss_bcs_cold ff_wcs_hot ff_wcs_cold fast_hot_low
+BLOCK_BENCHES  := replica mode_settle gain_stage input_cm overdrive offset_cell startup ac
 
 crossings:
 	mkdir -p build/crossings
 	for corner in $(CROSSINGS); do \
-	  $(SIGNOFF) sim signoff/remlim_crossings.toml $(BLOCK_BENCHES) --corner $$corner \
+	  $(SIGNOFF) sim signoff/remlim_crossings.toml $(BLOCK_BENCHES) --corner $$corner --at fast=1,0 \
 	    --out build/crossings/$$corner > build/crossings/$$corner.txt || exit 1; \
 	done
-	$(SIGNOFF) sim $(CONFIG) $(BLOCK_BENCHES) --corner slow_cold --out build/crossings/slow_cold \
-	  > build/crossings/slow_cold.txt
 	cat build/crossings/*.txt
+
+# ----------------------------------------------------------------------------
+# Drawn front end: GDS in build/layout, picture in doc/plots
+# ----------------------------------------------------------------------------
+
+.PHONY: layout
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/remlim_front.py \
+	  -rd out=build/layout/remlim_front.gds -rd png=doc/plots/layout_front.png
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

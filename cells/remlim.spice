@@ -12,6 +12,12 @@ xrep    vdd vss vtail fast rout rtail remlim_replica
 xfront  vdd vss inp inn s1p s1n corp corn vtail nbias fast remlim_front
 
 * untapered: at 24 um a stage input is already close to the 50 fF load
+* route from the drawn front's outputs to gain stage 2: the front extracts
+* its own output wiring (about 5.5 fF a side), and the rest of a drawn
+* interstage node (about 10.5 fF) is estimated here
+cw1p    s1p vss 5f
+cw1n    s1n vss 5f
+
 xgain2  vdd vss s1p s1n s2p s2n vtail fast remlim_gain w=24
 xgain3  vdd vss s2p s2n s3p s3n vtail fast remlim_gain w=24
 xgain4  vdd vss s3p s3n s4p s4n vtail fast remlim_gain w=24

@@ -4,7 +4,7 @@
 
 * w is the pair width per side in um, a multiple of 8. Loads scale as 1/w and
 * tails as w, so every instance has the same swing and current density
-* (58 uA/um per side at the 0.55 V clamp, 4.8 kohm.um of fast-mode load).
+* (60 uA/um per side at the 0.55 V clamp, 4.6 kohm.um of fast-mode load).
 * rppd of 2 um width: 130 ohm per um of length plus 17.5 ohm of heads.
 .subckt remlim_buffer vdd vss inp inn outp outn vtail fast w=28
 
@@ -15,8 +15,8 @@
 .param wdum  = 'w/2'
 .param wleg  = '5*w'
 .param wbyp  = '1.5*w'
-.param rlow  = '(3700/w - 17.5)/130'
-.param rup   = '(5900/w - 17.5)/130'
+.param rlow  = '(3500/w - 17.5)/130'
+.param rup   = '(5700/w - 17.5)/130'
 
 * pair: 4 um fingers, drains shared between finger pairs
 xm1 outn inp tail vss sg13_lv_nmos w='w*1u' l=0.13u ng='npair'
@@ -56,9 +56,9 @@ xsw legb fast vss vss sg13_lv_nmos w='wleg*1u' l=0.13u ng='nleg'
 xip fastb fast vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xin fastb fast vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
-* wire load estimate to the sampler pins, 8 fF a side; the sampler's own
+* wire load estimate to the sampler pins, 10 fF a side; the sampler's own
 * 50 fF is outside the block
-cwp outp vss 8f
-cwn outn vss 8f
+cwp outp vss 10f
+cwn outn vss 10f
 
 .ends remlim_buffer

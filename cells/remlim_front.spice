@@ -20,30 +20,29 @@ xtu  ctap vdd vss rppd w=1u l=38u
 * ----------------------------------------------------------------------------
 
 * 4 um fingers, each dummy a gate finger in a drain strip of the opposite
-* device, so each drain strip is split in two contacted strips
-xi1  in_n inp  itail vss sg13_lv_nmos w=24u l=0.13u ng=6 ad=4.56p as=5.32p pd=26.28u ps=30.66u
-xi2  in_p inn  itail vss sg13_lv_nmos w=24u l=0.13u ng=6 ad=4.56p as=5.32p pd=26.28u ps=30.66u
+* device, so each drain strip is split in two contacted strips. The end
+* dummies (gate and diffusion on itail) are not listed: their diffusion is
+* counted in the source of the pair device beside each
+xi1  in_n inp  itail vss sg13_lv_nmos w=24u l=0.13u ng=6 ad=4.56p as=6.68p pd=26.28u ps=39.34u
+xi2  in_p inn  itail vss sg13_lv_nmos w=24u l=0.13u ng=6 ad=4.56p as=6.68p pd=26.28u ps=39.34u
 xin1 in_p inp  in_p  vss sg13_lv_nmos w=12u l=0.13u ng=3 ad=2.28p as=2.28p pd=13.14u ps=13.14u
 xin2 in_n inn  in_n  vss sg13_lv_nmos w=12u l=0.13u ng=3 ad=2.28p as=2.28p pd=13.14u ps=13.14u
 
-* loads 22 % below the chain's 4.8 kohm.um, because the correction pair's
+* loads 22 % below the chain's 4.6 kohm.um, because the correction pair's
 * current also flows in them and the output common mode must match gain1's
-xil1 in_p imidp vss rppd w=2u l=0.795u
-xil2 in_n imidn vss rppd w=2u l=0.795u
-xiu1 imidp vdd  vss rppd w=2u l=1.345u
-xiu2 imidn vdd  vss rppd w=2u l=1.345u
-xib1 imidp fastb vdd vdd sg13_lv_pmos w=36u l=0.13u ng=6 ad=6.84p as=6.84p pd=32.3u ps=32.3u
-xib2 imidn fastb vdd vdd sg13_lv_pmos w=36u l=0.13u ng=6 ad=6.84p as=6.84p pd=32.3u ps=32.3u
+xil1 in_p imidp vss rppd w=2u l=0.745u
+xil2 in_n imidn vss rppd w=2u l=0.745u
+xiu1 imidp vdd  vss rppd w=2u l=1.295u
+xiu2 imidn vdd  vss rppd w=2u l=1.295u
+xib1 imidp fastb vdd vdd sg13_lv_pmos w=36u l=0.13u ng=6 ad=6.84p as=8.64p pd=38.28u ps=50.88u
+xib2 imidn fastb vdd vdd sg13_lv_pmos w=36u l=0.13u ng=6 ad=6.84p as=8.64p pd=38.28u ps=50.88u
 
 * tail legs three quarters of the chain's: the input common mode sits
 * higher, so this tail has more V_DS than the replica's and would carry
 * too much current at full width (replica bench, tail_vds_input)
-xita itail vtail vss   vss sg13_lv_nmos w=90u l=0.26u ng=18 ad=17.1p as=19.0p pd=96.8u ps=107.6u
-xitb itail vtail ilegb vss sg13_lv_nmos w=90u l=0.26u ng=18 ad=17.1p as=19.0p pd=96.8u ps=107.6u
-xisw ilegb fast  vss   vss sg13_lv_nmos w=90u l=0.13u ng=18 ad=17.1p as=19.0p pd=96.8u ps=107.6u
-
-cwip in_p vss 8f
-cwin in_n vss 8f
+xita itail vtail vss   vss sg13_lv_nmos w=90u l=0.26u ng=18 ad=17.1p as=18.6p pd=96.84u ps=107.44u
+xitb itail vtail ilegb vss sg13_lv_nmos w=90u l=0.26u ng=18 ad=17.1p as=18.6p pd=96.84u ps=107.44u
+xisw ilegb fast  vss   vss sg13_lv_nmos w=90u l=0.13u ng=18 ad=17.1p as=18.6p pd=96.84u ps=107.44u
 
 * ----------------------------------------------------------------------------
 * Offset correction pair on the input stage loads
@@ -55,40 +54,37 @@ cwin in_n vss 8f
 * input stage outputs instead of the pair's 32 um. The tails scale with the
 * stage tail legs, so the range stays at least 25 mV each way at the pins in
 * both modes (offset bench)
-xc1  ccp  corp cs1 vss sg13_lv_nmos w=32u l=0.26u ng=8 ad=7.6p as=9.1p pd=41.52u ps=51.6u
-xc2  ccn  corn cs2 vss sg13_lv_nmos w=32u l=0.26u ng=8 ad=7.6p as=9.1p pd=41.52u ps=51.6u
+xc1  ccp  corp cs1 vss sg13_lv_nmos w=32u l=0.26u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
+xc2  ccn  corn cs2 vss sg13_lv_nmos w=32u l=0.26u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
 xcd  cs1  cs2  vss rppd w=1u l=7.5u
 xcc1 in_p vdd  ccp vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 xcc2 in_n vdd  ccn vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-xct1a cs1 vtail vss   vss sg13_lv_nmos w=9.5u l=0.26u ng=2 ad=1.81p as=3.23p pd=10.26u ps=20.36u
-xct1b cs1 vtail clb1  vss sg13_lv_nmos w=9.5u l=0.26u ng=2 ad=1.81p as=3.23p pd=10.26u ps=20.36u
-xcs1  clb1 fast vss   vss sg13_lv_nmos w=9.5u l=0.13u ng=2 ad=1.81p as=3.23p pd=10.26u ps=20.36u
-xct2a cs2 vtail vss   vss sg13_lv_nmos w=9.5u l=0.26u ng=2 ad=1.81p as=3.23p pd=10.26u ps=20.36u
-xct2b cs2 vtail clb2  vss sg13_lv_nmos w=9.5u l=0.26u ng=2 ad=1.81p as=3.23p pd=10.26u ps=20.36u
-xcs2  clb2 fast vss   vss sg13_lv_nmos w=9.5u l=0.13u ng=2 ad=1.81p as=3.23p pd=10.26u ps=20.36u
+xct1a cs1 vtail vss   vss sg13_lv_nmos w=9.5u l=0.26u ng=2 ad=1.805p as=3.23p pd=10.26u ps=20.36u
+xct1b cs1 vtail clb1  vss sg13_lv_nmos w=9.5u l=0.26u ng=2 ad=1.805p as=3.23p pd=10.26u ps=20.36u
+xcs1  clb1 fast vss   vss sg13_lv_nmos w=9.5u l=0.13u ng=2 ad=1.805p as=3.23p pd=10.26u ps=20.36u
+xct2a cs2 vtail vss   vss sg13_lv_nmos w=9.5u l=0.26u ng=2 ad=1.805p as=3.23p pd=10.26u ps=20.36u
+xct2b cs2 vtail clb2  vss sg13_lv_nmos w=9.5u l=0.26u ng=2 ad=1.805p as=3.23p pd=10.26u ps=20.36u
+xcs2  clb2 fast vss   vss sg13_lv_nmos w=9.5u l=0.13u ng=2 ad=1.805p as=3.23p pd=10.26u ps=20.36u
 
 * ----------------------------------------------------------------------------
 * Gain stage 1, w = 24
 * ----------------------------------------------------------------------------
 
-xg1  outn in_p gtail vss sg13_lv_nmos w=24u l=0.13u ng=6 ad=4.56p as=5.32p pd=26.28u ps=30.66u
-xg2  outp in_n gtail vss sg13_lv_nmos w=24u l=0.13u ng=6 ad=4.56p as=5.32p pd=26.28u ps=30.66u
+xg1  outn in_p gtail vss sg13_lv_nmos w=24u l=0.13u ng=6 ad=4.56p as=6.68p pd=26.28u ps=39.34u
+xg2  outp in_n gtail vss sg13_lv_nmos w=24u l=0.13u ng=6 ad=4.56p as=6.68p pd=26.28u ps=39.34u
 xgn1 outp in_p outp  vss sg13_lv_nmos w=12u l=0.13u ng=3 ad=2.28p as=2.28p pd=13.14u ps=13.14u
 xgn2 outn in_n outn  vss sg13_lv_nmos w=12u l=0.13u ng=3 ad=2.28p as=2.28p pd=13.14u ps=13.14u
 
-xgl1 outp gmidp vss rppd w=2u l=1.05u
-xgl2 outn gmidn vss rppd w=2u l=1.05u
-xgu1 gmidp vdd  vss rppd w=2u l=1.755u
-xgu2 gmidn vdd  vss rppd w=2u l=1.755u
-xgb1 gmidp fastb vdd vdd sg13_lv_pmos w=36u l=0.13u ng=6 ad=6.84p as=6.84p pd=32.3u ps=32.3u
-xgb2 gmidn fastb vdd vdd sg13_lv_pmos w=36u l=0.13u ng=6 ad=6.84p as=6.84p pd=32.3u ps=32.3u
+xgl1 outp gmidp vss rppd w=2u l=0.985u
+xgl2 outn gmidn vss rppd w=2u l=0.985u
+xgu1 gmidp vdd  vss rppd w=2u l=1.69u
+xgu2 gmidn vdd  vss rppd w=2u l=1.69u
+xgb1 gmidp fastb vdd vdd sg13_lv_pmos w=36u l=0.13u ng=6 ad=6.84p as=8.64p pd=38.28u ps=50.88u
+xgb2 gmidn fastb vdd vdd sg13_lv_pmos w=36u l=0.13u ng=6 ad=6.84p as=8.64p pd=38.28u ps=50.88u
 
-xgta gtail vtail vss   vss sg13_lv_nmos w=120u l=0.26u ng=24 ad=22.8p as=24.7p pd=129.1u ps=139.9u
-xgtb gtail vtail glegb vss sg13_lv_nmos w=120u l=0.26u ng=24 ad=22.8p as=24.7p pd=129.1u ps=139.9u
-xgsw glegb fast  vss   vss sg13_lv_nmos w=120u l=0.13u ng=24 ad=22.8p as=24.7p pd=129.1u ps=139.9u
-
-cwop outp vss 8f
-cwon outn vss 8f
+xgta gtail vtail vss   vss sg13_lv_nmos w=120u l=0.26u ng=24 ad=22.8p as=24.3p pd=129.12u ps=139.72u
+xgtb gtail vtail glegb vss sg13_lv_nmos w=120u l=0.26u ng=24 ad=22.8p as=24.3p pd=129.12u ps=139.72u
+xgsw glegb fast  vss   vss sg13_lv_nmos w=120u l=0.13u ng=24 ad=22.8p as=24.3p pd=129.12u ps=139.72u
 
 * mode inverter
 xfp  fastb fast vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u

@@ -13,11 +13,11 @@ xq2  rout rout rtail vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.7
 xqn1 rout rout rout  vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.19p as=0.19p pd=1.2u ps=1.2u
 xqn2 rout rout rout  vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.19p as=0.19p pd=1.2u ps=1.2u
 
-* loads, 4.8 kohm.um as in the chain
-xql1 rout  rmid1 vss rppd w=2u l=6.98u
-xql2 rout  rmid2 vss rppd w=2u l=6.98u
-xqu1 rmid1 vdd   vss rppd w=2u l=11.21u
-xqu2 rmid2 vdd   vss rppd w=2u l=11.21u
+* loads, 4.6 kohm.um as in the chain
+xql1 rout  rmid1 vss rppd w=2u l=6.595u
+xql2 rout  rmid2 vss rppd w=2u l=6.595u
+xqu1 rmid1 vdd   vss rppd w=2u l=10.825u
+xqu2 rmid2 vdd   vss rppd w=2u l=10.825u
 xqb1 rmid1 fastb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 ad=1.14p as=1.14p pd=6.38u ps=6.38u
 xqb2 rmid2 fastb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 ad=1.14p as=1.14p pd=6.38u ps=6.38u
 
