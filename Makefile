@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/remlim.toml
 SIM     := build/sim
 
-.PHONY: all chain plots blocks crossings test signoff check clean
+.PHONY: all chain plots blocks crossings dummy-check test signoff check clean
 
 all: chain plots
 
@@ -15,7 +15,7 @@ all: chain plots
 # Chain at the typical corner
 # ----------------------------------------------------------------------------
 
-chain:
+chain: layout
 	$(SIGNOFF) sim $(CONFIG) ac eye whole --corner typ --out $(SIM)
 
 plots: chain
@@ -25,7 +25,7 @@ plots: chain
 # Block benches that no row uses (typ; the device bench at three corners)
 # ----------------------------------------------------------------------------
 
-blocks:
+blocks: layout
 	$(SIGNOFF) sim $(CONFIG) gain_stage replica mode_settle input_cm overdrive offset_cell --corner typ --out build/blocks
 	for corner in typ slow_hot slow_cold; do \
 	  $(SIGNOFF) sim $(CONFIG) device --corner $$corner --out build/device/$$corner || exit 1; \
@@ -38,7 +38,7 @@ blocks:
 CROSSINGS      := slow_cold ss_bcs_hot ss_bcs_cold ff_wcs_hot ff_wcs_cold fast_hot_low
 BLOCK_BENCHES  := replica mode_settle gain_stage input_cm overdrive offset_cell startup ac
 
-crossings:
+crossings: layout
 	mkdir -p build/crossings
 	for corner in $(CROSSINGS); do \
 	  $(SIGNOFF) sim signoff/remlim_crossings.toml $(BLOCK_BENCHES) --corner $$corner --at fast=1,0 \
@@ -56,15 +56,33 @@ layout:
 	  -rd out=build/layout/remlim_front.gds -rd png=doc/plots/layout_front.png
 
 # ----------------------------------------------------------------------------
+# Chain bandwidth with the dummies' junctions as drawn (Magic misreads them)
+# ----------------------------------------------------------------------------
+
+DUMMY_CHECK := build/dummy_check
+
+dummy-check: layout
+	$(SIGNOFF) extract signoff/remlim_front.toml remlim_front
+	$(PYTHON) layout/dummy_junctions.py build/extracted/remlim_front.spice \
+	  $(DUMMY_CHECK)/remlim_front.spice --expect 16
+	sed '/^parasitics = "c"$$/a extracted  = "$(DUMMY_CHECK)/remlim_front.spice"' $(CONFIG) \
+	  > $(DUMMY_CHECK)/remlim.toml
+	for corner in slow_hot slow_cold; do \
+	  $(SIGNOFF) sim $(DUMMY_CHECK)/remlim.toml ac --corner $$corner --out $(DUMMY_CHECK)/$$corner || exit 1; \
+	done
+
+# ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@echo "signoff/pending:"; sed 's/^/  /' signoff/pending
+	$(SIGNOFF) run signoff/remlim_front.toml
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run signoff/remlim_crossings.toml
 
 check: test signoff
 
