@@ -30,6 +30,7 @@ blocks: layout
 	for corner in typ slow_hot slow_cold; do \
 	  $(SIGNOFF) sim $(CONFIG) device --corner $$corner --out build/device/$$corner || exit 1; \
 	done
+	$(SIGNOFF) sim signoff/remlim_front.toml front_cn --corner typ --out build/blocks/front
 
 # ----------------------------------------------------------------------------
 # Crossings, once outside CI: each block's shortest bench
