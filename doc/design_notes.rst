@@ -200,3 +200,160 @@ slow_cold in low-power mode, against the 25 mV of finding R7. The tails are
 now 4 x 4.75 um; the worst range is 27.0 mV (slow_hot, fast mode, offset
 bench and the CI run). Fast-mode power at typ rose from 19.42 to 19.51 mW
 (the eye bench in the CI runs before and after).
+
+14. Fast-mode bandwidth short of 3 GHz at the slow corners
+==========================================================
+
+The first cut reached 2.77 GHz at slow_cold and 2.78 GHz at slow_hot (the
+CI run of the first cut), after two attempts there (stage count, note 4,
+and the dummies' finger width, note 5). Three more levers were priced
+first in the budget model (``python3 model/budget.py --levers``, model
+from the device bench at each corner) and then tried in transistors, each
+on top of the one before. The node capacitance that the budget lists by
+contributor puts about half of each interstage node in the next stage's
+gate, a quarter in the two C_gd, and the rest in the dummy's strip, the
+drain, the wire and, on the input stage's output only, 21 fF of
+correction pair drain.
+
+The transistor figures below are from the ac bench, fast mode, run alone
+with ``signoff sim`` on a copy of the tree with the change. The first six
+lines are schematic with 8 fF wire estimates, the last three have the
+extracted front in place.
+
+================================================= ========= ========= ========= =========
+change                                            slow_cold slow_hot  gain dB   model
+                                                  GHz       GHz       slow_hot  GHz
+================================================= ========= ========= ========= =========
+first cut                                         2.77      2.78      28.9      2.83
+A: one finger plan, dummy strip as drawn          2.64      2.66      30.7      2.75
+A+B: correction through an 8 um cascode           2.70      2.72      30.8      2.85
+A+B+C: tail V_DS 7 % of vdd, legs 2x, 5.0 kohm.um 2.92      2.92      29.2      3.13
+C with the input stage's legs at 0.75x            2.92      2.92      29.1
+C with loads of 4.8 kohm.um                       3.01      3.02      28.4
+extracted front, 10 fF estimates, 4.8 kohm.um     2.83      2.83      28.7
+extracted front, 10 fF estimates, 4.6 kohm.um     2.93      2.92      27.9
+the same, dummies' junctions as drawn             3.02      3.02      27.8
+================================================= ========= ========= ========= =========
+
+A. The first cut's schematic gave each dummy half a contacted strip per
+finger, which no drawing can reach. Pair and dummy are now drawn in 4 um
+fingers, and each dummy finger splits a drain strip of the opposite
+device, adding one contacted strip (4 um by 0.38 um) to the output it
+loads. The schematic carries that strip, so the bandwidth fell by 4.6 %.
+The 4 um pair fingers also raised each stage's gain by about 3 %.
+
+B. The correction pair's drains moved behind cascodes with their gates at
+vdd, which leaves 8 um of drain on the input stage's outputs. This raised
+the bandwidth by 2.3 %. The correction pair keeps 0.14 to 0.17 V of V_DS,
+near the edge of saturation at slow_hot, and the correction range row
+covers it.
+
+C. The headroom loop now holds the replica's tail node at 7 % of vdd
+instead of 10.5 %, and every tail leg, its switch, the correction tails
+and the bias's tail diode and steal devices are twice as wide. The swing
+this frees at the slow corners pays for lower loads. With the legs near
+the edge of saturation, each stage's current followed its own tail V_DS,
+and the input stage, whose input common mode sits higher, carried too
+much: gain stage 1's tail fell to 0.054 V and the stages alternated
+between 0.054 and 0.113 V at slow_cold (replica bench). The input stage's
+legs at three quarters of the chain's width even this out (0.080 to
+0.084 V at slow_cold, 0.100 to 0.102 V at slow_hot).
+
+The loads were then lowered as far as the gain allows where ss
+transistors meet bcs passives at 85 C, whose fast-mode gain is a row of
+the project's own (gain_fast_crossing, 24.5 dB at 4.6 kohm.um on the
+schematic front, ac bench at that crossing). With the extracted front and
+the wire estimates that the drawing showed (note 20), the chain reaches
+2.92 GHz at slow_hot and 2.93 GHz at slow_cold. Of the 3 % still missing,
+Magic's reading of the dummies' junctions takes all (note 19): with the
+junctions as drawn the same chain reaches 3.02 GHz at both slow corners
+(``make dummy-check``). bw_fast therefore stays in signoff/pending with
+these attempts. Fast-mode power at typ rose from 19.5 to 21.3 mW (eye
+bench, the run of the schematic chain with 4.8 kohm.um loads).
+
+15. Replica loop without gain at slow_cold
+==========================================
+
+With the tail legs twice as wide, the tail diode's feed of 14 times the
+reference was just enough at slow_cold in fast mode: neither steal
+device conducted, the replica loop had -27 dB of gain at 1 Hz and its
+phase margin could not be measured (loop_replica bench, slow_cold, fast
+mode, the spec run of the commit with the wider legs). The clamp and the
+headroom limits also lie within 4 % of each other there, since the
+headroom now allows 0.48 V of swing and the clamp 0.50 V at 1.08 V. The
+feed is now 16 times the reference, which leaves the headroom loop 2 to
+3 dB of gain at that corner. A narrower tail diode was tried first and
+left the clamp loop 29 to 44 degrees of margin at typ and fast_cold. The
+larger feed took the clamp loop at fast_cold in low-power mode to 60.7
+degrees, so its capacitor grew from 40 x 40 um to 46 x 46 um: 66.5 degrees
+there (loop_replica bench). 18 times the reference with a 50 x 50 um
+capacitor gave more loop gain at slow_cold (7.4 dB) but slowed the
+hand-over after a mode change to 197 ns, and was not kept.
+
+16. Bias hand-over after a mode change
+======================================
+
+At slow_cold the headroom loop binds in fast mode and the clamp in
+low-power mode, so a mode change hands the steal from one OTA to the
+other. The idle OTA had integrated its output to the rail, and after the
+change both loops shared the steal with only a few millivolts of error,
+so the idle output crawled 0.3 to 0.4 V onto its capacitor: vtail was
+2.3 % off at ready and settled only after 274 ns (mode_settle bench,
+slow_cold, fast to low-power). More slew at the same unity-gain frequency
+would not help, since the error driving the OTAs is small. Each OTA output
+is now held by a source follower just short of its steal path's
+threshold, whose gate is set by a diode stack that copies the steal path
+and is fed with about 1 uA from the reference. vtail now settles within
+1 % in 159 ns and is 0.55 % off at ready (mode_settle bench, slow_cold,
+with note 15's sizes). Gain stage 1's tail node still moves for 0.3 to
+1.2 us after ready, driven by the offset integrator's common mode
+(note 18).
+
+17. Start-up bench blind to a missing start-up leg
+==================================================
+
+A 1 us supply ramp woke the reference through its capacitive coupling
+even with the start-up leg removed (startup bench on a copy without it,
+typ: 1.05 us), so the row could not tell the two apart. The bench now
+also starts from the zero-current state (the reference's gates held at
+their dead levels by .ic with the supply at full) and from a 100 us ramp,
+and reports the worst case. Without the leg the dead state stays dead at
+slow_cold and fast_cold and takes 14.1 us at typ (startup bench on a
+patched copy). Leakage starts it in 5.5 us at slow_hot, so the fault is
+caught at the other corners. The 100 us ramp first ran with a 100 ns
+internal step, which stopped with "timestep too small" on the patched copy
+at slow_cold, a crash rather than a catch; the step is now 20 ns.
+
+19. Magic misreads the dummies' junctions
+=========================================
+
+Each C_N dummy has its drain and source on one net. Magic writes such a
+device with a single terminal area: the first one on a net gets the whole
+net's diffusion and metal as its source junction, and every later one
+as=0, which makes the kit's model recompute both junctions from its
+defaults (build/extracted/remlim_front.spice after ``signoff extract``).
+in_p then carries about 20 um2 of junction where 10.6 um2 is drawn. No
+drawing avoids it, because it follows from the tied diffusion itself. The
+extraction's own figures are kept for sign-off, and bw_fast is pending
+with a reason that starts with "tool:". ``make dummy-check`` stands in: it
+gives each tied-diffusion device its drain side's extracted figures on
+the source side too (layout/dummy_junctions.py, which fails unless it
+finds the 16 such devices drawn) and runs the ac bench at both slow
+corners on that netlist. The drawn junctions are worth 3 % of bandwidth
+(note 14).
+
+20. Wire estimates below the drawn interstage node
+==================================================
+
+The first cut estimated 8 fF of wiring on every stage output. In the
+drawn front the interstage node (input stage drains to gain stage 1's
+gates) extracts at 9.9 fF (in_p) and 11.2 fF (in_n), of which 3.3 fF is
+drain-to-tail coupling inside the kit's transistor cells and 0.8 fF lies
+between the two sides. The first draft had 3.0 fF between the sides,
+and separating the gate straps and drain buses brought it to 0.8 fF.
+Gain stage 1's outputs extract at 5.4 and 5.7 fF up to the cell's pins.
+The other stages' estimates are now 10 fF a node, and the route from the
+front's pins to gain stage 2 is estimated at 5 fF a side in the top level.
+With the extracted front and 4.8 kohm.um loads the chain fell from 2.90
+to 2.83 GHz at the slow corners when the estimates rose from 8 to 10 fF
+(ac bench, slow_cold and slow_hot).

@@ -89,7 +89,13 @@ part is not built yet.
      - medium
      - Budgeted. The stage bench measures the stage with C_N, without the
        dummy and with 0.7 and 1.3 times C_N.
-     - covered: gain_stage bench, peaking
+     - open, as the review foresaw: one stage driving the next reaches
+       9.95 GHz with its dummies, 10.67 GHz with every dummy removed and
+       12.40 GHz with only its own removed (gain_stage bench, typ,
+       schematic; 8.76, 9.44 and 10.93 GHz at slow_cold), so the drawn
+       dummies cost 7 % a stage. C_N at 0.7 and 1.3 times gives 10.17 and
+       9.73 GHz with no peaking above 0.001 dB in the stage. The chain's
+       peaking row covers the far side.
    * - R10
      - Switching only the loads to low-power mode asks 2.4 mA through
        520 ohm, and the stages collapse.
@@ -147,11 +153,9 @@ table keeps those that held for the plan, with what covers them now.
      - high
      - The startup bench settles against the conducting operating point at
        full supply (vtail and the reference's gate) and reports the whole
-       run, 20 us, when either ends outside 1 %. No run with a dead
-       reference was made: with the start-up device removed, the supply
-       ramp still started the reference (startup bench on a copy without
-       the device, typ, schematic: 1.05 us).
-     - startup row
+       run, 20 us, when either ends outside 1 %. It now also starts from
+       the zero-current state and from a 100 us ramp (finding C2 below).
+     - startup row; fault startup_leg_missing
    * - S3
      - ready can rise microseconds before the bias has settled, so the
        boosted acquisition is spent on a chain without current.
@@ -166,4 +170,146 @@ table keeps those that held for the plan, with what covers them now.
      - high
      - The extracted front, from the scripted layout, replaces the schematic
        front in every binding chain bench; a missing netlist fails the run.
-     - waits: the front's layout is not built
+     - every chain bench of signoff/remlim.toml and the crossing rows
+       simulate the extracted front (its layout key); bw_fast is open
+
+3. Review of the first cut
+==========================
+
+The first cut's netlists were read and its block benches rerun one corner
+at a time (schematic). Each case below was then repaired and has the run
+named beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - bw_fast is 2.77 GHz at slow_cold and 2.78 GHz at slow_hot. The
+       dummies as drawn in the schematic cost 4 to 5 % a stage, and the
+       input stage's output carried the 32 um correction pair's drains.
+     - high
+     - Three levers, priced in the budget model and then in transistors
+       (design note 14): one finger plan for pair and dummy with the
+       dummy's real strip, the correction through a cascode, and a lower
+       tail V_DS paying for lower loads.
+     - open: bw_fast, 2.92 GHz at slow_hot and slow_cold with the extracted
+       front and 3.02 GHz with its dummies' junctions as drawn
+       (``make dummy-check``); gain_stage bench (finding R9)
+   * - C2
+     - The startup row passed with the start-up device removed, because
+       the 1 us ramp kicked the reference awake.
+     - high
+     - The startup bench also starts from the zero-current state (.ic at
+       full supply) and from a 100 us ramp, both modes, worst case as its
+       figure. Removing the start-up leg is the planted fault
+       startup_leg_missing.
+     - startup row; fault startup_leg_missing (14.1 us at typ and never
+       started at slow_cold and fast_cold from the dead state, startup
+       bench on a patched copy)
+   * - C3
+     - R9 was marked covered while its bench showed the dummies costing
+       bandwidth.
+     - medium
+     - R9 now gives the gain_stage bench's figures.
+     - this table
+   * - C4
+     - The offset row was met at 1.95 of 2 mV, within the spread of a
+       3 sigma from 50 samples.
+     - medium
+     - OFFSET_FIX
+     - OFFSET_COVER
+   * - C5
+     - f_low, a stretch row, is 2.22 MHz at fast_cold.
+     - low
+     - Left listed; no repair above moved it far.
+     - f_low (stretch), printed by every run
+   * - C6
+     - After a mode change at slow_cold the bias settled only after 400 to
+       990 ns, far beyond the 4 + 16 cycles before ready, because the idle
+       loop's OTA slewed from its rail onto 2.4 pF.
+     - medium
+     - Each OTA output is held by a follower just short of its steal
+       path's threshold (finding B1 below). vtail now settles within 1 %
+       in 123 to 159 ns at slow_cold and is within 0.6 % at ready.
+     - mode_settle bench (both directions, every corner and crossing);
+       acquire row from a mode change in each direction
+   * - C7
+     - Drawing the front drops its 8 fF output estimate, leaving the route
+       to gain stage 2 in no netlist, and LVS would not see a dummy drawn
+       in other fingers than the schematic.
+     - medium
+     - The route is estimated at the top level (5 fF a side, the rest of a
+       drawn interstage node), the other stages' estimates follow the
+       drawn node (10 fF), and the front's bench prints C_N/C_gd of the
+       extracted netlist. The wrong-input dummy is the layout fault.
+     - front_cn bench (0.72 to 0.77 extracted, 0.66 to 0.73 schematic);
+       fault front_dummy_wrong_input (lvs)
+
+4. Review of the bandwidth and bias changes
+===========================================
+
+The changes of the first cut's repair were each given, with the
+specification only, to one reviewer with no part in them, who reported
+faults shown by concrete cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - At 7 % of vdd the tail legs sit at the edge of saturation whatever
+       their width, so a stage whose tail has more V_DS than the replica's
+       carries more current, and the replica no longer sets every stage.
+     - medium
+     - The input stage, whose input common mode sits higher, has legs at
+       three quarters of the chain's width. Every later stage's tail is
+       within 4 mV of the replica's at slow_cold and slow_hot.
+     - replica bench (tail V_DS and common-mode error of every stage, at
+       every corner and crossing); gain rows and gain_fast_crossing
+   * - P2
+     - The schematic's margin on bw_fast is a few percent, which extraction
+       and wiring can take.
+     - medium
+     - The wire estimates of the stages outside the front follow the drawn
+       interstage node. No margin was found beyond what the crossing's
+       gain allows.
+     - bw_fast with the extracted front (open)
+   * - P3
+     - The cascode's drain is nearer 8 fF than 5 fF, and the correction
+       pair keeps only 0.14 to 0.17 V of V_DS.
+     - low
+     - Drawn with two fingers; the correction range is a row.
+     - correction_range row; front_cn bench; offset_loop_pm
+   * - P4
+     - The kit's model recomputes every junction figure when as is zero.
+     - low
+     - Every MOSFET in the schematic gives ad and as. The same trap is why
+       Magic's extraction misreads the dummies (design note 19).
+     - make dummy-check
+   * - B1
+     - With the headroom follower, the idle output sits 0.1 to 0.16 V
+       below the steal level, so the hand-over from low-power to fast mode
+       still slews.
+     - medium
+     - Measured in both directions: vtail within 1 % in 40 ns or less from
+       low-power to fast mode at every corner.
+     - mode_settle bench in both modes at every corner and crossing;
+       acquire row
+   * - B2
+     - The idle steal was measured only at slow_cold, and is larger at
+       ff and 85 C.
+     - low
+     - The crossing runs print the replica's operating point at ff and
+       85 C with 1.08 V; the gain there stays above 25 dB.
+     - replica bench at fast_hot_low (make crossings); gain_fast_crossing
