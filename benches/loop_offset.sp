@@ -25,6 +25,8 @@ xbias   vdd 0 vtail nbias rout rtail remlim_bias
 xrep    vdd 0 vtail fast rout rtail remlim_replica
 
 xfront  vdd 0 inp inn s1p s1n corp_f corn_f vtail nbias fast remlim_front
+cw1p    s1p 0 5f
+cw1n    s1n 0 5f
 xgain2  vdd 0 s1p s1n s2p s2n vtail fast remlim_gain w=24
 xgain3  vdd 0 s2p s2n s3p s3n vtail fast remlim_gain w=24
 xgain4  vdd 0 s3p s3n s4p s4n vtail fast remlim_gain w=24

@@ -40,11 +40,13 @@ set gain_mid = "$&gain_mid"
 
 * Correction range and DC loop gain: an offset added at the pins, in 5 mV
 * steps of the open source (2.5 mV at the pins). The residual is the output
-* difference over the mid-band gain. The range is the largest added offset,
-* each way, before the residual has moved 1 mV from its value with nothing
-* added: it is the range left beyond this sample's own offset. The loop's
-* DC gain is the added offset over the residual's change across the centre,
-* less one.
+* difference over the mid-band gain. The range is the added offset, each
+* way, at which the residual has moved 1 mV from its value with nothing
+* added: it is the range left beyond this sample's own offset. The crossing
+* is interpolated between sweep points, because the last point inside 1 mV
+* falls short of it by up to a whole step. A range that reaches the sweep's
+* end is given as the end. The loop's DC gain is the added offset over the
+* residual's change across the centre, less one.
 dc vsp -0.1 0.1 0.005
 let vpin = v(inp)-v(inn)
 let vres = (v(outp)-v(outn))/$gain_mid
@@ -58,6 +60,11 @@ while k < n-1
   let k = k + 1
 end
 let range_pos_mv = vpin[k]*1000
+if k < n-1
+  let inside = abs(vres[k] - vres[mid])
+  let outside = abs(vres[k+1] - vres[mid])
+  let range_pos_mv = (vpin[k] + (vpin[k+1] - vpin[k])*(1e-3 - inside)/(outside - inside))*1000
+end
 let k = mid
 while k > 0
   if abs(vres[k-1] - vres[mid]) > 1e-3
@@ -66,6 +73,11 @@ while k > 0
   let k = k - 1
 end
 let range_neg_mv = -vpin[k]*1000
+if k > 0
+  let inside = abs(vres[k] - vres[mid])
+  let outside = abs(vres[k-1] - vres[mid])
+  let range_neg_mv = -(vpin[k] + (vpin[k-1] - vpin[k])*(1e-3 - inside)/(outside - inside))*1000
+end
 let corr_range_mv = range_pos_mv
 if range_neg_mv < range_pos_mv
   let corr_range_mv = range_neg_mv

@@ -2,17 +2,17 @@
 * remlim_offset.spice       offset loop: gm-C integrator into cap_cmim
 * ============================================================================
 *
-* senp/senn sense the buffer outputs through rhigh; corp/corn drive the
-* correction pair of remlim_front. The integrator is non-inverting from
-* (senp - senn) to (corp - corn): the pair's drains are crossed. Outputs sit
-* at 0.70 V (the correction pair's centre) with +-0.59 V of differential
-* range.
+* senp/senn sense the buffer outputs through a resistor ladder; corp/corn
+* drive the correction pair of remlim_front. The integrator is non-inverting
+* from (senp - senn) to (corp - corn): the pair's drains are crossed.
+* Outputs sit near 0.70 V (the correction pair's centre) with +-0.68 V of
+* differential range.
 *
 * Figures of the offset_cell bench at typ (schematic), gm as 2 di/dv:
-*   fast mode       gm 4.0 uS, DC gain 33, R_out 8.2 Mohm, 11 uA
-*   low-power mode  gm 0.81 uS, DC gain 34, R_out 42 Mohm, 8.3 uA
-*   acq, fast mode  gm 32 uS (8x), 31 uA while acq is high
-*   acq, low-power  gm 14 uS (17x), 14 uA while acq is high
+*   fast mode       gm 3.4 uS, DC gain 38, R_out 11 Mohm, 11 uA
+*   low-power mode  gm 0.69 uS, DC gain 38, R_out 56 Mohm, 8.3 uA
+*   acq, fast mode  gm 31 uS (9x), 31 uA while acq is high
+*   acq, low-power  gm 14 uS (20x), 14 uA while acq is high
 * plus 3.1 uA drawn from each sense pin by the level shift. All currents are
 * copies of one unit, 0.32 uA at typ, so gm, R_out and the common mode
 * follow the beta multiplier.
@@ -54,26 +54,40 @@ xrnref  ns_ref vss vss rppd w=0.5u l=96u
 * ----------------------------------------------------------------------------
 * Input attenuator, also the isolation from the buffer outputs
 * ----------------------------------------------------------------------------
-* A ladder of rhigh (about 3.3 kohm/um at 0.5 um): series 33 kohm to the
-* acquisition taps q, 2 x 15 kohm across them, series 46 kohm to the main
-* taps m, 2 x 25 kohm across those. The shunts' centres are differential
-* grounds, so only the difference is divided: by 0.27 at q and 0.097 at m.
+* A ladder: series 33 kohm to the acquisition taps q, 2 x 14 kohm across
+* them, series 59 kohm to the main taps m, 2 x 32 kohm across those. The
+* shunts' centres are differential grounds, so only the difference is
+* divided: by 0.27 at q and 0.097 at m.
 * Dividing the input, not degenerating the pair, sets the small gm: a
 * degenerated pair's gm rises again above its source node's pole, and a
 * long-channel pair's drain transcapacitance fed the input through to the
 * capacitors above about 1 MHz, inside the loop.
+* The series arms also carry the level-shift current, so any mismatch
+* between the two sides is an input offset of the integrator. With every
+* arm in rhigh the ladder gave two thirds of the offset's variance at the
+* pins. The second arm and the main shunt are therefore rppd, which matches
+* about seven times better than rhigh of the same value (0.35 % against
+* 2.5 % sigma at 33 kohm). The first arm and the q shunt stay rhigh
+* (3.3 kohm/um at 0.5 um), because an rppd first arm hangs 2.6 fF more on
+* each buffer output.
 xr1p senp qp vss rhigh w=0.5u l=10u
 xr1n senn qn vss rhigh w=0.5u l=10u
-xr3p qp   qc vss rhigh w=0.5u l=4.5u
-xr3n qn   qc vss rhigh w=0.5u l=4.5u
-xr2p qp   mp vss rhigh w=0.5u l=14u
-xr2n qn   mn vss rhigh w=0.5u l=14u
-xr4p mp   mc vss rhigh w=0.5u l=7.6u
-xr4n mn   mc vss rhigh w=0.5u l=7.6u
+xr3p qp   qc vss rhigh w=0.5u l=4.29u
+xr3n qn   qc vss rhigh w=0.5u l=4.29u
+xr2p qp   mp vss rppd  w=0.5u l=115.7u
+xr2n qn   mn vss rppd  w=0.5u l=115.7u
+xr4p mp   mc vss rppd  w=0.5u l=63.05u
+xr4n mn   mc vss rppd  w=0.5u l=63.05u
 * the sink on the shunt's centre draws 16 units through both series arms,
-* which shifts the q taps' common mode 0.10 V and the main taps' 0.25 V
-* below the outputs' (offset_cell bench operating point, typ) and leaves
-* the difference alone
+* which shifts the q taps' common mode 0.10 V and the main taps' 0.27 V
+* below the outputs' (offset bench operating point, typ) and leaves the
+* difference alone. The unit current falls at cold, and the rppd arm does
+* not rise to make up for it as rhigh did. The second arm and the main
+* shunt are therefore 1.3 times the values that matched the rhigh ladder
+* at typ, which gives the main pair 0.13 V of V_DS at slow_cold instead of
+* 0.10 V. At 0.10 V the common mode sagged further through an acquisition
+* after a mode change, and the offset left at ready grew from 0.2 to
+* 1.2 mV (acquire bench).
 xsmc mc vdd mcs vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmmc mcs ntail ns_mc vss sg13_lv_nmos w=128u l=2u ng=16 ad=24.32p as=26.72p pd=134.08u ps=150.68u
 xrmc ns_mc vss vss rppd w=0.5u l=6u
@@ -81,11 +95,16 @@ xrmc ns_mc vss vss rppd w=0.5u l=6u
 * ----------------------------------------------------------------------------
 * Main pair: half A always, half B in fast mode
 * ----------------------------------------------------------------------------
-* Half A: W/L 2/2, one unit a side, weak inversion, gm/C_dg far above the
-* loop. With the divider it gives low-power mode's gm, where the chain
-* gains about five times more than in fast mode.
-xmap dn mp sa vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xman dp mn sa vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* Half A: W/L 2/4, one unit a side, near weak inversion. With the divider
+* it gives low-power mode's gm, where the chain gains about five times more
+* than in fast mode.
+* The pairs set most of the offset left at the pins (about 85 % of its
+* variance at L = 2 um). L = 4 um halves their share and lowers gm 14 %,
+* which lowers f_low. Their larger gates add phase lag near 10 MHz, which
+* raises the closed loop's bump above f_low from 0.29 to 0.52 dB at
+* slow_cold in fast mode (ac bench).
+xmap dn mp sa vss sg13_lv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xman dp mn sa vss sg13_lv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * always-on switch, a copy of half B's; two units of tail, drawn as fingers
 * of the unit's 8 um: the units run in weak inversion, where the threshold's
 * width dependence would skew any other ratio
@@ -93,7 +112,7 @@ xswa sa vdd ta vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmta ta ntail ns_ta vss sg13_lv_nmos w=16u l=2u ng=2 ad=3.04p as=5.44p pd=17.52u ps=32.68u
 xrta ns_ta vss vss rppd w=0.5u l=48u
 * cascodes shared by both halves, gates on the centre of the q shunt,
-* 0.14 V above the pair's gates, so the pair's V_DS (0.14 V at typ) follows
+* 0.17 V above the pair's gates, so the pair's V_DS (0.18 V at typ) follows
 * the level shift. They raise R_out by their own gain.
 xkcn corn qc dn vss sg13_lv_nmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 xkcp corp qc dp vss sg13_lv_nmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
@@ -114,8 +133,8 @@ xgbp  gbp fast_b mp  vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps
 xgbpo gbp fast_b vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xgbn  gbn fast_b mn  vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xgbno gbn fast_b vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmbp dn gbp sb vss sg13_lv_nmos w=8u l=2u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
-xmbn dp gbn sb vss sg13_lv_nmos w=8u l=2u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
+xmbp dn gbp sb vss sg13_lv_nmos w=8u l=4u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
+xmbn dp gbn sb vss sg13_lv_nmos w=8u l=4u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
 xswb sb fast tb vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmtb tb ntail ns_tb vss sg13_lv_nmos w=64u l=2u ng=8 ad=12.16p as=14.56p pd=67.04u ps=83.64u
 xrtb ns_tb vss vss rppd w=0.5u l=12u
