@@ -30,11 +30,12 @@ xs3  su   ng   vss  vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u
 xc1  nbias pg  vdd  vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xnb  nbias nbias vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
-* most tail current the chain may take: 16 times the reference, so that the
+* most tail current the chain may take: 20 times the reference, so that the
 * cold corner, where the reference is weakest, still reaches the headroom
-* limit; at 14 times neither loop stole at slow_cold in fast mode and the
-* replica loop had no gain (loop_replica bench)
-xc3  vtail pg  vdd  vdd sg13_lv_pmos w=64u l=1u ng=4 ad=12.2p as=18.2p pd=36.8u ps=55.5u
+* limit. At slow_cold in fast mode the headroom and clamp limits lie within
+* 4 % of each other, and at 14, 16 and 24 times neither loop stole there,
+* which left the replica loop without gain (loop_replica bench)
+xc3  vtail pg  vdd  vdd sg13_lv_pmos w=80u l=1u ng=4 ad=15.2p as=22.8p pd=44.8u ps=67.4u
 
 * OTA tails, 10 uA each: little gm, so that with the 2.4 pF on each OTA
 * output the loops cross unity at 0.3 to 22 MHz, below the vtail node's pole
@@ -98,10 +99,11 @@ xkb  cout vclamp ct  vss sg13_lv_nmos w=8u l=0.5u ng=4 ad=1.52p as=2.12p pd=9.52
 * triode
 xkc  cd   cd     vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
 xkd  cout cd     vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
-* dominant pole of the clamp loop, larger than the headroom loop's: at
-* 40 x 40 um the clamp loop kept only 60.7 degrees at fast_cold in
-* low-power mode (loop_replica bench)
-xck  cout vss cap_cmim w=46u l=46u
+* dominant pole of the clamp loop, larger than the headroom loop's, since
+* the clamp steals most at fast_cold: at 40 x 40 um and a feed of 16 times
+* the reference it kept only 60.7 degrees there in low-power mode
+* (loop_replica bench)
+xck  cout vss cap_cmim w=52u l=52u
 * wide, so that the steal it needs leaves cout (0.69 V at typ) above the
 * pair's sources
 xke  cm   cout   vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 ad=3.04p as=4.24p pd=19.04u ps=28.4u
