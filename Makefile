@@ -52,8 +52,12 @@ crossings: layout
 # ----------------------------------------------------------------------------
 
 .PHONY: layout
+# The kit's PCell library writes preprocessed modules into the temporary
+# folder, so each tree gets its own to let two layout runs overlap.
 layout:
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/remlim_front.py \
+	mkdir -p build/layout/tmp
+	TMPDIR=$(CURDIR)/build/layout/tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
+	  klayout -zz -r layout/remlim_front.py \
 	  -rd out=build/layout/remlim_front.gds -rd png=doc/plots/layout_front.png
 
 # ----------------------------------------------------------------------------

@@ -2,12 +2,15 @@
 REMLIM design notes
 =====================
 
-Each note records a design failure met while building the schematic chain,
-its cause and its fix. Every figure is from the schematic (no layout is
-extracted yet) at the corner named. A bench name means that bench in
-benches/, run alone with ``signoff sim``; "the CI run" means ``signoff run``
-as ``.ci/run`` ran it on the commit that closed the first cut; "scratch
-deck" means an ngspice deck made for the diagnosis and not kept.
+Each note records a design failure met while building the chain, its
+cause and its fix, at the corner named. Notes 1 to 13 are from the
+schematic chain of the first cut, where "the CI run" means ``signoff run``
+as ``.ci/run`` ran it on the commit that closed the first cut. From note 14
+on, each figure says whether the front was schematic or extracted, and
+"the CI run" means the clean-clone run of the final commit, with the
+extracted front. A bench name means that bench in benches/, run alone with
+``signoff sim``; "scratch deck" means an ngspice deck made for the
+diagnosis and not kept.
 
 Stage count, current density and taper
 ======================================
@@ -268,8 +271,8 @@ the wire estimates that the drawing showed (note 20), the chain reaches
 Magic's reading of the dummies' junctions takes all (note 19): with the
 junctions as drawn the same chain reaches 3.02 GHz at both slow corners
 (``make dummy-check``). bw_fast therefore stays in signoff/pending with
-these attempts. Fast-mode power at typ rose from 19.5 to 21.3 mW (eye
-bench, the run of the schematic chain with 4.8 kohm.um loads).
+these attempts. Fast-mode power at typ rose from 19.5 to 22.5 mW (eye
+bench, the CI run), against 24 mW.
 
 15. Replica loop without gain at slow_cold
 ==========================================
@@ -278,17 +281,20 @@ With the tail legs twice as wide, the tail diode's feed of 14 times the
 reference was just enough at slow_cold in fast mode: neither steal
 device conducted, the replica loop had -27 dB of gain at 1 Hz and its
 phase margin could not be measured (loop_replica bench, slow_cold, fast
-mode, the spec run of the commit with the wider legs). The clamp and the
-headroom limits also lie within 4 % of each other there, since the
-headroom now allows 0.48 V of swing and the clamp 0.50 V at 1.08 V. The
-feed is now 16 times the reference, which leaves the headroom loop 2 to
-3 dB of gain at that corner. A narrower tail diode was tried first and
-left the clamp loop 29 to 44 degrees of margin at typ and fast_cold. The
-larger feed took the clamp loop at fast_cold in low-power mode to 60.7
-degrees, so its capacitor grew from 40 x 40 um to 46 x 46 um: 66.5 degrees
-there (loop_replica bench). 18 times the reference with a 50 x 50 um
-capacitor gave more loop gain at slow_cold (7.4 dB) but slowed the
-hand-over after a mode change to 197 ns, and was not kept.
+mode). The headroom and clamp limits also lie within 4 % of each other
+there, since the headroom now allows 0.48 V of swing and the clamp
+0.50 V at 1.08 V, so both loops hand over near that corner. A feed of 16
+times the reference gave 2 to 3 dB of loop gain there with 4.8 kohm.um
+loads and -3.1 dB with the final 4.6 kohm.um (the first CI run of the
+final loads, which failed on this row), and 24 times again left neither
+loop stealing. The feed is now 20 times the reference, with 4.6 dB of
+loop gain at slow_cold in fast mode and 126 degrees of margin. The larger
+feed makes the clamp steal more at fast_cold, so its capacitor grew from
+40 x 40 um to 52 x 52 um: the least margin is now 70.4 degrees (fast_cold,
+low-power mode, the CI run). A narrower tail diode was tried first and
+left the clamp loop 29 to 44 degrees at typ and fast_cold. The slow_cold
+loop gain is small, and the row has no other margin against a change of
+the loads.
 
 16. Bias hand-over after a mode change
 ======================================
@@ -303,9 +309,14 @@ slow_cold, fast to low-power). More slew at the same unity-gain frequency
 would not help, since the error driving the OTAs is small. Each OTA output
 is now held by a source follower just short of its steal path's
 threshold, whose gate is set by a diode stack that copies the steal path
-and is fed with about 1 uA from the reference. vtail now settles within
-1 % in 159 ns and is 0.55 % off at ready (mode_settle bench, slow_cold,
-with note 15's sizes). Gain stage 1's tail node still moves for 0.3 to
+and is fed with about 1 uA from the reference. With the feed of 16 times
+the reference vtail then settled within 1 % in 123 ns. With the final
+feed of 20 times and the larger clamp capacitor (note 15) it settles in
+230 ns and is 1.3 % off when ready rises 200 ns after the change
+(mode_settle bench, slow_cold, fast to low-power mode, ``make
+crossings``); from low-power to fast mode it settles in 52 ns. The
+acquire row, judged at ready and after the bias settles, is met, and the
+logic's wait after a mode change must cover the 230 ns (signoff/pending). Gain stage 1's tail node still moves for 0.3 to
 1.2 us after ready, driven by the offset integrator's common mode
 (note 18).
 
@@ -323,6 +334,29 @@ patched copy). Leakage starts it in 5.5 us at slow_hot, so the fault is
 caught at the other corners. The 100 us ramp first ran with a 100 ns
 internal step, which stopped with "timestep too small" on the patched copy
 at slow_cold, a crash rather than a catch; the step is now 20 ns.
+
+18. Offset row with little margin
+================================
+
+The locked offset row was met at 1.95 of 2 mV (mean plus 3 sigma, 50
+samples at typ), within the spread of such an estimate. The offset left
+at the pins is the integrator's own, divided by the chain's gain ahead of
+the sense point: the front's input pair and gain stage 1 are inside the
+loop and cancelled. In the integrator, the rhigh ladder's series arms
+carry the level-shift current, so a mismatch between its two sides is an
+input offset, and with every arm in rhigh the ladder gave two thirds of
+the variance at the pins. The second arm and the main shunt are now rppd,
+which matches about seven times better at the same value. Because the
+unit current falls at cold and rppd does not rise to make up for it as
+rhigh did, those arms are 1.3 times the values that matched at typ: at the
+first values the main pair kept 0.10 V of V_DS at slow_cold, and the
+residual after a mode change grew from 0.2 to 1.2 mV (acquire bench). The
+integrator's pairs then set about 85 % of the variance, and their length
+went from 2 to 4 um, which halves their share and lowers gm by 14 %. The
+offset row is now -0.78 to +0.81 mV at typ and -1.26 to +1.32 mV at
+slow_hot (the CI run of the final commit, extracted front). The range
+measure of the offset bench now interpolates the 1 mV crossing between
+sweep points; it had read up to a whole 2.5 mV step short.
 
 19. Magic misreads the dummies' junctions
 =========================================

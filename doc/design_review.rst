@@ -235,8 +235,10 @@ named beside it.
        loop's OTA slewed from its rail onto 2.4 pF.
      - medium
      - Each OTA output is held by a follower just short of its steal
-       path's threshold (finding B1 below). vtail now settles within 1 %
-       in 123 to 159 ns at slow_cold and is within 0.6 % at ready.
+       path's threshold (findings B1 and B2 below). vtail now settles
+       within 1 % in 230 ns at slow_cold (fast to low-power mode, 1.3 %
+       off at ready) and in 52 ns the other way; the logic's wait after a
+       mode change is sized from that.
      - mode_settle bench (both directions, every corner and crossing);
        acquire row from a mode change in each direction
    * - C7
@@ -302,8 +304,8 @@ faults shown by concrete cases.
        below the steal level, so the hand-over from low-power to fast mode
        still slews.
      - medium
-     - Measured in both directions: vtail within 1 % in 40 ns or less from
-       low-power to fast mode at every corner.
+     - Measured in both directions: from low-power to fast mode vtail is
+       within 1 % in 52 ns at slow_cold, less elsewhere.
      - mode_settle bench in both modes at every corner and crossing;
        acquire row
    * - B2
