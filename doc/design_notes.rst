@@ -391,3 +391,39 @@ front's pins to gain stage 2 is estimated at 5 fF a side in the top level.
 With the extracted front and 4.8 kohm.um loads the chain fell from 2.90
 to 2.83 GHz at the slow corners when the estimates rose from 8 to 10 fF
 (ac bench, slow_cold and slow_hot).
+
+21. Crossings
+=============
+
+``make crossings`` ran each block's shortest bench in both modes at
+slow_cold and at the crossings of signoff/remlim_crossings.toml, with the
+extracted front, once on the final commit. Every block worked at every
+crossing: the bias started from the dead state within 1.12 us, the
+replica loops closed, the offset integrator kept a DC gain of 21 to 49 in
+fast mode, and no tail fell to zero under a 1 Vppd overdrive. The figures
+that matter most are below (fast mode unless noted).
+
+============= ======== ======== ======= =================== =============
+crossing      gain dB  bw GHz   low-    vtail settle after  gain stage 1
+                                power   a mode change, ns   tail V_DS at
+                                GHz     (to fast, to low)   overdrive, V
+============= ======== ======== ======= =================== =============
+slow_cold     33.5     2.93     1.52    52, 230             0.075
+ss_bcs_hot    24.0     3.25     1.84    140, 108            0.046
+ss_bcs_cold   30.5     3.26     1.76    277, 261            0.065
+ff_wcs_hot    30.2     3.40     1.61    17, 14              0.343
+ff_wcs_cold   37.5     3.36     1.53    21, 20              0.310
+fast_hot_low  25.6     3.60     1.85    21, 16              0.148
+============= ======== ======== ======= =================== =============
+
+Three cases are close to a limit and are kept. The fast-mode gain where
+ss transistors meet bcs passives at 85 C is 24.01 dB, with almost no
+margin; it is the row gain_fast_crossing, and it bounds how far the loads
+can fall for bandwidth (note 14). At that crossing the input stage's
+output common mode sits 97 mV below the replica's, because its legs were
+set for the wcs resistors, and gain stage 1's tail keeps only 46 mV under
+overdrive; the chain still limits cleanly (overdrive bench). After a mode
+change where ss meets bcs at -40 C, vtail settles in up to 277 ns and is
+1.8 % off when ready rises 200 ns after the change, so the wait that
+remlim_ctrl must keep after a mode change is sized from that case
+(signoff/pending).

@@ -1,4 +1,4 @@
-"""Datasheet plots of the schematic chain at the typical corner.
+"""Datasheet plots of the chain, extracted front, at the typical corner.
 
 Reads the records that `make chain` leaves (signoff sim ... --out build/sim):
 the AC responses of both modes and the 6 Gb/s eye record, and writes
@@ -47,7 +47,7 @@ def ac_plot(sim, out):
     ax.set_ylim(0, 55)
     ax.set_xlabel("frequency (Hz)")
     ax.set_ylabel("differential gain (dB)")
-    ax.set_title("REMLIM schematic chain, typ, offset loop closed (ac bench)")
+    ax.set_title("REMLIM chain, extracted front, typ, offset loop closed (ac bench)")
     ax.grid(True, which="both", alpha=0.3)
     ax.legend(loc="lower center")
     fig.tight_layout()
