@@ -72,7 +72,7 @@ The bandwidth row misses because Magic gives the C_N dummies, whose drain and so
 net, wrong junctions (design note 19). `make dummy-check` runs the same chain with the dummies'
 junctions as drawn and gives 3.02 GHz at slow_hot and slow_cold. Both planted faults are caught:
 `startup_leg_missing` by the startup row and `front_dummy_wrong_input` by LVS. The whole CI run took
-12 min 7 s of wall time on an 8-core machine.
+10 min 10 s of wall time on an 8-core machine (12 min 7 s in the run that made the figures above).
 
 The drawn front (`make layout`, 42.2 x 65.0 um) is shown below; the plots from `make plots` are
 the chain at typ with the extracted front: `doc/plots/ac_typ.png` (gain against frequency, both
