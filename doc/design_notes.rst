@@ -317,8 +317,9 @@ feed of 20 times and the larger clamp capacitor (note 15) it settles in
 crossings``); from low-power to fast mode it settles in 52 ns. The
 acquire row, judged at ready and after the bias settles, is met, and the
 logic's wait after a mode change must cover the 230 ns (signoff/pending). Gain stage 1's tail node still moves for 0.3 to
-1.2 us after ready, driven by the offset integrator's common mode
-(note 18).
+1.2 us after ready (mode_settle bench, schematic, before note 18's
+change), driven by the offset integrator's output common mode, which acq
+pulls down and which then recovers over about 1 us.
 
 17. Start-up bench blind to a missing start-up leg
 ==================================================
@@ -427,3 +428,18 @@ change where ss meets bcs at -40 C, vtail settles in up to 277 ns and is
 1.8 % off when ready rises 200 ns after the change, so the wait that
 remlim_ctrl must keep after a mode change is sized from that case
 (signoff/pending).
+
+22. Two failures of the build
+=============================
+
+A subcircuit parameter named like a device instance's own parameter is
+read as the instance's: tail legs drawn with ``ng='w'`` took the leg's
+own w (in metres) as their finger count, and ngspice stopped with
+"Parameter NF is out of bounds" (ac bench on a copy of the tree). The
+finger counts are now their own parameters (npair, nleg).
+
+The kit's PCell library writes its preprocessed modules into the system's
+temporary folder, so two ``make layout`` runs at once in two trees broke
+each other with a missing via_stack module (``make dummy-check`` beside
+``make crossings``). The layout target now gives KLayout a temporary
+folder of its own under build/layout.

@@ -198,8 +198,9 @@ named beside it.
        (design note 14): one finger plan for pair and dummy with the
        dummy's real strip, the correction through a cascode, and a lower
        tail V_DS paying for lower loads.
-     - open: bw_fast, 2.92 GHz at slow_hot and slow_cold with the extracted
-       front and 3.02 GHz with its dummies' junctions as drawn
+     - open: bw_fast, 2.92 GHz at slow_hot and 2.93 GHz at slow_cold with
+       the extracted front (CI run) and 3.02 GHz with its dummies'
+       junctions as drawn
        (``make dummy-check``); gain_stage bench (finding R9)
    * - C2
      - The startup row passed with the start-up device removed, because
@@ -211,7 +212,7 @@ named beside it.
        startup_leg_missing.
      - startup row; fault startup_leg_missing (14.1 us at typ and never
        started at slow_cold and fast_cold from the dead state, startup
-       bench on a patched copy)
+       bench on a patched copy, schematic)
    * - C3
      - R9 was marked covered while its bench showed the dummies costing
        bandwidth.
