@@ -12,14 +12,35 @@ SIM     := build/sim
 all: chain plots
 
 # ----------------------------------------------------------------------------
+# remlim_ctrl for d_cosim: the whole bench starts past power-up with a
+# 2-cycle wait, the power-up bench runs the full 1000 cycles
+# ----------------------------------------------------------------------------
+
+COSIM     := build/cosim
+CTRL_RTL  := rtl/remlim_ctrl.sv benches/remlim_ctrl_pins.sv
+
+.PHONY: cosim
+cosim: $(COSIM)/remlim_ctrl_whole.vvp $(COSIM)/remlim_ctrl_powerup.vvp
+
+$(COSIM)/remlim_ctrl_whole.vvp: $(CTRL_RTL)
+	mkdir -p $(COSIM)
+	iverilog -g2012 -s remlim_ctrl_pins -P remlim_ctrl_pins.POWERUP_CYCLES=2 -o $@ $(CTRL_RTL)
+
+$(COSIM)/remlim_ctrl_powerup.vvp: $(CTRL_RTL)
+	mkdir -p $(COSIM)
+	iverilog -g2012 -s remlim_ctrl_pins -o $@ $(CTRL_RTL)
+
+# ----------------------------------------------------------------------------
 # Chain at the typical corner
 # ----------------------------------------------------------------------------
 
-chain: layout
-	$(SIGNOFF) sim $(CONFIG) ac eye whole --corner typ --out $(SIM)
+chain: layout cosim
+	$(SIGNOFF) sim $(CONFIG) ac eye whole model --corner typ --out $(SIM)
+	$(SIGNOFF) sim $(CONFIG) eye --corner slow_hot --out $(SIM)_worst
+	$(SIGNOFF) sim $(CONFIG) offset --corner typ --samples 50 --out $(SIM)_samples
 
 plots: chain
-	$(PYTHON) model/plots.py --sim $(SIM) --out doc/plots
+	$(PYTHON) model/plots.py --sim $(SIM) --worst $(SIM)_worst --samples $(SIM)_samples --out doc/plots
 
 # ----------------------------------------------------------------------------
 # Block benches that no row uses (typ; the device bench at three corners)
@@ -83,7 +104,7 @@ dummy-check: layout
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: layout cosim
 	@echo "signoff/pending:"; sed 's/^/  /' signoff/pending
 	$(SIGNOFF) run signoff/remlim_front.toml
 	$(SIGNOFF) run $(CONFIG)

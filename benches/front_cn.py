@@ -16,12 +16,15 @@ OPTIONS   = "reltol=1e-4 method=gear"
 # The bench around the front stays schematic.
 AROUND = ["remlim_bias", "remlim_replica", "remlim_gain"]
 
-# Every stage node is held at AC ground through 1 F and a 0 V probe, and one
-# gate node at a time is driven with 1 V through its own probe. A capacitance
-# is then the imaginary part of a probe current over omega, and the pair's
-# transconductance, which is real, drops out. The front's inner nets become
+# Every stage node and both bias nets are held at AC ground through 1 F and a
+# 0 V probe, and one drain node at a time is driven with 1 V through its own
+# probe. A capacitance is then the imaginary part of a gate probe's current
+# over omega. It is read at the gate because that charge is what loads the
+# previous stage. Driving the gate instead reads the on device's C_dg, whose
+# transcapacitance the input never sees, and a free vtail lets the next
+# stage's swing reach the correction tails. The front's inner nets become
 # ports so that the probes can reach them.
-HELD  = ["inp", "inn", "in_p", "in_n", "itail", "gtail", "s1p", "s1n"]
+HELD  = ["inp", "inn", "in_p", "in_n", "itail", "gtail", "s1p", "s1n", "vtail", "nbias"]
 INNER = ["in_p", "in_n", "itail", "gtail"]
 
 # driven gate, drain across C_gd, drain across C_N
@@ -88,13 +91,14 @@ def deck(header, netlist, root, vdd):
     omega = 2 * math.pi * FREQUENCY
     runs = []
     for pairs in STAGES.values():
-        for gate, direct, cross in pairs:
-            runs.append(f"alter @v_{gate}[acmag] = 1")
+        for drain in sorted({node for _, direct, cross in pairs for node in (direct, cross)}):
+            runs.append(f"alter @v_{drain}[acmag] = 1")
             runs.append(f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}")
-            for kind, drain in (("direct", direct), ("cross", cross)):
-                runs.append(f"let c_{kind}_{gate} = imag(i(v_{drain}))/{omega:.6e}")
+            for gate, direct, cross in pairs:
+                kind = "direct" if drain == direct else "cross"
+                runs.append(f"let c_{kind}_{gate} = imag(i(v_{gate}))/{omega:.6e}")
                 runs.append(f"print c_{kind}_{gate}")
-            runs.append(f"alter @v_{gate}[acmag] = 0")
+            runs.append(f"alter @v_{drain}[acmag] = 0")
     around = "\n".join(f".include {root / 'cells' / (name + '.spice')}" for name in AROUND)
     return DECK.format(header=header, netlist=netlist, around=around, options=OPTIONS, vdd=vdd,
                        input_cm=f"{vdd - 0.1:g}", inner=" ".join(INNER), holds=holds, runs="\n".join(runs))

@@ -1,24 +1,47 @@
-REMLIM whole: 6 Gb/s fast mode, mode change with acquisition, 2.5 Gb/s low-power mode
+REMLIM whole: remlim_ctrl drives a mode change from 6 Gb/s to 2.5 Gb/s
 * ============================================================================
-* whole.sp                  whole circuit through a mode change
+* whole.sp                  whole circuit with its logic through d_cosim
 * ============================================================================
 
-.param fast=1 acq=0 amp=25m
+.param amp=25m
 .include ../cells/remlim.spice
-.include prbs7_6g.inc
-.include prbs7_2g5.inc
+.include whole_6g.inc
+.include whole_2g5.inc
 
 vdd  vdd  0 {vdd}
 
-* mode pins as remlim_ctrl will drive them, through kit inverters: fast
-* falls at 45 ns, acq is high for 16 cycles of 10 ns after a 4-cycle wait
-vfc  fast_req 0 pwl(0 {(1-fast)*vdd} 45n {(1-fast)*vdd} 45.1n {vdd})
-vac  acq_req  0 pwl(0 {(1-acq)*vdd} 85n {(1-acq)*vdd} 85.1n 0 245n 0 245.1n {vdd})
-xif  fast fast_req vdd 0 sg13g2_inv_1
-xia  acq  acq_req  vdd 0 sg13g2_inv_1
+* ----------------------------------------------------------------------------
+* remlim_ctrl in Icarus
+* ----------------------------------------------------------------------------
 
-* 6 Gb/s bits until the mode change, 2.5 Gb/s bits from 250 ns
-bsel bits 0 v = time < 150n ? v(bits_fast) : v(bits_lp)
+* The run starts past power-up: the vvp is built with a power-up wait of
+* 2 cycles instead of 1000, from an operating point with the bias settled
+* in fast mode. The power-up bench runs the full wait.
+vclk clk 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
+vrst rst 0 pwl(0 0 2n 0 2.1n {vdd})
+vreq req 0 pwl(0 {vdd} 232n {vdd} 232.1n 0)
+
+* equal thresholds: a band between them reads as X, and 0-X-1 is two
+* rising edges to Icarus
+.model to_logic  adc_bridge(in_low=0.6 in_high=0.6 rise_delay=10p fall_delay=10p)
+.model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
+.model ctrl      d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/remlim_ctrl_whole.vvp"]
+
+atol  [clk rst req] [clk_d rst_d req_d] to_logic
+actrl [clk_d rst_d req_d] [fast_n_d acq_d ready_d] ctrl
+atoa  [fast_n_d acq_d ready_d] [fast_n_l acq_l ready] to_analog
+
+* kit inverters to the mode pins
+xif  fast  fast_n_l vdd 0 sg13g2_inv_1
+xia1 acq_n acq_l    vdd 0 sg13g2_inv_1
+xia2 acq   acq_n    vdd 0 sg13g2_inv_1
+
+* ----------------------------------------------------------------------------
+* Data through the mode change
+* ----------------------------------------------------------------------------
+
+* The source moves to 2.5 Gb/s at 270 ns, after ready has fallen.
+bsel bits 0 v = time < 270n ? v(bits_fast) : v(bits_lp)
 vcm  cm   0 {vdd-0.1}
 esp  sp   cm bits 0 {amp/2}
 esn  sn   cm bits 0 {-amp/2}
@@ -34,13 +57,28 @@ cln  outn 0 50f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-op
-let vtail_op = v(xdut.vtail)
-print vtail_op
-tran 2p 355n 0 5p
+save outp outn ready fast acq
+
+* d_cosim runs once, so the operating point is the transient's own
+tran 2p 642n 0 5p
+meas tran ready_fast_time when v(ready)=0.5 rise=1
+meas tran mode_change_time when v(ready)=0.5 fall=1
+meas tran ready_lp_time when v(ready)=0.5 rise=2
+meas tran fast_fall_time when v(fast)=0.5 fall=1
+meas tran acq_rise_time when v(acq)=0.5 rise=2
+let ready_fast_ns = ready_fast_time*1e9
+let mode_change_ns = mode_change_time*1e9
+let ready_lp_ns = ready_lp_time*1e9
+let fast_fall_ns = fast_fall_time*1e9
+let acq_rise_ns = acq_rise_time*1e9
+print ready_fast_ns mode_change_ns ready_lp_ns fast_fall_ns acq_rise_ns
+
 let vout = v(outp)-v(outn)
-linearize vout
-wrdata whole.dat vout
+let gate = v(ready)
+let fast_pin = v(fast)
+let acq_pin = v(acq)
+linearize vout gate fast_pin acq_pin
+wrdata whole.dat vout gate fast_pin acq_pin
 rusage time
 .endc
 .end

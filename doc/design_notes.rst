@@ -443,3 +443,45 @@ temporary folder, so two ``make layout`` runs at once in two trees broke
 each other with a missing via_stack module (``make dummy-check`` beside
 ``make crossings``). The layout target now gives KLayout a temporary
 folder of its own under build/layout.
+
+23. The logic in ngspice
+========================
+
+remlim_ctrl runs inside the whole and power-up benches through d_cosim
+(Icarus). Three failures of the bench were met on the way, each in a
+scratch deck around the logic alone.
+
+The synchroniser seemed one flip-flop short: a request that fell at
+150 ns changed ``fast`` one clock early. The adc_bridge that carries the
+clock into the logic reads its input as X between in_low and in_high, and
+Icarus counts both 0 to X and X to 1 as rising edges, so every clock edge
+clocked the registers twice. Both thresholds are now 0.6 V.
+
+The logic ran only in the operating point and then stopped with "This VVP
+simulation has already run and can not be reused", because an ``op``
+before the ``tran`` had used up the co-simulation. The benches take the
+transient's own operating point.
+
+The digital outputs are 0 in that operating point, whatever the reset
+values. A ``fast`` carried by a buffer would start the chain in low-power
+mode and then switch it at the first clock, before the bias could settle.
+The wrapper around the logic for d_cosim (benches/remlim_ctrl_pins.sv)
+carries ``fast`` inverted, so one kit inverter gives the chain fast mode
+from the start, as after reset; ``acq`` passes two inverters.
+
+24. C_N against C_gd read from the wrong side
+=============================================
+
+The front's C_N/C_gd bench read 0.72 to 0.77 on the extracted front, which
+would mean that a third of each stage's Miller capacitance was left
+uncancelled. It drove each gate and read the current into the drains, so
+its C_gd was the on device's C_dg, which holds a transcapacitance that the
+previous stage never sees. The model's own capacitance run, which drives
+each output and reads the gate, found 0.99 to 1.07 in every stage. A second
+error hid behind the first: vtail was left free, so driving gain stage 1's
+outputs swung the next stage's tail, and through vtail the correction
+tails, which showed up at gain stage 1's gates as -20 fF. The bench now
+drives each drain with both bias nets held and reads the gates. C_N/C_gd
+is 0.986 (input stage) and 1.006 (gain stage 1) at typ and 0.985 and 1.018
+at slow_hot (front_cn bench, extracted front); the dummy sizes were right
+and are unchanged.

@@ -161,9 +161,11 @@ table keeps those that held for the plan, with what covers them now.
        boosted acquisition is spent on a chain without current.
      - medium
      - remlim_ctrl waits at least 1000 cycles (the 10 us start-up limit)
-       after reset release before acq, and needs a valid supply at release;
-       the 4-cycle wait stays for mode changes.
-     - waits: remlim_ctrl and its power-up bench are not built
+       after reset release before acq, and needs a valid supply at release.
+       The wait after a mode change is 12 cycles (finding C6).
+     - ctrl_bench (the power-up wait checked cycle by cycle); own rows
+       powerup_ready and powerup_settled (power-up bench, logic through
+       d_cosim with the full wait)
    * - S4
      - The binding chain rows are judged on the schematic front, while the
        fast-mode bandwidth sits at the topology's limit.
@@ -223,8 +225,10 @@ named beside it.
      - The offset row was met at 1.95 of 2 mV, within the spread of a
        3 sigma from 50 samples.
      - medium
-     - OFFSET_FIX
-     - OFFSET_COVER
+     - The integrator's ladder arms that carry the level-shift current are
+       rppd instead of rhigh, and its pairs are 4 um long (design note 18).
+     - offset row (-0.78 to +0.81 mV at typ, CI run, extracted front); own
+       row offset_slow at slow_hot and slow_cold, 50 samples each
    * - C5
      - f_low, a stretch row, is 2.22 MHz at fast_cold.
      - low
@@ -241,7 +245,8 @@ named beside it.
        off at ready) and in 52 ns the other way; the logic's wait after a
        mode change is sized from that.
      - mode_settle bench (both directions, every corner and crossing);
-       acquire row from a mode change in each direction
+       acquire row from a mode change in each direction; function rows
+       (whole bench, remlim_ctrl's own 12-cycle wait through d_cosim)
    * - C7
      - Drawing the front drops its 8 fF output estimate, leaving the route
        to gain stage 2 in no netlist, and LVS would not see a dummy drawn
@@ -251,8 +256,8 @@ named beside it.
        drawn interstage node), the other stages' estimates follow the
        drawn node (10 fF), and the front's bench prints C_N/C_gd of the
        extracted netlist. The wrong-input dummy is the layout fault.
-     - front_cn bench (0.72 to 0.77 extracted, 0.66 to 0.73 schematic);
-       fault front_dummy_wrong_input (lvs)
+     - front_cn bench (C_N/C_gd 0.99 to 1.02 extracted, typ and slow_hot;
+       design note 24); fault front_dummy_wrong_input (lvs)
 
 4. Review of the bandwidth and bias changes
 ===========================================
@@ -316,3 +321,62 @@ faults shown by concrete cases.
      - The crossing runs print the replica's operating point at ff and
        85 C with 1.08 V; the gain there stays above 25 dB.
      - replica bench at fast_hot_low (make crossings); gain_fast_crossing
+
+5. Review of the plan's third revision
+======================================
+
+The third revision of the plan, with the first cut's figures, was read by a
+reviewer with no part in it, who worked the remaining work by hand. The
+logic, the model and the drawn front answer these cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - With a 1000-cycle power-up wait, the whole bench can't reach the
+       mode change in its planned 355 ns. Running 10.5 us at a 5 ps step is
+       about 2 million points, 80 to 95 minutes a corner.
+     - high
+     - The wait is a parameter of remlim_ctrl: 1000 cycles in synthesis,
+       in the Icarus testbench and in the power-up bench, 2 cycles in the
+       whole bench, which starts past power-up. The power-up bench runs the
+       full wait at a 2 ns step with no data. Benches save only what they
+       measure.
+     - ctrl_bench; powerup_ready and powerup_settled rows; CI wall time in
+       the README
+   * - Q2
+     - Spending the corners' surplus gain on bandwidth breaks the gain row
+       where ss transistors meet bcs resistors.
+     - high
+     - That crossing is a row of its own, and it bounds how far the loads
+       may fall (design note 14).
+     - gain_fast_crossing (24.01 dB, CI run)
+   * - Q3
+     - Four cycles after a mode change are too few at slow_cold, because
+       the idle OTA slews onto 2.4 pF.
+     - medium
+     - As C6: idle clamps on both OTAs, and a 12-cycle wait in
+       remlim_ctrl.
+     - mode_settle bench; acquire row; function rows with the logic
+   * - Q4
+     - The model's noisy 2^15-bit eye against the noiseless 238-bit
+       transistor eye: noise closes 8 to 14 % at slow_hot and tanh misreads
+       the last stage, together near 15 % before any pole error.
+     - medium
+     - model_eye compares the model with its noise off, on the transistor
+       bench's PRBS7 record, window and extractor. The noisy 2^15-bit eye
+       and the bathtub are printed beside it.
+     - model_eye row at every corner
+   * - Q5
+     - Drawing the front drops its output wire load, and a dummy drawn in
+       other fingers than the schematic passes LVS.
+     - medium
+     - As C7, and the front's schematic and layout share one finger plan.
+     - front_cn bench; bw_fast with the extracted front (open)
+

@@ -23,6 +23,7 @@ DEFAULT_PHASES = 64
 DEFAULT_MAX_DELAY = 2e-9
 MIN_SWEEP_POINTS = 3
 MIN_EYE_BITS = 16
+MIN_GATE_SWING = 0.1
 
 
 class MeasureError(ValueError):
@@ -324,6 +325,36 @@ def bit_errors(time, v, bit_period, bits, t_start, t_stop, t_first=0.0,
     sample_times = t_first + eye.delay + (indices + eye.phase) * period
     decided = np.interp(sample_times, time, v) > 0.0
     return int(np.count_nonzero(decided != (bits[indices] == 1)))
+
+
+def gate_interval(time, gate, index):
+    """Start and stop of the index-th interval (from 1) in which `gate` is high.
+
+    High is above the midpoint of the gate's own range. An interval still
+    open at the end of the record stops there. A gate high from the first
+    sample has no rising edge and is not counted.
+    """
+    time, gate = _record(time, gate)
+    if isinstance(index, bool) or not isinstance(index, (int, np.integer)) or index < 1:
+        raise MeasureError(f"gate interval index must be a positive integer, not {index!r}")
+    low, high = float(np.min(gate)), float(np.max(gate))
+    if high - low < MIN_GATE_SWING:
+        raise MeasureError(f"the gate spans only {high - low:g} V and never switches")
+    level = 0.5 * (low + high)
+    above = gate > level
+    rises = np.flatnonzero(~above[:-1] & above[1:])
+    falls = np.flatnonzero(above[:-1] & ~above[1:])
+    if rises.size < index:
+        raise MeasureError(f"the gate rises {rises.size} times, interval {index} is asked for")
+
+    rise = rises[index - 1]
+    start = _crossing(time[rise], gate[rise], time[rise + 1], gate[rise + 1], level)
+    later = falls[falls > rise]
+    if later.size == 0:
+        return start, float(time[-1])
+    fall = later[0]
+    stop = _crossing(time[fall], gate[fall], time[fall + 1], gate[fall + 1], level)
+    return start, stop
 
 
 # ----------------------------------------------------------------------------
@@ -709,6 +740,8 @@ class Window:
     delay_first: float
     from_bit: int
     to_bit: int | None
+    gate: str | None = None
+    gate_index: int | None = None
 
 
 def _read_bits_file(name):
@@ -743,7 +776,7 @@ def _parse_window(text, default_file, default_column):
             raise MeasureError(f"window key {key!r} is given twice")
         fields[key] = value.strip()
     known = {"file", "column", "rate", "prbs7", "bits-file", "delay-first",
-             "from-bit", "to-bit"}
+             "from-bit", "to-bit", "gate"}
     unknown = set(fields) - known
     if unknown:
         raise MeasureError(f"unknown window keys {sorted(unknown)}; known are {sorted(known)}")
@@ -757,6 +790,16 @@ def _parse_window(text, default_file, default_column):
         except ValueError as error:
             raise MeasureError(f"window {key} must be an integer, not {fields[key]!r}") from error
 
+    gate, gate_index = None, None
+    if "gate" in fields:
+        gate, colon, number = fields["gate"].rpartition(":")
+        if not colon or not gate:
+            raise MeasureError(f"window gate {fields['gate']!r} is not VECTOR:INTERVAL")
+        try:
+            gate_index = int(number)
+        except ValueError as error:
+            raise MeasureError(f"window gate interval must be an integer, not {number!r}") from error
+
     return Window(
         file=fields.get("file", default_file),
         column=fields.get("column", default_column),
@@ -766,6 +809,8 @@ def _parse_window(text, default_file, default_column):
         delay_first=_scalar("delay-first", fields["delay-first"]),
         from_bit=integer("from-bit"),
         to_bit=integer("to-bit") if "to-bit" in fields else None,
+        gate=gate,
+        gate_index=gate_index,
     )
 
 
@@ -787,6 +832,15 @@ def _window_eye(window, max_delay, phases):
             raise MeasureError(f"to-bit {window.to_bit} must lie after from-bit "
                                f"and within the {window.bits.size} sent bits")
         t_stop = window.delay_first + window.to_bit * period
+
+    # Only bits that leave the chain while the gate is high are judged.
+    if window.gate is not None:
+        gate_start, gate_stop = gate_interval(time, pick_column(data, window.gate),
+                                              window.gate_index)
+        t_start, t_stop = max(t_start, gate_start), min(t_stop, gate_stop)
+        if not t_start < t_stop:
+            raise MeasureError(f"gate interval {window.gate_index} of {window.gate!r} "
+                               "lies outside the window's bits")
 
     eye = eye_opening(time, v, period, window.bits, t_start, t_stop,
                       t_first=window.delay_first, max_delay=max_delay, phases=phases)
@@ -902,7 +956,7 @@ def _parser():
     record_options(errors, "whole.dat")
     errors.add_argument("--window", action="append", default=[],
                         help="rate=R,prbs7=N|bits-file=F,delay-first=T,from-bit=K"
-                             "[,to-bit=M][,file=F][,column=C]")
+                             "[,to-bit=M][,gate=VECTOR:N][,file=F][,column=C]")
     errors.add_argument("--verbose", action="store_true",
                         help="print each window's result on stderr")
     loop = commands.add_parser("loopgain", help="Tian loop gain: phase margin, unity gain, DC gain")

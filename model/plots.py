@@ -1,15 +1,11 @@
-"""Datasheet plots of the chain, extracted front, at the typical corner.
-
-Reads the records that `make chain` leaves (signoff sim ... --out build/sim):
-the AC responses of both modes and the 6 Gb/s eye record, and writes
-
-    doc/plots/ac_typ.png    differential gain against frequency, both modes
-    doc/plots/eye_typ.png   the 6 Gb/s output folded into two unit intervals
-
-A missing record is an error: no plot is drawn from nothing.
-"""
+#!/usr/bin/env python3
+# ============================================================================
+# plots.py                  Datasheet plots from the chain's bench runs
+# ============================================================================
 
 import argparse
+import json
+import re
 import sys
 from pathlib import Path
 
@@ -22,21 +18,41 @@ import matplotlib.pyplot as plt  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import measure, prbs  # noqa: E402
 
-RATE = 6e9
-BITS = 254
-T_FIRST = 1e-9
+RATE     = 6e9
+BITS     = 254
+T_FIRST  = 1e-9
 FROM_BIT = 16
+SIZE     = (6.4, 3.6)
+DPI      = 100
+
+
+class PlotError(Exception):
+    pass
+
+
+def _file(path):
+    path = Path(path)
+    if not path.is_file():
+        raise PlotError(f"{path} is missing; run 'make chain' first")
+    return path
 
 
 def _record(sim, bench, run, name):
-    path = Path(sim) / "spec" / bench / run / name
-    if not path.is_file():
-        raise SystemExit(f"plots.py: {path} is missing; run 'make chain' first")
-    return measure.read_wrdata(path)
+    return measure.read_wrdata(_file(Path(sim) / "spec" / bench / run / name))
 
+
+def _save(fig, out, name):
+    fig.tight_layout()
+    fig.savefig(Path(out) / name)
+    plt.close(fig)
+
+
+# ----------------------------------------------------------------------------
+# Gain against frequency
+# ----------------------------------------------------------------------------
 
 def ac_plot(sim, out):
-    fig, ax = plt.subplots(figsize=(6.4, 3.6), dpi=100)
+    fig, ax = plt.subplots(figsize=SIZE, dpi=DPI)
     for fast, label in ((1, "fast mode"), (0, "low-power mode")):
         data = _record(sim, "ac", f"typ_fast_{fast}", "ac.dat")
         gain = np.abs(data.columns["gain"])
@@ -47,16 +63,18 @@ def ac_plot(sim, out):
     ax.set_ylim(0, 55)
     ax.set_xlabel("frequency (Hz)")
     ax.set_ylabel("differential gain (dB)")
-    ax.set_title("REMLIM chain, extracted front, typ, offset loop closed (ac bench)")
+    ax.set_title("chain, extracted front, typ, offset loop closed (ac bench)")
     ax.grid(True, which="both", alpha=0.3)
     ax.legend(loc="lower center")
-    fig.tight_layout()
-    fig.savefig(Path(out) / "ac_typ.png")
-    plt.close(fig)
+    _save(fig, out, "ac_typ.png")
 
 
-def eye_plot(sim, out):
-    data = _record(sim, "eye", "typ", "eye.dat")
+# ----------------------------------------------------------------------------
+# 6 Gb/s eye
+# ----------------------------------------------------------------------------
+
+def eye_plot(sim, out, corner):
+    data = _record(sim, "eye", corner, "eye.dat")
     time = data.scale
     v = data.columns["vout"]
     period = 1 / RATE
@@ -68,25 +86,139 @@ def eye_plot(sim, out):
                                   delay=delay).opening
     keep = (time >= t_start + delay) & (time <= t_stop)
     phase = ((time[keep] - T_FIRST - delay) / period) % 2.0
-    fig, ax = plt.subplots(figsize=(6.4, 3.6), dpi=100)
+
+    fig, ax = plt.subplots(figsize=SIZE, dpi=DPI)
     ax.plot(phase * period * 1e12, v[keep] * 1e3, ",", color="tab:blue", alpha=0.5)
     ax.set_xlabel("time in two unit intervals (ps)")
     ax.set_ylabel("differential output (mV)")
-    ax.set_title(f"6 Gb/s PRBS7, 25 mVppd at the pins, typ: opening {opening * 1e3:.0f} mV")
+    ax.set_title(f"6 Gb/s PRBS7, 25 mVppd, {corner}, extracted front: "
+                 f"opening {opening * 1e3:.0f} mV")
     ax.grid(True, alpha=0.3)
-    fig.tight_layout()
-    fig.savefig(Path(out) / "eye_typ.png")
-    plt.close(fig)
+    _save(fig, out, f"eye_{corner}.png")
+
+
+# ----------------------------------------------------------------------------
+# Mode change with the logic
+# ----------------------------------------------------------------------------
+
+def timing_plot(sim, out):
+    data = _record(sim, "whole", "typ", "whole.dat")
+    time = data.scale * 1e9
+    rows = [("fast", "fast_pin", "V"), ("acq", "acq_pin", "V"), ("ready", "gate", "V"),
+            ("outp - outn", "vout", "mV")]
+
+    fig, axes = plt.subplots(len(rows), 1, sharex=True, figsize=(6.4, 5.2), dpi=DPI)
+    for ax, (label, column, unit) in zip(axes, rows):
+        values = data.columns[column] * (1e3 if unit == "mV" else 1.0)
+        ax.plot(time, values, linewidth=0.6 if column == "vout" else 1.2)
+        ax.set_ylabel(f"{label}\n({unit})")
+        ax.grid(True, alpha=0.3)
+    axes[0].set_title("whole bench, typ: remlim_ctrl through d_cosim, "
+                      "6 Gb/s to 2.5 Gb/s")
+    axes[-1].set_xlabel("time (ns)")
+    _save(fig, out, "timing_typ.png")
+
+
+# ----------------------------------------------------------------------------
+# Offset over the mismatch samples
+# ----------------------------------------------------------------------------
+
+def offset_plot(sim, out):
+    folder = Path(sim) / "spec" / "offset"
+    values = []
+    for log in sorted(folder.glob("typ_sample_*/run.log")):
+        found = re.findall(r"^offset_mv = (\S+)$", log.read_text(), re.MULTILINE)
+        if len(found) != 1:
+            raise PlotError(f"{log} holds {len(found)} offset_mv lines, one is needed")
+        values.append(float(found[0]))
+    if len(values) < 2:
+        raise PlotError(f"{folder} holds {len(values)} samples; run 'make chain' first")
+    values = np.array(values)
+    mean, sigma = values.mean(), values.std(ddof=1)
+
+    fig, ax = plt.subplots(figsize=SIZE, dpi=DPI)
+    ax.hist(values, bins=15, color="tab:blue", alpha=0.8)
+    for index, edge in enumerate((mean - 3 * sigma, mean + 3 * sigma)):
+        ax.axvline(edge, color="tab:orange", linestyle="--",
+                   label="mean +- 3 sigma" if index == 0 else None)
+    for index, limit in enumerate((-2, 2)):
+        ax.axvline(limit, color="tab:red", label="limit" if index == 0 else None)
+    ax.set_xlabel("input offset after cancellation (mV)")
+    ax.set_ylabel("samples")
+    ax.set_title(f"offset, typ, {len(values)} samples: "
+                 f"mean {mean:+.2f} mV, sigma {sigma:.2f} mV")
+    ax.grid(True, alpha=0.3)
+    ax.legend(loc="upper left")
+    _save(fig, out, "offset_typ.png")
+
+
+# ----------------------------------------------------------------------------
+# Behavioural model
+# ----------------------------------------------------------------------------
+
+def _model_data(sim):
+    path = _file(Path(sim) / "spec" / "model" / "typ" / "model.json")
+    try:
+        return json.loads(path.read_text())
+    except ValueError as error:
+        raise PlotError(f"{path} is not JSON: {error}") from error
+
+
+def bathtub_plot(sim, out):
+    data = _model_data(sim)
+    fig, ax = plt.subplots(figsize=SIZE, dpi=DPI)
+    for key, label in (("bathtub_6g", "6 Gb/s, fast mode"), ("bathtub_2g5", "2.5 Gb/s, low-power mode")):
+        tub = data[key]
+        ber = np.clip(np.array(tub["ber"], dtype=float), 1e-30, 1.0)
+        ax.semilogy(tub["phase"], ber, label=f"{label}: {tub['width']:.2f} UI at 1e-12")
+    ax.axhline(1e-12, color="tab:red", linestyle="--", linewidth=1)
+    ax.set_ylim(1e-30, 1)
+    ax.set_xlim(0, 1)
+    ax.set_xlabel("sampling phase (UI)")
+    ax.set_ylabel("bit error ratio")
+    ax.set_title("model, typ, 25 mVppd PRBS15 with input noise: bathtub")
+    ax.grid(True, which="major", alpha=0.3)
+    ax.legend(loc="upper center")
+    _save(fig, out, "bathtub_typ.png")
+
+
+def model_eye_plot(sim, out):
+    eye = _model_data(sim)["eye_6g"]
+    time = np.array(eye["time"]) * 1e9
+    fig, ax = plt.subplots(figsize=SIZE, dpi=DPI)
+    ax.plot(time, np.array(eye["transistor"]) * 1e3, label="transistors, extracted front")
+    ax.plot(time, np.array(eye["model"]) * 1e3, label="model, noise off", linestyle="--")
+    ax.set_xlim(10, 16)
+    ax.set_xlabel("time (ns)")
+    ax.set_ylabel("differential output (mV)")
+    ax.set_title("6 Gb/s PRBS7 record, typ: model against the eye bench")
+    ax.grid(True, alpha=0.3)
+    ax.legend(loc="lower right")
+    _save(fig, out, "model_eye_typ.png")
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--sim", default="build/sim", help="output folder of signoff sim")
+    parser = argparse.ArgumentParser(description="datasheet plots of the chain")
+    parser.add_argument("--sim", default="build/sim", help="output folder of signoff sim at typ")
+    parser.add_argument("--worst", default="build/sim_worst",
+                        help="output folder of the eye bench at slow_hot")
+    parser.add_argument("--samples", default="build/sim_samples",
+                        help="output folder of the offset bench's mismatch samples")
     parser.add_argument("--out", default="doc/plots", help="folder for the PNG files")
     args = parser.parse_args(argv)
     Path(args.out).mkdir(parents=True, exist_ok=True)
-    ac_plot(args.sim, args.out)
-    eye_plot(args.sim, args.out)
+
+    try:
+        ac_plot(args.sim, args.out)
+        eye_plot(args.sim, args.out, "typ")
+        eye_plot(args.worst, args.out, "slow_hot")
+        timing_plot(args.sim, args.out)
+        offset_plot(args.samples, args.out)
+        bathtub_plot(args.sim, args.out)
+        model_eye_plot(args.sim, args.out)
+    except (PlotError, measure.MeasureError, KeyError) as error:
+        print(f"plots.py: {error}", file=sys.stderr)
+        return 1
     return 0
 
 

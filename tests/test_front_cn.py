@@ -37,12 +37,19 @@ def test_front_with_an_inner_port_already_fails():
         front_cn.exposed(".subckt remlim_front vdd vss in_p\n.ends\n")
 
 
-def test_deck_drives_each_gate_once_and_holds_every_node():
+def test_deck_drives_each_drain_once_and_holds_every_node():
     text = front_cn.deck("header.spice", "cells.spice", ROOT, 1.2)
-    gates = [gate for pairs in front_cn.STAGES.values() for gate, _, _ in pairs]
-    for gate in gates:
-        assert text.count(f"alter @v_{gate}[acmag] = 1") == 1
-        assert text.count(f"alter @v_{gate}[acmag] = 0") == 1
+    drains = {node for pairs in front_cn.STAGES.values()
+              for _, direct, cross in pairs for node in (direct, cross)}
+    assert len(drains) == 4
+    for drain in drains:
+        assert text.count(f"alter @v_{drain}[acmag] = 1") == 1
+        assert text.count(f"alter @v_{drain}[acmag] = 0") == 1
+    for pairs in front_cn.STAGES.values():
+        for gate, _, _ in pairs:
+            assert text.count(f"imag(i(v_{gate}))") == 2
+            if gate not in drains:
+                assert f"alter @v_{gate}[acmag] = 1" not in text
     for node in front_cn.HELD:
         assert f"v_{node} p_{node} 0 dc 0 ac 0" in text
     assert "vcm  cm   0  1.1" in text

@@ -534,6 +534,86 @@ def test_cli_errors_sums_windows(tmp_path):
     assert result.stdout == "bit_errors = 1\n"
 
 
+# ----------------------------------------------------------------------------
+# Gated windows
+# ----------------------------------------------------------------------------
+
+def gate_pulses(time, edges, high=1.2):
+    """A gate that rises and falls at the given times, 1 ps edges."""
+    gate = np.zeros_like(time)
+    for rise, fall in edges:
+        gate += high * (np.clip((time - rise) / 1e-12 + 0.5, 0, 1)
+                        - np.clip((time - fall) / 1e-12 + 0.5, 0, 1))
+    return gate
+
+
+def test_gate_interval_finds_each_high_interval():
+    time = np.linspace(0, 100e-9, 100001)
+    gate = gate_pulses(time, [(20e-9, 35e-9), (60e-9, 1.0)])
+    start, stop = measure.gate_interval(time, gate, 1)
+    assert start == pytest.approx(20e-9, abs=2e-12)
+    assert stop == pytest.approx(35e-9, abs=2e-12)
+    start, stop = measure.gate_interval(time, gate, 2)
+    assert start == pytest.approx(60e-9, abs=2e-12)
+    assert stop == time[-1]
+
+
+def test_gate_high_from_the_start_has_no_rise():
+    time = np.linspace(0, 100e-9, 10001)
+    gate = gate_pulses(time, [(-1e-9, 30e-9), (50e-9, 70e-9)])
+    assert measure.gate_interval(time, gate, 1)[0] == pytest.approx(50e-9, abs=2e-11)
+    with pytest.raises(measure.MeasureError, match="rises 1 times"):
+        measure.gate_interval(time, gate, 2)
+
+
+@pytest.mark.parametrize("gate, index, message", [
+    (np.full(1001, 1.2), 1, "never switches"),
+    (None, 0, "positive integer"),
+    (None, 3, "rises 1 times"),
+])
+def test_gate_interval_fails_without_its_interval(gate, index, message):
+    time = np.linspace(0, 100e-9, 1001)
+    if gate is None:
+        gate = gate_pulses(time, [(20e-9, 35e-9)])
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.gate_interval(time, gate, index)
+
+
+def test_cli_errors_counts_only_while_the_gate_is_high(tmp_path):
+    time = record_grid(points_per_bit=32)
+    v = isi_record(time)
+    ones = np.flatnonzero(BITS == 1)
+    bad = ones[[10, 60, 110]]
+    for bit in bad:
+        v[(time >= T_FIRST + bit * PERIOD) & (time < T_FIRST + (bit + 1) * PERIOD)] = -0.1
+
+    # high from bit 40 to bit 150: only the second bad bit lies inside
+    rise, fall = T_FIRST + 40 * PERIOD, T_FIRST + 150 * PERIOD
+    assert bad[0] < 40 < bad[1] < 150 < bad[2]
+    ready = gate_pulses(time, [(rise, fall)])
+    write_wrdata(tmp_path / "whole.dat", "time", time, {"vdiff": v, "ready": ready})
+
+    window = "rate=6e9,prbs7=254,delay-first=1e-9,from-bit=0,gate=ready:1"
+    result = run_cli(tmp_path, "errors", "--column", "vdiff", "--window", window)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout == "bit_errors = 1\n"
+
+    result = run_cli(tmp_path, "errors", "--column", "vdiff",
+                     "--window", window.replace(",gate=ready:1", ""))
+    assert result.stdout == "bit_errors = 3\n"
+
+
+@pytest.mark.parametrize("gate", ["ready:2", "ready", "ready:x", ":1", "missing:1"])
+def test_cli_errors_fails_on_a_bad_gate(tmp_path, gate):
+    time = record_grid(points_per_bit=16)
+    ready = gate_pulses(time, [(T_FIRST + 40 * PERIOD, T_FIRST + 150 * PERIOD)])
+    write_wrdata(tmp_path / "whole.dat", "time", time, {"vdiff": isi_record(time), "ready": ready})
+    window = f"rate=6e9,prbs7=254,delay-first=1e-9,from-bit=0,gate={gate}"
+    result = run_cli(tmp_path, "errors", "--column", "vdiff", "--window", window)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
 @pytest.mark.parametrize("arguments", [
     ["bandwidth"],
     ["eye", "--rate", "6e9", "--prbs7", "254", "--delay-first", "1e-9", "--from-bit", "8"],

@@ -153,7 +153,7 @@ def test_bits_command():
     assert result.stdout.strip() == "11111110000001"
 
 
-@pytest.mark.parametrize("name", ["prbs7_6g.inc", "prbs7_2g5.inc"])
+@pytest.mark.parametrize("name", ["prbs7_6g.inc", "whole_6g.inc", "whole_2g5.inc"])
 def test_include_file_matches_its_command(name):
     text = (ROOT / "benches" / name).read_text()
     assert name in text.splitlines()[1]
