@@ -42,6 +42,11 @@ chain: layout cosim
 plots: chain
 	$(PYTHON) model/plots.py --sim $(SIM) --worst $(SIM)_worst --samples $(SIM)_samples --out doc/plots
 
+# datasheet tables from the values of the last `make signoff`
+.PHONY: tables
+tables:
+	$(PYTHON) model/tables.py --build build/signoff --out doc/tables
+
 # ----------------------------------------------------------------------------
 # Block benches that no row uses (typ; the device bench at three corners)
 # ----------------------------------------------------------------------------

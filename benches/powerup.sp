@@ -57,7 +57,7 @@ meas tran fast_low_v min v(fast) from=1.1u to=11.6u
 let acq_us = acq_time*1e6
 let ready_us = ready_time*1e6
 let vtail_error_pct = 100*abs(vtail_at_acq-vtail_end)/vtail_end
-print acq_us ready_us vtail_error_pct fast_low_v
+print acq_us ready_us vtail_error_pct
 rusage time
 .endc
 .end

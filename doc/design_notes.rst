@@ -485,3 +485,31 @@ drives each drain with both bias nets held and reads the gates. C_N/C_gd
 is 0.986 (input stage) and 1.006 (gain stage 1) at typ and 0.985 and 1.018
 at slow_hot (front_cn bench, extracted front); the dummy sizes were right
 and are unchanged.
+
+25. The offset loop's low corner at fast_cold
+=============================================
+
+f_low, a stretch row, read 1509 kHz at fast_cold in low-power mode against
+1000 kHz (extracted front, CI run of the logic and model commit). The
+loop's unity gain is the integrator's gm times the chain's and the
+correction's gain over the integrating capacitance, and the chain's gain
+alone varies about three times over the corners; lowering the integrator's
+gm would raise its own offset referred to the pins. Two attempts, each
+with the ac and acquire benches at fast_cold, slow_hot and slow_cold
+(``signoff sim``, extracted front):
+
+1. cap_cmim 61 x 61 um a side, nothing else changed: f_low 677 kHz (fast
+   mode) and 707 kHz (low-power mode) at fast_cold, but the acquisition
+   pair could no longer slew the larger capacitors within the 160 ns of
+   acq: 2.71 and 3.77 mV were left at ready at slow_hot against 2 mV.
+   Not kept.
+2. cap_cmim 58 x 58 um a side (about 5 pF, twice the area) and a second,
+   equal copy of the acquisition pair with its legs and loads, so that
+   each 2.5 pF has the slew current that it had before: f_low 739 kHz
+   (fast mode) and 774 kHz (low-power mode) at fast_cold; acquire 0.54
+   and 0.50 mV at slow_hot, 0.56 and -0.21 mV at slow_cold; the offset
+   loop's phase margin no lower than 71.3 degrees (fast_cold, acq high,
+   low-power mode); offset_slow -1.264 / +1.318 mV at slow_hot (50
+   samples). Kept. The integrating capacitors take 6728 um2 in place of
+   3362 um2, and the acquisition pair draws 50 uA (fast mode) or 20 uA
+   (low-power mode) while acq is high, in place of 31 and 14 uA.

@@ -232,8 +232,12 @@ named beside it.
    * - C5
      - f_low, a stretch row, is 2.22 MHz at fast_cold.
      - low
-     - Left listed; no repair above moved it far.
-     - f_low (stretch), printed by every run
+     - The repairs above brought it to 1.51 MHz; the integrating
+       capacitors were then doubled, with a second copy of the
+       acquisition pair so that acq still removes 15 mV in 160 ns
+       (design note 25).
+     - f_low (stretch), printed by every run; acquire and offset loop
+       phase margin rows at every corner
    * - C6
      - After a mode change at slow_cold the bias settled only after 400 to
        990 ns, far beyond the 4 + 16 cycles before ready, because the idle

@@ -21,7 +21,7 @@ THREADS  = 2
 DERATE   = 0.05
 TOOLS    = ["make", "yosys", "openroad", "klayout"]
 
-# Each corner is timed in a session of its own, with one Liberty loaded. Both
+# Each corner is timed in an openroad run of its own, with one Liberty loaded. Both
 # read the flow's own SPEF, which OpenRCX extracts at nominal RC.
 STA_SCRIPT = """\
 read_liberty {liberty}

@@ -91,7 +91,7 @@ def eye_plot(sim, out, corner):
     ax.plot(phase * period * 1e12, v[keep] * 1e3, ",", color="tab:blue", alpha=0.5)
     ax.set_xlabel("time in two unit intervals (ps)")
     ax.set_ylabel("differential output (mV)")
-    ax.set_title(f"6 Gb/s PRBS7, 25 mVppd, {corner}, extracted front: "
+    ax.set_title(f"eye bench, {corner}, 6 Gb/s PRBS7, 25 mVppd: "
                  f"opening {opening * 1e3:.0f} mV")
     ax.grid(True, alpha=0.3)
     _save(fig, out, f"eye_{corner}.png")
@@ -113,8 +113,7 @@ def timing_plot(sim, out):
         ax.plot(time, values, linewidth=0.6 if column == "vout" else 1.2)
         ax.set_ylabel(f"{label}\n({unit})")
         ax.grid(True, alpha=0.3)
-    axes[0].set_title("whole bench, typ: remlim_ctrl through d_cosim, "
-                      "6 Gb/s to 2.5 Gb/s")
+    axes[0].set_title("whole bench, typ: 6 Gb/s, mode change, 2.5 Gb/s")
     axes[-1].set_xlabel("time (ns)")
     _save(fig, out, "timing_typ.png")
 

@@ -24,9 +24,10 @@ class TableError(Exception):
     pass
 
 
-def read_rows(config):
-    """Rows of a configuration and its included files, in file order."""
-    rows, seen = [], set()
+def read_config(config):
+    """Rows of a configuration and its included files, in file order, and
+    the names of its cells that are simulated from their layout."""
+    rows, drawn, seen = [], [], set()
 
     def visit(path):
         path = Path(path)
@@ -41,9 +42,10 @@ def read_rows(config):
             for included in [data["include"]] if isinstance(data["include"], str) else data["include"]:
                 visit(included)
         rows.extend(data.get("spec", []))
+        drawn.extend(cell["name"] for cell in data.get("cell", []) if "layout" in cell)
 
     visit(config)
-    return rows
+    return rows, drawn
 
 
 def read_values(path):
@@ -88,10 +90,13 @@ def worst_of(row, records):
     return values[index], records[index]["where"]
 
 
-def source_of(records):
-    kinds = sorted({record["netlist"] for record in records})
-    names = {"layout": "extracted front", "schematic": "schematic"}
-    return ", ".join(names.get(kind, kind) for kind in kinds)
+def source_of(records, drawn):
+    """signoff names a run "schematic" when any of its blocks is one, so a
+    chain with a drawn block says which blocks were extracted."""
+    names = {"layout": "extracted", "configured": "logic"}
+    if drawn:
+        names["schematic"] = f"{', '.join(drawn)} extracted"
+    return "; ".join(names.get(kind, kind) for kind in sorted({record["netlist"] for record in records}))
 
 
 def simple_table(cells):
@@ -106,7 +111,7 @@ def simple_table(cells):
 
 
 def table(config, values_path):
-    rows = read_rows(config)
+    rows, drawn = read_config(config)
     values = read_values(values_path)
     cells = [["row", "limit", "min", "typ", "max", "margin", "worst at", "source", "status"]]
     for row in rows:
@@ -129,7 +134,7 @@ def table(config, values_path):
         else:
             typ_text = f"{min(typical):.4g} to {max(typical):.4g}"
         cells.append([name, limit, f"{min(numbers):.4g}", typ_text, f"{max(numbers):.4g}",
-                      margin_text(row, worst), where, source_of(records),
+                      margin_text(row, worst), where, source_of(records, drawn),
                       "met" if met else "missed"])
     return simple_table(cells)
 

@@ -44,7 +44,7 @@ module remlim_ctrl_tb;
 
     // The model works from edge numbers. Edge 1 is the first rising edge
     // after rst_n rises; a wait that began at edge `origin` puts acq high
-    // from origin + lead for ACQUIRE_CYCLES edges and ready high after it.
+    // from origin + acq_delay() for ACQUIRE_CYCLES edges and ready high after it.
     // The power-up wait counts from edge 2, so acq first rises at edge
     // POWERUP_CYCLES + 3.
     typedef enum int {POWERUP, SETTLE, ACQUIRE, READY} phase_t;
@@ -60,14 +60,14 @@ module remlim_ctrl_tb;
     int   changes_in [4];
     int   resets_in  [4];
 
-    function automatic int lead();
+    function automatic int acq_delay();
         return powering_up ? POWERUP_CYCLES + 1 : SETTLE_CYCLES;
     endfunction
 
     function automatic phase_t phase();
         int elapsed = edge_number - origin;
-        if (elapsed < lead())                       return powering_up ? POWERUP : SETTLE;
-        if (elapsed < lead() + ACQUIRE_CYCLES)      return ACQUIRE;
+        if (elapsed < acq_delay())                       return powering_up ? POWERUP : SETTLE;
+        if (elapsed < acq_delay() + ACQUIRE_CYCLES)      return ACQUIRE;
         return READY;
     endfunction
 
@@ -95,14 +95,14 @@ module remlim_ctrl_tb;
 
         if (request !== model_fast) begin
             changes_in[phase()]++;
-            if (powering_up && elapsed > lead()) powering_up = 1'b0;
+            if (powering_up && elapsed > acq_delay()) powering_up = 1'b0;
             origin      = edge_number;
             model_fast  = request;
             model_acq   = 1'b0;
             model_ready = 1'b0;
         end else begin
-            model_acq   = (elapsed >= lead()) && (elapsed < lead() + ACQUIRE_CYCLES);
-            model_ready = (elapsed >= lead() + ACQUIRE_CYCLES);
+            model_acq   = (elapsed >= acq_delay()) && (elapsed < acq_delay() + ACQUIRE_CYCLES);
+            model_ready = (elapsed >= acq_delay() + ACQUIRE_CYCLES);
         end
     endfunction
 

@@ -1,0 +1,391 @@
+==================
+REMLIM datasheet
+==================
+
+Two-speed CMOS limiting post-amplifier, IHP SG13G2 (sg13_lv, 1.2 V)
+
+1. Description
+==============
+
+REMLIM amplifies the differential output of a transimpedance amplifier and
+drives the sampler of a clock-and-data-recovery circuit with a limited CML
+signal. The ``fast`` pin selects fast mode, for 6 Gb/s NRZ, or low-power
+mode, for 2.5 Gb/s, where every stage runs at half its current with twice
+its load. Six resistor-loaded NMOS CML stages give at least 24 dB of gain.
+Each stage that gains is neutralized: a cut-off sg13_lv dummy of half the
+pair's width, gate on one input and diffusion on the opposite output,
+cancels the pair's gate-drain capacitance, so each stage's input carries
+no Miller term. A gm-C loop on cap_cmim cancels the input offset,
+and its acquisition pair (``acq``) speeds it up after a mode change.
+remlim_ctrl, a small synchronous block on a 100 MHz housekeeping clock,
+sequences the mode pin, the acquisition and a ``ready`` flag.
+
+The input stage and the first gain stage, with their neutralization
+devices, are drawn (remlim_front, 42.2 x 65.0 um). Every figure of the
+chain in this datasheet is simulated with that front extracted
+(capacitance only) and the other blocks as schematic with estimated wire
+loads, unless it says otherwise.
+
+2. Block diagram
+================
+
+::
+
+                remlim_front (drawn)                  remlim_gain x3       remlim_buffer
+   inp ─┬─[2x50 Ω]─┐  ┌───────────┐  ┌──────────┐   ┌────┐ ┌────┐ ┌────┐   ┌──────┐
+   inn ─┘  centre  └─▶│ input     │─▶│ gain 1   │──▶│ g2 │▶│ g3 │▶│ g4 │──▶│ CML  │──▶ outp, outn
+        tap on cmim   │ stage +CN │  │ stage+CN │   │+CN │ │+CN │ │+CN │   │ +CN  │    (50 fF each)
+                      └─────▲─────┘  └──────────┘   └────┘ └────┘ └────┘   └──┬───┘
+      cascoded correction   │ corp, corn                                      │
+                            └────────── remlim_offset: gm-C integrator ◀──────┘
+                                        (cap_cmim, acq boost)
+   remlim_bias + remlim_replica: beta-multiplier reference, balanced replica
+   stage with headroom and swing loops ──▶ vtail to every tail
+   fast: tail leg and load segment of every stage and the replica; integrator gm
+   remlim_ctrl (100 MHz clk): rst_n, mode_req ──▶ fast, acq, ready
+
+3. Pins
+=======
+
+The analog block remlim has the pins below.
+
+========== ========= ==========================================================
+Pin        Direction Function
+========== ========= ==========================================================
+vdd        supply    1.08 to 1.32 V
+vss        supply    ground
+inp, inn   input     differential input, 2 x 50 ohm on-chip termination
+outp, outn output    limited CML output, drives the sampler (50 fF each)
+fast       input     1.2 V CMOS, high for fast mode, low for low-power mode
+acq        input     1.2 V CMOS, high during offset acquisition
+========== ========= ==========================================================
+
+The control block remlim_ctrl has the pins below. Every output is a
+flip-flop output.
+
+========= ========= ==========================================================
+Pin       Direction Function
+========= ========= ==========================================================
+clk       input     100 MHz housekeeping clock
+rst_n     input     asynchronous reset, active low; release only with a valid
+                    supply (it is released through two flip-flops)
+mode_req  input     requested mode, 1 for fast mode; passes two flip-flops
+fast      output    to remlim's ``fast`` pin through a kit buffer or inverter
+acq       output    to remlim's ``acq`` pin
+ready     output    high when the chain's output may be sampled
+========= ========= ==========================================================
+
+remlim_ctrl has three parameters: POWERUP_CYCLES (1000), SETTLE_CYCLES (12)
+and ACQUIRE_CYCLES (16).
+
+4. Operating conditions
+=======================
+
+The figures of section 5 hold over the conditions below.
+
+============================== ================================ =============
+Condition                      Range                            Note
+============================== ================================ =============
+supply vdd                     1.08 to 1.32 V
+temperature                    -40 to 85 C
+process                        tt, ss with wcs passives, ff     corners typ,
+                               with bcs passives                slow_hot,
+                                                                slow_cold,
+                                                                fast_cold
+input common mode              vdd - 0.15 V to vdd              see 10.1
+input amplitude                25 mVppd to 1 Vppd, differential at the pins
+source                         50 ohm each side, 30 ps edges
+output load                    50 fF each side
+clk                            100 MHz
+============================== ================================ =============
+
+The corners are typ (tt, 1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C),
+slow_cold (ss, 1.08 V, -40 C) and fast_cold (ff, 1.32 V, -40 C), with the
+resistors and capacitors at wcs for ss and bcs for ff.
+
+5. Electrical characteristics
+=============================
+
+The tables below are generated from the values of ``signoff run`` in the
+clean-clone CI run of commit ab5cb81. Min and max are taken over the
+corners, both modes where the row names them and, for mismatch rows, over
+the fixed-seed samples (mean - 3 sigma and mean + 3 sigma for the offset
+rows). The margin is the distance of the worst value from the limit, in the
+row's unit. Rows marked stretch gate nothing.
+
+5.1 Chain (signoff/remlim.toml)
+-------------------------------
+
+The chain's rows are the specification's, then the project's own. The
+logic's rows (ctrl_*) come from the Icarus testbench and the OpenROAD flow,
+at no process corner, and their source reads "logic". In every chain
+bench the drawn front is simulated extracted and the other blocks as
+schematic with estimated wire loads.
+
+.. include:: tables/remlim.rst
+
+5.2 Drawn front (signoff/remlim_front.toml)
+-------------------------------------------
+
+The front alone, extracted, into its next stage.
+
+.. include:: tables/remlim_front.rst
+
+5.3 Crossings (signoff/remlim_crossings.toml)
+---------------------------------------------
+
+Rows kept from the crossing runs, where ss transistors meet bcs passives.
+
+.. include:: tables/remlim_crossings.rst
+
+5.4 Further figures
+-------------------
+
+These figures have no row of their own. Each names its bench and source,
+and all but the first come from the CI run named above.
+
+================================ ============================ ================================
+Figure                           Value                        Source
+================================ ============================ ================================
+low-power mode power, typ        11.7 mW                      eye bench with fast = 0
+                                                              (``signoff sim``), extracted
+                                                              front
+drawn front area                 42.2 x 65.0 um (2743 um2)    layout/remlim_front.py
+C_N/C_gd, input stage and        0.986 and 1.006 at typ,      front_cn bench, extracted front
+gain stage 1                     0.985 and 1.018 at slow_hot
+input noise, typ                 196.5 and 150.3 uVrms in     model bench (.noise at the pins,
+                                 fast and low-power mode      1 MHz to 20 GHz)
+remlim_ctrl                      119 cells, 19 flip-flops,    ctrl_flow bench (OpenROAD,
+                                 94.7 x 94.7 um die           ihp-sg13g2)
+================================ ============================ ================================
+
+6. Modes and control sequence
+=============================
+
+6.1 Sequence
+------------
+
+``fast`` switches, in every stage and in the replica at once, half of
+each tail and one resistor segment of each load, so the swing and vtail
+hardly move. After a mode change the idle bias loop hands over to the
+other, and vtail needs up to 277 ns to come within 1 % where ss transistors
+meet bcs passives at -40 C (mode_settle bench, crossing runs). remlim_ctrl
+therefore waits 12 cycles before it raises ``acq``.
+
+After reset, remlim_ctrl is in fast mode with ``acq`` and ``ready`` low.
+It waits POWERUP_CYCLES + 1 cycles after its internal reset release, which
+covers the 10 us start-up limit, holds ``acq`` high for 16 cycles, and
+raises ``ready`` on the edge where ``acq`` falls. A change of ``mode_req``
+reaches ``fast`` on the third rising edge after it. On that edge ``ready``
+falls. ``acq`` rises 12 cycles later, falls 16 cycles after that, and
+``ready`` rises with its fall. A request that changes during a sequence
+restarts it, and during the power-up wait it restarts the whole wait. A
+pulse on ``mode_req`` that spans no rising clock edge is never seen.
+
+The cycle counts are below, with edge 1 the first rising edge of ``clk``
+after ``rst_n`` rises.
+
+============================================== ==============================
+Event                                          Rising edge of clk
+============================================== ==============================
+internal reset released                        2
+power-up wait counted                          3 to POWERUP_CYCLES + 2
+acq rises after power-up                       POWERUP_CYCLES + 3 (1003)
+ready rises after power-up                     POWERUP_CYCLES + 19 (1019)
+mode_req sampled                               k
+fast changes, ready falls                      k + 2 (= D)
+acq rises                                      D + 12
+acq falls, ready rises                         D + 28
+============================================== ==============================
+
+6.2 Timing diagram
+------------------
+
+The whole bench runs the chain with remlim_ctrl in Icarus through
+ngspice's d_cosim and the kit's inverters on ``fast`` and ``acq``, while
+25 mVppd PRBS7 data keeps arriving: 6 Gb/s until 270 ns, then 2.5 Gb/s.
+It starts past power-up, from an operating point with the bias settled, and
+its logic is built with a 2-cycle power-up wait, because the full 10 us at
+a 5 ps step would take over an hour a corner. Bit errors are counted while
+``ready`` is high. The power-up bench covers the full 1000-cycle wait at a
+2 ns step with no data.
+
+.. image:: plots/timing_typ.png
+
+The edges measured in the whole bench at slow_cold, with ``mode_req``
+falling at 232 ns, are below (CI run, extracted front).
+
+=================================== ==========
+Event                               Time
+=================================== ==========
+ready rises (fast mode)             206.1 ns
+ready falls (mode change)           256.1 ns
+fast pin falls, after the inverter  260.5 ns
+acq rises                           376.2 ns
+ready rises (low-power mode)        536.1 ns
+=================================== ==========
+
+In the power-up bench the supply ramps from 0 in 1 us and ``rst_n`` is
+released at 1.2 us. ``acq`` rises at 11.23 us and ``ready`` at 11.39
+us, when vtail is within 0.0001 % of its final value (typ, CI run).
+
+7. Behavioural model
+====================
+
+model/chain.py is a cascade of the six stages, each a tanh pair with its
+small-signal gain into its output node's resistance and capacitance, with
+a second pole. The residual of neutralization, A_next (C_gd - C_N), is
+kept apart in each node's capacitance. The 50 ohm sources and the
+termination, the offset loop (a high-pass at f_L with its DC loop gain) and
+the input noise (a seeded sequence shaped to the density from .noise at
+the pins) surround them. The model bench measures every parameter at the
+corner in the same run: stage gains and poles from an AC of the closed
+loop chain, node R and C with C_gd and C_N from an open-loop AC, the
+limiting swing from a DC sweep, and the noise from .noise. It then runs the
+transistor eye bench and compares the two 6 Gb/s eyes with the model's
+noise off, on the same PRBS7 record, window and extractor.
+
+The agreement and the model's own figures are below (model bench, CI run).
+The 2^15-bit eyes and the bathtub include the input noise; the
+sensitivity is the input amplitude for a bit error ratio of 1e-12.
+
+=========== ========== ========== ======= ========== ========== ============ ============
+Corner      transistor model eye  error   PRBS15 eye PRBS15 eye bathtub at   sensitivity
+            eye (mV)   (mV)       (%)     6 Gb/s     2.5 Gb/s   1e-12, 6     (uVpp)
+                                          (mV)       (mV)       Gb/s (UI)
+=========== ========== ========== ======= ========== ========== ============ ============
+typ         842.8      805.1      4.47    744.9      1271       0.901        3072
+slow_hot    557.9      546.8      2.00    499.7      1096       0.891        3509
+slow_cold   920.8      868.0      5.73    810.5      1237       0.900        2587
+fast_cold   1173       1097       6.49    1020       1440       0.894        2632
+=========== ========== ========== ======= ========== ========== ============ ============
+
+.. image:: plots/model_eye_typ.png
+
+.. image:: plots/bathtub_typ.png
+
+The planted fault gain_dummy_same_side puts each remlim_gain dummy on its
+own side's output. In the model at typ (model bench run by ``signoff sim``
+on a patched copy, fast mode), C_N/C_gd of gain stages 2 to 4 falls from 1.06 to 0, the
+residual on the nodes ahead of them rises from -1.3 fF to +42 fF a side,
+gain stage 2's pole falls from 10.0 to 7.6 GHz, and the model's eye falls
+from 805 to 733 mV. The transistor eye falls from 843 to 700 mV, so the
+agreement holds at 4.6 %. The bw_lp row catches the fault (0.98 to 1.10 GHz
+against 1.2 GHz).
+
+8. Typical performance
+======================
+
+Gain against frequency in both modes at typ, with the offset loop closed
+(ac bench, extracted front):
+
+.. image:: plots/ac_typ.png
+
+The 6 Gb/s eye for 25 mVppd PRBS7 at typ and at slow_hot, the corner with
+the smallest opening (eye bench, extracted front):
+
+.. image:: plots/eye_typ.png
+
+.. image:: plots/eye_slow_hot.png
+
+The input offset after cancellation over 50 fixed-seed mismatch samples
+at typ (offset bench, extracted front):
+
+.. image:: plots/offset_typ.png
+
+9. Layout of the front
+======================
+
+remlim_front is placed by layout/remlim_front.py from the kit's PCells.
+Each pair is interdigitated in 4 um fingers with a C_N dummy finger in each
+drain strip of the opposite device, and the loads and terminations are
+mirrored about the axis. It passes the kit's DRC with no error and matches
+its schematic in LVS (43 devices, 11 ports).
+
+.. image:: plots/layout_front.png
+
+10. Integration notes
+=====================
+
+10.1 Input
+----------
+
+The input common mode must lie between vdd - 0.15 V and vdd. The
+termination is 2 x 50 ohm between inp and inn with its centre tap on a
+cap_cmim and a weak rppd pull-up to vdd, so a DC-coupled CML driver sets
+the common mode and no DC current flows in the termination. An AC-coupled
+source sits at vdd through the pull-up.
+
+10.2 Output
+-----------
+
+outp and outn sit near vdd minus half the swing and are sized for 50 fF a
+side, the sampler's input with its wiring. More load lowers the last
+stage's bandwidth.
+
+10.3 Supply
+-----------
+
+The chain draws 22.5 mW in fast mode at typ. The bias starts from a
+1 us or a 100 us ramp and from its zero-current state within 10 us
+(startup row). rst_n of remlim_ctrl must stay low until the supply is
+valid.
+
+10.4 Mode pin
+-------------
+
+Drive ``fast`` and ``acq`` from remlim_ctrl's flip-flops through kit
+buffers or inverters, and change modes only through ``mode_req``, so the
+12-cycle wait and the acquisition follow every change. Data may keep
+arriving during a mode change. The sampler must ignore the output while
+``ready`` is low.
+
+11. Verification summary
+========================
+
+CI (``.ci/run``) runs every pytest test and then ``signoff run`` on the
+three configurations. Its clean-clone run of commit ab5cb81 took
+18 min 41 s of wall time on 8 cores.
+
+- Corners: every row at typ, slow_hot, slow_cold and fast_cold, in both
+  modes where the row names them.
+- Crossings: each block's shortest bench at slow_cold, ss against bcs and
+  ff against wcs passives at both temperatures, and ff at 85 C and 1.08 V
+  (``make crossings``, outside CI, design note 21). The gain where ss meets
+  bcs at 85 C is a row of its own.
+- Mismatch: the offset rows (50 samples at typ, slow_hot and slow_cold),
+  the correction range rows (50 samples) and acquisition (10 samples at
+  typ), all with fixed seeds.
+- Faults: four planted faults, each a patch applied to a copy of the
+  project, each caught. startup_leg_missing removes the bias start-up
+  device (caught by the startup row). front_dummy_wrong_input puts a drawn
+  dummy on the wrong input (caught by LVS). gain_dummy_same_side puts the
+  remlim_gain dummies on the same-side output (caught by bw_lp, and moves
+  the model's figures as in section 7). ctrl_acq_early ends the acquisition
+  a cycle early (caught by ctrl_bench).
+- Logic: the Icarus testbench checks every cycle against a reference model
+  written in the testbench, through resets and request changes in every
+  phase, short request pulses and 300,000 random cycles (seed 20260). The
+  reset test fails on any X or Z output after reset. The OpenROAD flow
+  times the routed block at the slow and fast Liberty corners with a 5 %
+  derate.
+- Design review: doc/design_review.rst holds every finding of the reviews
+  with the test or run that covers it, and doc/design_notes.rst every
+  design failure met, with its cause and fix.
+
+12. Figures pending
+===================
+
+signoff/pending lists what is not met. Each row stays printed in every run.
+
+- bw_fast: 2.92 GHz at slow_hot and 2.93 GHz at slow_cold in fast mode against 3 GHz, 3.36 GHz at typ. With the dummies' junctions as drawn
+  (``make dummy-check``) the chain reaches 3.02 GHz at both slow corners.
+  Magic misreads those junctions (design note 19), so the row is open as a
+  tool fault. Five attempts are recorded in design note 14.
+- f_low (stretch): 1509 kHz at fast_cold in low-power mode against 1000 kHz. Meeting it needs about 2.2
+  times the integrator's cap_cmim or a larger, better matched integrator
+  pair, not tried yet.
+
+A release would still need bw_fast met on a correct extraction, or its
+out-of-reach record, and a layout of the remaining blocks and of the top
+level.
