@@ -12,7 +12,8 @@ REMLIM acquire: residual offset when ready rises, from an uncorrected +-15 mV of
 * after a 1-cycle wait and ready rises as acq falls, at 170 ns. With a mode
 * change (change = 1) the chain starts in the other mode, the mode pin
 * switches at 10 ns, acq follows after the 4-cycle wait and ready rises at
-* 210 ns. The residual is judged then and again at 510 ns, after the bias
+* 210 ns. remlim_ctrl waits 12 cycles; the bench keeps the first plan's 4,
+* which leaves the bias less time to settle before acq than the logic does. The residual is judged then and again at 510 ns, after the bias
 * has settled. residual_mv is the input-referred offset left, the worst of
 * every case and sign: the output difference over the mid-band gain.
 

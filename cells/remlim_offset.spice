@@ -11,8 +11,8 @@
 * Figures of the offset_cell bench at typ (schematic), gm as 2 di/dv:
 *   fast mode       gm 3.4 uS, DC gain 38, R_out 11 Mohm, 11 uA
 *   low-power mode  gm 0.69 uS, DC gain 38, R_out 56 Mohm, 8.3 uA
-*   acq, fast mode  gm 59 uS (17x), 50 uA while acq is high
-*   acq, low-power  gm 27 uS (39x), 20 uA while acq is high
+*   acq, fast mode  gm 31 uS (9x), 31 uA while acq is high
+*   acq, low-power  gm 14 uS (20x), 14 uA while acq is high
 * plus 3.1 uA drawn from each sense pin by the level shift. All currents are
 * copies of one unit, 0.32 uA at typ, so gm, R_out and the common mode
 * follow the beta multiplier.
@@ -146,15 +146,15 @@ xrlbn loadbn ps_lbn vss rppd w=0.5u l=57.5u
 xslbn loadbn fast_b vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * ----------------------------------------------------------------------------
-* Acquisition pair (acq high): 39x the main pair's gm in low-power mode,
-* 17x in fast mode, in two equal copies, sized for slew rate
+* Acquisition pair (acq high): 17x the main pair's gm in low-power mode,
+* 8x in fast mode, sized for slew rate
 * ----------------------------------------------------------------------------
 * On the q taps, which carry 2.8 times more of the input than m. W/L 4/2.
-* In each copy, leg 1 (8 units a side) runs while acq is high, leg 2 (20
-* units) only while acq and fast are both high: two switches in series.
-* Eight units a side for each 2.5 pF in low-power mode slew the capacitors
-* fast enough to remove 15 mV within the 160 ns of acq at slow_hot; three
-* did not. Its gates are gated like half B's.
+* Leg 1 (8 units a side) runs while acq is high, leg 2 (20 units) only
+* while acq and fast are both high: two switches in series. Eight units in
+* low-power mode slew the capacitors fast enough to remove 15 mV within the
+* 160 ns of acq at slow_hot; three did not. Its gates are gated like half
+* B's.
 xgqp  gqp acq_b qp  vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xgqpo gqp acq_b vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xgqn  gqn acq_b qn  vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -186,41 +186,14 @@ xpq2n corn vcmfb ps_pq2n vdd sg13_lv_pmos w=40u l=1u ng=20 ad=7.6p as=8.2p pd=47
 xrq2n lq2n ps_pq2n vss rppd w=0.5u l=11.5u
 xsq2n lq2n acq_b lq2na vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xsq3n lq2na fast_b vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-* second copy of the pair, its legs and its loads, for the doubled
-* integrating capacitors
-xmqpb corn gqp sq vss sg13_lv_nmos w=4u l=2u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
-xmqnb corp gqn sq vss sg13_lv_nmos w=4u l=2u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
-xsq1b sq acq tq1b vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmq1b tq1b ntail ns_q1b vss sg13_lv_nmos w=128u l=2u ng=16 ad=24.32p as=26.72p pd=134.08u ps=150.68u
-xrq1b ns_q1b vss vss rppd w=0.5u l=6u
-xsq2b sq acq tq2ab vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xsq3b tq2ab fast tq2b vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmq2b tq2b ntail ns_q2b vss sg13_lv_nmos w=320u l=2u ng=40 ad=60.8p as=63.2p pd=335.2u ps=351.8u
-xrq2b ns_q2b vss vss rppd w=0.5u l=2.4u
-xpq1pb corp vcmfb ps_pq1pb vdd sg13_lv_pmos w=16u l=1u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u
-xrq1pb lq1pb ps_pq1pb vss rppd w=0.5u l=28.75u
-xsq1pb lq1pb acq_b vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xpq1nb corn vcmfb ps_pq1nb vdd sg13_lv_pmos w=16u l=1u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u
-xrq1nb lq1nb ps_pq1nb vss rppd w=0.5u l=28.75u
-xsq1nb lq1nb acq_b vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xpq2pb corp vcmfb ps_pq2pb vdd sg13_lv_pmos w=40u l=1u ng=20 ad=7.6p as=8.2p pd=47.6u ps=52.2u
-xrq2pb lq2pb ps_pq2pb vss rppd w=0.5u l=11.5u
-xsq2pb lq2pb acq_b lq2pab vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xsq3pb lq2pab fast_b vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xpq2nb corn vcmfb ps_pq2nb vdd sg13_lv_pmos w=40u l=1u ng=20 ad=7.6p as=8.2p pd=47.6u ps=52.2u
-xrq2nb lq2nb ps_pq2nb vss rppd w=0.5u l=11.5u
-xsq2nb lq2nb acq_b lq2nab vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xsq3nb lq2nab fast_b vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * ----------------------------------------------------------------------------
 * Integrating capacitors
 * ----------------------------------------------------------------------------
-* cap_cmim 58 x 58 um, about 5 pF a side. At 41 x 41 um f_L reached
-* 1.5 MHz at fast_cold, where the chain gains most (ac bench, low-power
-* mode); twice the area brings it to 0.77 MHz. The acquisition path is
-* doubled with it, so the 160 ns of acq still remove 15 mV.
-xcip corp vss cap_cmim w=58u l=58u
-xcin corn vss cap_cmim w=58u l=58u
+* cap_cmim 41 x 41 um, about 2.5 pF a side (5 pF differential pair as in
+* the plan's 3300 um2), for f_L under 1 MHz with the chain's gain
+xcip corp vss cap_cmim w=41u l=41u
+xcin corn vss cap_cmim w=41u l=41u
 
 * ----------------------------------------------------------------------------
 * Common-mode control

@@ -382,10 +382,11 @@ signoff/pending lists what is not met. Each row stays printed in every run.
   (``make dummy-check``) the chain reaches 3.02 GHz at both slow corners.
   Magic misreads those junctions (design note 19), so the row is open as a
   tool fault. Five attempts are recorded in design note 14.
-- f_low (stretch): 1509 kHz at fast_cold in low-power mode against 1000 kHz. Meeting it needs about 2.2
-  times the integrator's cap_cmim or a larger, better matched integrator
-  pair, not tried yet.
+- f_low (stretch): 1509 kHz at fast_cold in low-power mode against
+  1000 kHz. Two attempts with about twice the integrating capacitance met it
+  (774 kHz) but left more than 2 mV after acquisition, at slow_hot or under
+  mismatch at typ, and were not kept (design note 25).
 
 A release would still need bw_fast met on a correct extraction, or its
-out-of-reach record, and a layout of the remaining blocks and of the top
-level.
+out-of-reach record, f_low met or a third attempt recorded, and a layout
+of the remaining blocks and of the top level.

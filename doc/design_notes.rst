@@ -57,7 +57,7 @@ one stage, scratch deck). In the whole chain now (replica bench): 0.58 V
 typ, 0.52 V slow_hot, 0.45 V slow_cold, 0.62 V fast_cold.
 
 2. Clamp amplifier could not turn its steal device off
-=======================================================
+======================================================
 
 The clamp OTA has an NMOS input pair at the replica's output common mode
 (about 0.9 V), and its output drove the steal device's gate directly. An
@@ -72,7 +72,7 @@ showed at one operating point of the bias cell at fast_cold (scratch
 deck).
 
 3. First gain stage starved of tail voltage at the slow corners
-==============================================================
+===============================================================
 
 The input stage sits at an input common mode near vdd, so its tail has about
 0.4 V across it, while the replica's tail has 0.12 V. Its tail legs therefore
@@ -108,7 +108,7 @@ pair's and raised the chain's fast-mode bandwidth by 1 % at typ and slow_hot
 (ac bench before and after).
 
 6. Long-channel integrator pair fed its input through to the capacitors
-======================================================================
+=======================================================================
 
 The first offset integrator set its small gm with W/L 1/20 input devices.
 Such a device's drain transcapacitance equals its gm near 1 MHz, so above
@@ -182,7 +182,7 @@ low-power mode; loop_replica bench, schematic). At 20 uA fast_cold had 59.6
 degrees (signoff run before the change).
 
 12. Acquisition slewed too slowly at the slow corners
-====================================================
+=====================================================
 
 With three units a side in low-power mode the acquisition pair's full
 current charged the integrating capacitors at about 0.7 V/us at slow_hot,
@@ -337,7 +337,7 @@ internal step, which stopped with "timestep too small" on the patched copy
 at slow_cold, a crash rather than a catch; the step is now 20 ns.
 
 18. Offset row with little margin
-================================
+=================================
 
 The locked offset row was met at 1.95 of 2 mV (mean plus 3 sigma, 50
 samples at typ), within the spread of such an estimate. The offset left
@@ -489,27 +489,31 @@ and are unchanged.
 25. The offset loop's low corner at fast_cold
 =============================================
 
-f_low, a stretch row, read 1509 kHz at fast_cold in low-power mode against
+f_low, a stretch row, reads 1509 kHz at fast_cold in low-power mode against
 1000 kHz (extracted front, CI run of the logic and model commit). The
 loop's unity gain is the integrator's gm times the chain's and the
 correction's gain over the integrating capacitance, and the chain's gain
-alone varies about three times over the corners; lowering the integrator's
-gm would raise its own offset referred to the pins. Two attempts, each
-with the ac and acquire benches at fast_cold, slow_hot and slow_cold
-(``signoff sim``, extracted front):
+alone varies about three times over the corners. Two attempts, neither
+kept; the row stays listed in signoff/pending.
 
-1. cap_cmim 61 x 61 um a side, nothing else changed: f_low 677 kHz (fast
-   mode) and 707 kHz (low-power mode) at fast_cold, but the acquisition
-   pair could no longer slew the larger capacitors within the 160 ns of
-   acq: 2.71 and 3.77 mV were left at ready at slow_hot against 2 mV.
-   Not kept.
-2. cap_cmim 58 x 58 um a side (about 5 pF, twice the area) and a second,
-   equal copy of the acquisition pair with its legs and loads, so that
-   each 2.5 pF has the slew current that it had before: f_low 739 kHz
-   (fast mode) and 774 kHz (low-power mode) at fast_cold; acquire 0.54
-   and 0.50 mV at slow_hot, 0.56 and -0.21 mV at slow_cold; the offset
-   loop's phase margin no lower than 71.3 degrees (fast_cold, acq high,
-   low-power mode); offset_slow -1.264 / +1.318 mV at slow_hot (50
-   samples). Kept. The integrating capacitors take 6728 um2 in place of
-   3362 um2, and the acquisition pair draws 50 uA (fast mode) or 20 uA
-   (low-power mode) while acq is high, in place of 31 and 14 uA.
+1. cap_cmim 61 x 61 um a side in place of 41 x 41 um, nothing else
+   changed: f_low 677 kHz (fast mode) and 707 kHz (low-power mode) at
+   fast_cold (ac bench, ``signoff sim``), but the acquisition pair could
+   no longer slew the larger capacitors within the 160 ns of acq: 2.71 and
+   3.77 mV were left at ready at slow_hot against 2 mV (acquire bench).
+2. cap_cmim 58 x 58 um a side (twice the area) and a second, equal copy of
+   the acquisition pair with its legs and loads, so that each capacitor
+   keeps its slew current. In a clean-clone CI run every row held but
+   one: f_low fell to 774 kHz at worst (fast_cold, low-power mode), the
+   acquire row read 1.76 mV at worst (typ, fast mode), but acquire_mismatch
+   read -2.74 to 2.48 mV over its 10 samples, 5 of 20 values outside
+   +-2 mV. The residual grows after acq falls, in the sign of the offset
+   acquired, and the main integrator then removes it at f_L. In a scratch
+   transient of the acquire deck at typ, fast mode, from 15 mV without a
+   mode change, the residual went from 0.97 mV at ready to 1.40 mV at 510 ns and 0.21 mV at
+   3 us, against 0.85, 0.66 and 0.13 mV with the 41 x 41 um capacitors:
+   halving f_L halves the rate at which the rise is removed.
+
+Meeting f_low without losing the acquisition needs the cause of that rise
+after acq falls found and removed, or an integrator gm that follows the
+chain's gain over the corners; neither is tried yet.

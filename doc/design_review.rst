@@ -232,12 +232,11 @@ named beside it.
    * - C5
      - f_low, a stretch row, is 2.22 MHz at fast_cold.
      - low
-     - The repairs above brought it to 1.51 MHz; the integrating
-       capacitors were then doubled, with a second copy of the
-       acquisition pair so that acq still removes 15 mV in 160 ns
-       (design note 25).
-     - f_low (stretch), printed by every run; acquire and offset loop
-       phase margin rows at every corner
+     - The repairs above brought it to 1.51 MHz. Two attempts with twice
+       the integrating capacitance (design note 25) met f_low but missed
+       the acquisition rows, so neither was kept and the row stays listed.
+     - f_low (stretch), printed by every run; acquire and
+       acquire_mismatch rows
    * - C6
      - After a mode change at slow_cold the bias settled only after 400 to
        990 ns, far beyond the 4 + 16 cycles before ready, because the idle

@@ -82,7 +82,7 @@ the datasheet.
 | S11 up to 3 GHz, front alone (stretch) | >= 10 dB | 21.4 dB (slow_cold) | extracted front | met |
 | S11 up to 3 GHz, chain (stretch) | >= 10 dB | 21.4 dB (slow_cold) | extracted front | met |
 | input noise (stretch) | <= 250 uVrms | 225 uVrms (slow_hot, fast mode) | extracted front | met |
-| offset loop low corner (stretch) | <= 1000 kHz | 1509 kHz (fast_cold); 538 to 628 kHz typ | extracted front | missed |
+| offset loop low corner (stretch) | <= 1000 kHz | 1509 kHz (fast_cold); 538 to 628 kHz typ | extracted front | missed, pending (two attempts, design note 25) |
 | front alone, fast-mode bandwidth (own row) | >= 3 GHz | 5.17 GHz (slow_hot) | extracted front | met |
 | DRC and LVS of the drawn front | 0 errors, match | 0 errors, 43 devices match | layout | met |
 
