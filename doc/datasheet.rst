@@ -107,7 +107,8 @@ resistors and capacitors at wcs for ss and bcs for ff.
 =============================
 
 The tables below are generated from the values of ``signoff run`` in the
-clean-clone CI run of commit ab5cb81. Min and max are taken over the
+clean-clone CI run of commit ab5cb81; the run of commit 516a50a, with
+the same circuits, wrote the same tables. Min and max are taken over the
 corners, both modes where the row names them and, for mismatch rows, over
 the fixed-seed samples (mean - 3 sigma and mean + 3 sigma for the offset
 rows). The margin is the distance of the worst value from the limit, in the
@@ -344,8 +345,11 @@ arriving during a mode change. The sampler must ignore the output while
 ========================
 
 CI (``.ci/run``) runs every pytest test and then ``signoff run`` on the
-three configurations. Its clean-clone run of commit ab5cb81 took
-18 min 41 s of wall time on 8 cores.
+three configurations. Its clean-clone runs of commits ab5cb81 and
+516a50a took 18 min 41 s and 25 min 28 s of wall time on 8 cores. In the
+second, the chain's rows took 20 min 18 s, of which the four corners of
+the whole bench took 13 to 15 min and the power-up bench, run last, 3.6
+min; the planted faults took 4 min 26 s.
 
 - Corners: every row at typ, slow_hot, slow_cold and fast_cold, in both
   modes where the row names them.

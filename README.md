@@ -46,7 +46,9 @@ Ports of `remlim` (cells/remlim.spice): `vdd vss inp inn outp outn fast acq`. Po
 ## Results
 
 Figures of `signoff run` on the three configurations, as `.ci/run` ran them in a clean clone of
-commit ab5cb81 (18 min 41 s of wall time on 8 cores). Chain rows (signoff/remlim.toml) have the
+commit ab5cb81 (18 min 41 s of wall time on 8 cores). The clean-clone run of commit 516a50a, with
+the same circuits, gave the same values (its tables written by model/tables.py match those from
+ab5cb81) in 25 min 28 s. Chain rows (signoff/remlim.toml) have the
 extracted front (Magic, capacitance only) in place and the other blocks as schematic with wire
 estimates. Worst over the corners typ, slow_hot, slow_cold and fast_cold unless a corner is named;
 mismatch rows use fixed seeds. The full tables, with min, typ, max and margins, are in section 5 of
