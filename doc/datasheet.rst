@@ -93,7 +93,8 @@ process                        tt, ss with wcs passives, ff     corners typ,
                                                                 slow_cold,
                                                                 fast_cold
 input common mode              vdd - 0.15 V to vdd              see 10.1
-input amplitude                25 mVppd to 1 Vppd, differential at the pins
+input amplitude                25 mVppd to 1 Vppd differential  at the pins;
+                                                                see 10.1
 source                         50 ohm each side, 30 ps edges
 output load                    50 fF each side
 clk                            100 MHz
@@ -301,7 +302,8 @@ remlim_front is placed by layout/remlim_front.py from the kit's PCells.
 Each pair is interdigitated in 4 um fingers with a C_N dummy finger in each
 drain strip of the opposite device, and the loads and terminations are
 mirrored about the axis. It passes the kit's DRC with no error and matches
-its schematic in LVS (43 devices, 11 ports).
+its schematic in LVS (43 devices, 11 ports) in the sign-off of
+signoff/remlim_front.toml (CI run of commit 60e485d).
 
 .. image:: plots/layout_front.png
 
@@ -317,6 +319,14 @@ cap_cmim and a weak rppd pull-up to vdd, so a DC-coupled CML driver sets
 the common mode and no DC current flows in the termination. An AC-coupled
 source sits at vdd through the pull-up.
 
+At typ in fast mode the chain gains 32.0 dB with the input common mode at
+vdd - 0.15 V and 32.1 dB at vdd, and the input stage's tail keeps 0.32 V
+and 0.44 V across it (input_cm bench). With 1 Vppd PRBS7 at 6 Gb/s the
+output swings 1.41 Vppd differential and no stage's tail falls below
+0.17 V (overdrive bench). Both come from ``signoff sim`` at typ on the
+circuits of commit 60e485d, extracted front; neither bench has a row, and
+neither runs at the other corners or in CI.
+
 10.2 Output
 -----------
 
@@ -327,9 +337,10 @@ stage's bandwidth.
 10.3 Supply
 -----------
 
-The chain draws 22.5 mW in fast mode at typ. The bias starts from a
-1 us or a 100 us ramp and from its zero-current state within 10 us
-(startup row). rst_n of remlim_ctrl must stay low until the supply is
+The chain draws 22.5 mW in fast mode at typ (power_fast row) and 11.7 mW
+in low-power mode (section 5.4). The bias starts from a 1 us or a 100 us
+ramp and from its zero-current state within 10 us (startup row, 1.12 us
+at worst). Both rows are from the CI run of section 5, extracted front. rst_n of remlim_ctrl must stay low until the supply is
 valid.
 
 10.4 Mode pin

@@ -490,30 +490,49 @@ and are unchanged.
 =============================================
 
 f_low, a stretch row, reads 1509 kHz at fast_cold in low-power mode against
-1000 kHz (extracted front, CI run of the logic and model commit). The
+1000 kHz (extracted front, clean-clone CI run of commit ab5cb81). The
 loop's unity gain is the integrator's gm times the chain's and the
 correction's gain over the integrating capacitance, and the chain's gain
 alone varies about three times over the corners. Two attempts, neither
 kept; the row stays listed in signoff/pending.
 
 1. cap_cmim 61 x 61 um a side in place of 41 x 41 um, nothing else
-   changed: f_low 677 kHz (fast mode) and 707 kHz (low-power mode) at
-   fast_cold (ac bench, ``signoff sim``), but the acquisition pair could
-   no longer slew the larger capacitors within the 160 ns of acq: 2.71 and
-   3.77 mV were left at ready at slow_hot against 2 mV (acquire bench).
+   changed (``signoff sim`` on the working tree with this change): f_low
+   677 kHz (fast mode) and 707 kHz (low-power mode) at fast_cold (ac
+   bench), but the acquisition pair could no longer slew the larger
+   capacitors within the 160 ns of acq: 2.71 and 3.77 mV were left at
+   ready at slow_hot against 2 mV (acquire bench).
 2. cap_cmim 58 x 58 um a side (twice the area) and a second, equal copy of
    the acquisition pair with its legs and loads, so that each capacitor
-   keeps its slew current. In a clean-clone CI run every row held but
-   one: f_low fell to 774 kHz at worst (fast_cold, low-power mode), the
-   acquire row read 1.76 mV at worst (typ, fast mode), but acquire_mismatch
-   read -2.74 to 2.48 mV over its 10 samples, 5 of 20 values outside
-   +-2 mV. The residual grows after acq falls, in the sign of the offset
+   keeps its slew current. In the clean-clone CI run of commit 6235b44,
+   which carried this change, f_low fell to 774 kHz at worst (fast_cold,
+   low-power mode) and the acquire row read 1.76 mV at worst (typ, fast
+   mode), but acquire_mismatch read -2.74 to 2.48 mV over its 10 samples,
+   5 of 20 values outside +-2 mV; every other row but the pending bw_fast
+   held. The residual grows after acq falls, in the sign of the offset
    acquired, and the main integrator then removes it at f_L. In a scratch
    transient of the acquire deck at typ, fast mode, from 15 mV without a
-   mode change, the residual went from 0.97 mV at ready to 1.40 mV at 510 ns and 0.21 mV at
-   3 us, against 0.85, 0.66 and 0.13 mV with the 41 x 41 um capacitors:
-   halving f_L halves the rate at which the rise is removed.
+   mode change, the residual went from 0.97 mV at ready to 1.40 mV at
+   510 ns and 0.21 mV at 3 us, against 0.85, 0.66 and 0.13 mV with the
+   41 x 41 um capacitors: halving f_L halves the rate at which the rise is
+   removed.
 
 Meeting f_low without losing the acquisition needs the cause of that rise
 after acq falls found and removed, or an integrator gm that follows the
 chain's gain over the corners; neither is tried yet.
+
+26. remlim_ctrl through the stock flow
+======================================
+
+The stock power grid of the ihp-sg13g2 platform cannot be built on a core
+narrower than about 53 um (PDN-0185), and remlim_ctrl's 119 cells take
+only 1782 um2. At CORE_UTILIZATION 50 the core is 3348 um2, about 58 um a
+side, and the die 94.7 x 94.7 um with the platform's 17.5 um margins; the
+grid builds (ctrl_flow bench, CI run of commit 60e485d). The platform's routing
+tracks miss the cells' 0.48 x 0.42 um grid, which slowed the detailed
+router; flow/tracks.tcl puts Metal1 to Metal5 on the cells' grid.
+
+The SDC took signoff's helper file (at_mean_arrival) from a fixed folder of
+this machine. flow/ctrl_flow.py now finds it beside the signoff command
+and passes it to the SDC in SIGNOFF_SDC_TCL, and stops with an error where
+either is missing.

@@ -232,7 +232,8 @@ named beside it.
    * - C5
      - f_low, a stretch row, is 2.22 MHz at fast_cold.
      - low
-     - The repairs above brought it to 1.51 MHz. Two attempts with twice
+     - The repairs above brought it to 1.51 MHz (CI run of commit
+       ab5cb81). Two attempts with about twice
        the integrating capacitance (design note 25) met f_low but missed
        the acquisition rows, so neither was kept and the row stays listed.
      - f_low (stretch), printed by every run; acquire and

@@ -120,6 +120,17 @@ def flow_home():
     return Path(home)
 
 
+def signoff_sdc():
+    """signoff's SDC helpers (at_mean_arrival), beside the folder of its command."""
+    command = shutil.which("signoff")
+    if command is None:
+        raise FlowError("signoff is not installed")
+    path = Path(command).resolve().parents[1] / "sdc.tcl"
+    if not path.is_file():
+        raise FlowError(f"signoff has no {path.name} in {path.parent}")
+    return path
+
+
 def make_command(home, work, *targets):
     return ["make", "-f", str(home / "Makefile"), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}",
             f"FLOW_VARIANT={VARIANT}", f"NUM_CORES={THREADS}", *targets]
@@ -167,6 +178,8 @@ def main():
 
     try:
         home = flow_home()
+        # remlim_ctrl.sdc sources it through this variable, in the flow and in the timing runs
+        os.environ["SIGNOFF_SDC_TCL"] = str(signoff_sdc())
         work = Path(arguments.folder).resolve()
         work.mkdir(parents=True, exist_ok=True)
 

@@ -2,7 +2,9 @@
 # remlim_ctrl.sdc           remlim_ctrl clock, ports and exceptions
 # ============================================================================
 
-source /opt/signoff/sdc.tcl
+# signoff's SDC helpers; flow/ctrl_flow.py sets the variable from the folder
+# of the signoff command
+source $::env(SIGNOFF_SDC_TCL)
 
 # ----------------------------------------------------------------------------
 # Clock

@@ -141,3 +141,34 @@ def test_garbled_last_count_fails():
     log = ROUTE_LOG.replace("Number of violations = 0.", "Number of violations = many.")
     with pytest.raises(FlowError):
         ctrl_flow.route_violations(log, "")
+
+
+# ----------------------------------------------------------------------------
+# signoff's SDC helpers
+# ----------------------------------------------------------------------------
+
+def fake_signoff(folder, with_sdc):
+    (folder / "bin").mkdir()
+    command = folder / "bin" / "signoff"
+    command.write_text("#!/bin/sh\n")
+    command.chmod(0o755)
+    if with_sdc:
+        (folder / "sdc.tcl").write_text("proc at_mean_arrival {clock} {}\n")
+    return folder / "bin"
+
+
+def test_sdc_helpers_are_found_beside_the_signoff_command(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(fake_signoff(tmp_path, True)))
+    assert ctrl_flow.signoff_sdc() == (tmp_path / "sdc.tcl").resolve()
+
+
+def test_missing_sdc_helpers_fail(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(fake_signoff(tmp_path, False)))
+    with pytest.raises(FlowError):
+        ctrl_flow.signoff_sdc()
+
+
+def test_missing_signoff_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(FlowError):
+        ctrl_flow.signoff_sdc()
