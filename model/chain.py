@@ -157,19 +157,6 @@ def first_order(pole, dt):
 # Records
 # ============================================================================
 
-def prbs15(count):
-    """`count` bits of PRBS15 (x^15 + x^14 + 1), all-ones seed."""
-    if isinstance(count, bool) or not isinstance(count, int) or count < 0:
-        raise ModelError(f"bit count must be a non-negative integer, not {count!r}")
-    state = 0x7FFF
-    bits = np.empty(count, dtype=np.int8)
-    for index in range(count):
-        bits[index] = (state >> 14) & 1
-        feedback = ((state >> 14) ^ (state >> 13)) & 1
-        state = ((state << 1) | feedback) & 0x7FFF
-    return bits
-
-
 def nrz(bits, rate, time, edge=EDGE, delay=FIRST_BIT):
     """NRZ at -1 and +1 with linear edges centred on the boundaries, 0 before the first bit."""
     stimulus = prbs.NrzStimulus(bits=tuple(int(bit) for bit in bits), rate=rate, delay=delay,
@@ -790,7 +777,7 @@ def prbs7_record(chain, rate, amplitude=AMPLITUDE, bits=EYE_BITS, stop=EYE_STOP,
 
 def long_records(chain, rate, bits, seed, amplitude=AMPLITUDE):
     """Clean and noisy outputs of a PRBS15 record, with the same noise for every amplitude."""
-    sent = prbs15(bits)
+    sent = np.array(prbs.prbs15(bits), dtype=np.int8)
     time = time_grid(rate, bits)
     source = amplitude * nrz(sent, rate, time)
     noise = noise_record(chain.noise_frequency, chain.noise_density, time.size,

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ============================================================================
-# prbs.py                   PRBS7 patterns and NRZ PWL sources
+# prbs.py                   PRBS7 and PRBS15 patterns, NRZ PWL sources
 # ============================================================================
 
 import argparse
@@ -20,24 +20,35 @@ PAIRS_PER_LINE = 4
 # Pattern
 # ----------------------------------------------------------------------------
 
-def prbs7(count, seed=SEED_ALL_ONES):
-    """Return `count` bits of PRBS7 (x^7 + x^6 + 1) as 0/1 integers.
+def _lfsr(order, count, seed):
+    """`count` bits of the sequence x^order + x^(order-1) + 1 as 0/1 integers.
 
-    The register shifts towards stage 7 and the bit leaving stage 7 is sent,
-    so the seven seed bits come out first.
+    The register shifts towards stage `order` and the bit leaving that stage
+    is sent, so the seed bits come out first.
     """
     if isinstance(count, bool) or not isinstance(count, int) or count < 0:
         raise ValueError(f"bit count must be a non-negative integer, not {count!r}")
-    if not 0 < seed <= 0x7F:
-        raise ValueError(f"PRBS7 seed must be 1 to 127, not {seed!r}")
+    mask = (1 << order) - 1
+    if not 0 < seed <= mask:
+        raise ValueError(f"PRBS{order} seed must be 1 to {mask}, not {seed!r}")
 
     state = seed
     bits = []
     for _ in range(count):
-        bits.append((state >> 6) & 1)
-        feedback = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | feedback) & 0x7F
+        bits.append((state >> (order - 1)) & 1)
+        feedback = ((state >> (order - 1)) ^ (state >> (order - 2))) & 1
+        state = ((state << 1) | feedback) & mask
     return bits
+
+
+def prbs7(count, seed=SEED_ALL_ONES):
+    """Return `count` bits of PRBS7 (x^7 + x^6 + 1), seven seed bits first."""
+    return _lfsr(7, count, seed)
+
+
+def prbs15(count, seed=0x7FFF):
+    """Return `count` bits of PRBS15 (x^15 + x^14 + 1), fifteen seed bits first."""
+    return _lfsr(15, count, seed)
 
 
 # ----------------------------------------------------------------------------

@@ -160,15 +160,6 @@ def test_offset_loop_settles_with_its_low_corner():
 # Records and noise
 # ----------------------------------------------------------------------------
 
-def test_prbs15_has_its_period_and_balance():
-    bits = chain.prbs15(2 * 32767)
-    assert np.array_equal(bits[:32767], bits[32767:])
-    assert int(bits[:32767].sum()) == 16384
-    assert list(bits[:15]) == [1] * 15
-    runs = np.diff(np.flatnonzero(np.diff(np.concatenate([[-1], bits[:32767], [-1]]))))
-    assert runs.max() == 15
-
-
 def test_nrz_follows_the_bench_source():
     bits = prbs.prbs7(20)
     time = np.arange(0, 5e-9, 1e-12)

@@ -1,5 +1,5 @@
 # ============================================================================
-# test_prbs.py              PRBS7 pattern and PWL source tests
+# test_prbs.py              PRBS7 and PRBS15 patterns and PWL source tests
 # ============================================================================
 
 import shlex
@@ -7,6 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from model import prbs
@@ -51,6 +52,20 @@ def test_bad_count_raises(count):
 def test_zero_seed_raises():
     with pytest.raises(ValueError):
         prbs.prbs7(10, seed=0)
+
+
+def test_prbs15_has_its_period_and_balance():
+    bits = np.array(prbs.prbs15(2 * 32767))
+    assert np.array_equal(bits[:32767], bits[32767:])
+    assert int(bits[:32767].sum()) == 16384
+    assert list(bits[:15]) == [1] * 15
+    runs = np.diff(np.flatnonzero(np.diff(np.concatenate([[-1], bits[:32767], [-1]]))))
+    assert runs.max() == 15
+
+
+def test_prbs15_recurrence_of_x15_x14_1():
+    bits = prbs.prbs15(200)
+    assert all(bits[n] == bits[n - 14] ^ bits[n - 15] for n in range(15, 200))
 
 
 # ----------------------------------------------------------------------------
