@@ -3,12 +3,13 @@ REMLIM ac: small-signal gain, bandwidth, peaking and low corner, loop closed
 * ac.sp                     chain AC response with the offset loop closed
 * ============================================================================
 
-.param fast=1 acq=0
+.param fast=1 acq=0 quarter=0
 .include ../cells/remlim.spice
 
 * supply and mode pins
 vdd  vdd  0 {vdd}
 vfst fast 0 {fast*vdd}
+vqtr quarter 0 {quarter*vdd}
 vacq acq  0 {acq*vdd}
 
 * 50 ohm differential source, common mode 0.1 V below vdd
@@ -18,7 +19,7 @@ vsn  sn   cm dc 0 ac -0.5
 rsp  sp   inp 50
 rsn  sn   inn 50
 
-xdut vdd 0 inp inn outp outn fast acq remlim
+xdut vdd 0 inp inn outp outn fast quarter acq remlim
 
 * sampler input capacitance
 clp  outp 0 50f

@@ -17,7 +17,7 @@ REMLIM acquire: residual offset when ready rises, from an uncorrected +-15 mV of
 * has settled. residual_mv is the input-referred offset left, the worst of
 * every case and sign: the output difference over the mid-band gain.
 
-.param fast=1 acq=0
+.param fast=1 acq=0 quarter=0
 .param change=0
 .include ../cells/remlim.spice
 
@@ -28,6 +28,7 @@ vac  acq_req  0 pwl(0 {vdd} {10e-9+40e-9*change} {vdd} {10.1e-9+40e-9*change} 0
 +                   {170e-9+40e-9*change} 0 {170.1e-9+40e-9*change} {vdd})
 xif  fast fast_req vdd 0 sg13g2_inv_1
 xia  acq  acq_req  vdd 0 sg13g2_inv_1
+vqtr quarter 0 {quarter*vdd}
 
 * the open source's difference is twice that at the pins
 vcm  cm   0 {vdd-0.1}
@@ -36,7 +37,7 @@ vsn  sn   cm dc -15m ac -0.5
 rsp  sp   inp 50
 rsn  sn   inn 50
 
-xdut vdd 0 inp inn outp outn fast acq remlim
+xdut vdd 0 inp inn outp outn fast quarter acq remlim
 
 clp  outp 0 50f
 cln  outn 0 50f

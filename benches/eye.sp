@@ -3,12 +3,13 @@ REMLIM eye: 25 mVppd PRBS7 at 6 Gb/s in fast mode, eye opening and power
 * eye.sp                    6 Gb/s eye and supply power
 * ============================================================================
 
-.param fast=1 acq=0 amp=25m
+.param fast=1 acq=0 quarter=0 amp=25m
 .include ../cells/remlim.spice
 .include prbs7_6g.inc
 
 vdd  vdd  0 {vdd}
 vfst fast 0 {fast*vdd}
+vqtr quarter 0 {quarter*vdd}
 vacq acq  0 {acq*vdd}
 
 * amplitude is the differential peak-to-peak at the pins, half the open
@@ -19,7 +20,7 @@ esn  sn   cm bits_fast 0 {-amp/2}
 rsp  sp   inp 50
 rsn  sn   inn 50
 
-xdut vdd 0 inp inn outp outn fast acq remlim
+xdut vdd 0 inp inn outp outn fast quarter acq remlim
 
 clp  outp 0 50f
 cln  outn 0 50f

@@ -3,20 +3,21 @@ REMLIM front_ac: gain and bandwidth of the drawn front end into its next stage
 * front_ac.sp               front end gain and bandwidth into its next stage
 * ============================================================================
 
-.param fast=1
+.param fast=1 quarter=0
 .include ../cells/remlim_bias.spice
 .include ../cells/remlim_replica.spice
 .include ../cells/remlim_gain.spice
 
 vdd  vdd  0 {vdd}
 vfst fast 0 {fast*vdd}
+vqtr quarter 0 {quarter*vdd}
 
 * ----------------------------------------------------------------------------
 * Bias, correction inputs and the next stage
 * ----------------------------------------------------------------------------
 
 xbias vdd 0 vtail nbias rout rtail remlim_bias
-xrep  vdd 0 vtail fast rout rtail remlim_replica
+xrep  vdd 0 vtail fast quarter rout rtail remlim_replica
 
 * The integrator's outputs rest at 0.70 V with no correction. Each is held
 * there through about 20 kohm and a 2.5 pF integrating capacitor.
@@ -26,11 +27,11 @@ xrcn  cor  corn 0 rppd w=0.5u l=38u
 xccp  corp 0    cap_cmim w=41u l=41u
 xccn  corn 0    cap_cmim w=41u l=41u
 
-xdut  vdd 0 inp inn s1p s1n corp corn vtail nbias fast remlim_front
+xdut  vdd 0 inp inn s1p s1n corp corn vtail nbias fast quarter remlim_front
 
 * the next stage, and one after it to give it its working gain
-xnext vdd 0 s1p s1n s2p s2n vtail fast remlim_gain w=24
-xlast vdd 0 s2p s2n s3p s3n vtail fast remlim_gain w=24
+xnext vdd 0 s1p s1n s2p s2n vtail fast quarter remlim_gain w=24
+xlast vdd 0 s2p s2n s3p s3n vtail fast quarter remlim_gain w=24
 
 * ----------------------------------------------------------------------------
 * 50 ohm differential source, common mode 0.1 V below vdd

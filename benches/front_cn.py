@@ -43,7 +43,7 @@ vdd  vdd  0 {vdd}
 vfst fast 0 {vdd}
 
 xbias vdd 0 vtail nbias rout rtail remlim_bias
-xrep  vdd 0 vtail fast rout rtail remlim_replica
+xrep  vdd 0 vtail fast quarter rout rtail remlim_replica
 
 vcor  cor  0    0.70
 xrcp  cor  corp 0 rppd w=0.5u l=38u
@@ -55,8 +55,8 @@ vcm  cm   0  {input_cm}
 rsp  cm   inp 50
 rsn  cm   inn 50
 
-xdut  vdd 0 inp inn s1p s1n corp corn vtail nbias fast {inner} remlim_front
-xnext vdd 0 s1p s1n s2p s2n vtail fast remlim_gain w=24
+xdut  vdd 0 inp inn s1p s1n corp corn vtail nbias fast quarter {inner} remlim_front
+xnext vdd 0 s1p s1n s2p s2n vtail fast quarter remlim_gain w=24
 
 {holds}
 

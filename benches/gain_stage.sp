@@ -3,10 +3,11 @@ REMLIM gain_stage: one gain stage against its neutralization dummy scale
 * gain_stage.sp             stage ablation of the neutralization dummy
 * ============================================================================
 
-.param fast=1 acq=0
+.param fast=1 acq=0 quarter=0
 
 vdd  vdd  0 {vdd}
 vfst fast 0 {fast*vdd}
+vqtr quarter 0 {quarter*vdd}
 vacq acq  0 {acq*vdd}
 
 * ----------------------------------------------------------------------------
@@ -14,7 +15,7 @@ vacq acq  0 {acq*vdd}
 * ----------------------------------------------------------------------------
 
 xbias vdd 0 vtail nbias rout rtail remlim_bias
-xrep  vdd 0 vtail fast rout rtail remlim_replica
+xrep  vdd 0 vtail fast quarter rout rtail remlim_replica
 
 * ideal drive at the replica's common mode, no source resistance
 ecm  cm   0 rout 0 1
@@ -35,45 +36,45 @@ ecm  cm   0 rout 0 1
 
 vp_cn100     ip_cn100     cm dc 0 ac 0.5
 vn_cn100     in_cn100     cm dc 0 ac -0.5
-xa_cn100     vdd 0 ip_cn100 in_cn100 ap_cn100 an_cn100 vtail fast remlim_gain w=24 cn=1
-xb_cn100     vdd 0 ap_cn100 an_cn100 bp_cn100 bn_cn100 vtail fast remlim_gain w=24 cn=1
-xc_cn100     vdd 0 bp_cn100 bn_cn100 cp_cn100 cn_cn100 vtail fast remlim_gain w=24 cn=1
+xa_cn100     vdd 0 ip_cn100 in_cn100 ap_cn100 an_cn100 vtail fast quarter remlim_gain w=24 cn=1
+xb_cn100     vdd 0 ap_cn100 an_cn100 bp_cn100 bn_cn100 vtail fast quarter remlim_gain w=24 cn=1
+xc_cn100     vdd 0 bp_cn100 bn_cn100 cp_cn100 cn_cn100 vtail fast quarter remlim_gain w=24 cn=1
 
 vp_cn0       ip_cn0       cm dc 0 ac 0.5
 vn_cn0       in_cn0       cm dc 0 ac -0.5
-xa_cn0       vdd 0 ip_cn0 in_cn0 ap_cn0 an_cn0 vtail fast remlim_gain w=24 cn=0.0125
-xb_cn0       vdd 0 ap_cn0 an_cn0 bp_cn0 bn_cn0 vtail fast remlim_gain w=24 cn=0.0125
-xc_cn0       vdd 0 bp_cn0 bn_cn0 cp_cn0 cn_cn0 vtail fast remlim_gain w=24 cn=0.0125
+xa_cn0       vdd 0 ip_cn0 in_cn0 ap_cn0 an_cn0 vtail fast quarter remlim_gain w=24 cn=0.0125
+xb_cn0       vdd 0 ap_cn0 an_cn0 bp_cn0 bn_cn0 vtail fast quarter remlim_gain w=24 cn=0.0125
+xc_cn0       vdd 0 bp_cn0 bn_cn0 cp_cn0 cn_cn0 vtail fast quarter remlim_gain w=24 cn=0.0125
 
 vp_cn70      ip_cn70      cm dc 0 ac 0.5
 vn_cn70      in_cn70      cm dc 0 ac -0.5
-xa_cn70      vdd 0 ip_cn70 in_cn70 ap_cn70 an_cn70 vtail fast remlim_gain w=24 cn=0.7
-xb_cn70      vdd 0 ap_cn70 an_cn70 bp_cn70 bn_cn70 vtail fast remlim_gain w=24 cn=0.7
-xc_cn70      vdd 0 bp_cn70 bn_cn70 cp_cn70 cn_cn70 vtail fast remlim_gain w=24 cn=0.7
+xa_cn70      vdd 0 ip_cn70 in_cn70 ap_cn70 an_cn70 vtail fast quarter remlim_gain w=24 cn=0.7
+xb_cn70      vdd 0 ap_cn70 an_cn70 bp_cn70 bn_cn70 vtail fast quarter remlim_gain w=24 cn=0.7
+xc_cn70      vdd 0 bp_cn70 bn_cn70 cp_cn70 cn_cn70 vtail fast quarter remlim_gain w=24 cn=0.7
 
 vp_cn130     ip_cn130     cm dc 0 ac 0.5
 vn_cn130     in_cn130     cm dc 0 ac -0.5
-xa_cn130     vdd 0 ip_cn130 in_cn130 ap_cn130 an_cn130 vtail fast remlim_gain w=24 cn=1.3
-xb_cn130     vdd 0 ap_cn130 an_cn130 bp_cn130 bn_cn130 vtail fast remlim_gain w=24 cn=1.3
-xc_cn130     vdd 0 bp_cn130 bn_cn130 cp_cn130 cn_cn130 vtail fast remlim_gain w=24 cn=1.3
+xa_cn130     vdd 0 ip_cn130 in_cn130 ap_cn130 an_cn130 vtail fast quarter remlim_gain w=24 cn=1.3
+xb_cn130     vdd 0 ap_cn130 an_cn130 bp_cn130 bn_cn130 vtail fast quarter remlim_gain w=24 cn=1.3
+xc_cn130     vdd 0 bp_cn130 bn_cn130 cp_cn130 cn_cn130 vtail fast quarter remlim_gain w=24 cn=1.3
 
 vp_own_cn0   ip_own_cn0   cm dc 0 ac 0.5
 vn_own_cn0   in_own_cn0   cm dc 0 ac -0.5
-xa_own_cn0   vdd 0 ip_own_cn0 in_own_cn0 ap_own_cn0 an_own_cn0 vtail fast remlim_gain w=24 cn=0.0125
-xb_own_cn0   vdd 0 ap_own_cn0 an_own_cn0 bp_own_cn0 bn_own_cn0 vtail fast remlim_gain w=24 cn=1
-xc_own_cn0   vdd 0 bp_own_cn0 bn_own_cn0 cp_own_cn0 cn_own_cn0 vtail fast remlim_gain w=24 cn=1
+xa_own_cn0   vdd 0 ip_own_cn0 in_own_cn0 ap_own_cn0 an_own_cn0 vtail fast quarter remlim_gain w=24 cn=0.0125
+xb_own_cn0   vdd 0 ap_own_cn0 an_own_cn0 bp_own_cn0 bn_own_cn0 vtail fast quarter remlim_gain w=24 cn=1
+xc_own_cn0   vdd 0 bp_own_cn0 bn_own_cn0 cp_own_cn0 cn_own_cn0 vtail fast quarter remlim_gain w=24 cn=1
 
 vp_own_cn70  ip_own_cn70  cm dc 0 ac 0.5
 vn_own_cn70  in_own_cn70  cm dc 0 ac -0.5
-xa_own_cn70  vdd 0 ip_own_cn70 in_own_cn70 ap_own_cn70 an_own_cn70 vtail fast remlim_gain w=24 cn=0.7
-xb_own_cn70  vdd 0 ap_own_cn70 an_own_cn70 bp_own_cn70 bn_own_cn70 vtail fast remlim_gain w=24 cn=1
-xc_own_cn70  vdd 0 bp_own_cn70 bn_own_cn70 cp_own_cn70 cn_own_cn70 vtail fast remlim_gain w=24 cn=1
+xa_own_cn70  vdd 0 ip_own_cn70 in_own_cn70 ap_own_cn70 an_own_cn70 vtail fast quarter remlim_gain w=24 cn=0.7
+xb_own_cn70  vdd 0 ap_own_cn70 an_own_cn70 bp_own_cn70 bn_own_cn70 vtail fast quarter remlim_gain w=24 cn=1
+xc_own_cn70  vdd 0 bp_own_cn70 bn_own_cn70 cp_own_cn70 cn_own_cn70 vtail fast quarter remlim_gain w=24 cn=1
 
 vp_own_cn130 ip_own_cn130 cm dc 0 ac 0.5
 vn_own_cn130 in_own_cn130 cm dc 0 ac -0.5
-xa_own_cn130 vdd 0 ip_own_cn130 in_own_cn130 ap_own_cn130 an_own_cn130 vtail fast remlim_gain w=24 cn=1.3
-xb_own_cn130 vdd 0 ap_own_cn130 an_own_cn130 bp_own_cn130 bn_own_cn130 vtail fast remlim_gain w=24 cn=1
-xc_own_cn130 vdd 0 bp_own_cn130 bn_own_cn130 cp_own_cn130 cn_own_cn130 vtail fast remlim_gain w=24 cn=1
+xa_own_cn130 vdd 0 ip_own_cn130 in_own_cn130 ap_own_cn130 an_own_cn130 vtail fast quarter remlim_gain w=24 cn=1.3
+xb_own_cn130 vdd 0 ap_own_cn130 an_own_cn130 bp_own_cn130 bn_own_cn130 vtail fast quarter remlim_gain w=24 cn=1
+xc_own_cn130 vdd 0 bp_own_cn130 bn_own_cn130 cp_own_cn130 cn_own_cn130 vtail fast quarter remlim_gain w=24 cn=1
 
 .control
 set num_threads=1

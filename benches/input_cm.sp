@@ -3,11 +3,12 @@ REMLIM input_cm: chain gain and input stage headroom against input common mode
 * input_cm.sp               gain at two input common modes
 * ============================================================================
 
-.param fast=1 acq=0
+.param fast=1 acq=0 quarter=0
 .include ../cells/remlim.spice
 
 vdd  vdd  0 {vdd}
 vfst fast 0 {fast*vdd}
+vqtr quarter 0 {quarter*vdd}
 vacq acq  0 {acq*vdd}
 
 * ----------------------------------------------------------------------------
@@ -20,7 +21,7 @@ vsn015 sn015 cm015 dc 0 ac -0.5
 rsp015 sp015 inp015 50
 rsn015 sn015 inn015 50
 
-xcm015 vdd 0 inp015 inn015 outp015 outn015 fast acq remlim
+xcm015 vdd 0 inp015 inn015 outp015 outn015 fast quarter acq remlim
 clp015 outp015 0 50f
 cln015 outn015 0 50f
 
@@ -34,7 +35,7 @@ vsn000 sn000 cm000 dc 0 ac -0.5
 rsp000 sp000 inp000 50
 rsn000 sn000 inn000 50
 
-xcm000 vdd 0 inp000 inn000 outp000 outn000 fast acq remlim
+xcm000 vdd 0 inp000 inn000 outp000 outn000 fast quarter acq remlim
 clp000 outp000 0 50f
 cln000 outn000 0 50f
 

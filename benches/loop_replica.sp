@@ -3,10 +3,11 @@ REMLIM loop_replica: replica bias loop gain by a Tian probe at the replica's vta
 * loop_replica.sp           replica bias loop phase margin
 * ============================================================================
 
-.param fast=1 acq=0
+.param fast=1 acq=0 quarter=0
 
 vdd  vdd  0 {vdd}
 vfst fast 0 {fast*vdd}
+vqtr quarter 0 {quarter*vdd}
 vacq acq  0 {acq*vdd}
 
 vcm  cm   0 {vdd-0.1}
@@ -22,17 +23,17 @@ rsn  sn   inn 50
 * Instances and nets as in cells/remlim.spice, so that every chain tail
 * loads vtail on the bias side of the probe; only xrep moves to vrep.
 xbias   vdd 0 vtail nbias rout rtail remlim_bias
-xrep    vdd 0 vrep fast rout rtail remlim_replica
+xrep    vdd 0 vrep fast quarter rout rtail remlim_replica
 
-xfront  vdd 0 inp inn s1p s1n corp corn vtail nbias fast remlim_front
+xfront  vdd 0 inp inn s1p s1n corp corn vtail nbias fast quarter remlim_front
 cw1p    s1p 0 5f
 cw1n    s1n 0 5f
-xgain2  vdd 0 s1p s1n s2p s2n vtail fast remlim_gain w=24
-xgain3  vdd 0 s2p s2n s3p s3n vtail fast remlim_gain w=24
-xgain4  vdd 0 s3p s3n s4p s4n vtail fast remlim_gain w=24
-xbuffer vdd 0 s4p s4n outp outn vtail fast remlim_buffer w=24
+xgain2  vdd 0 s1p s1n s2p s2n vtail fast quarter remlim_gain w=24
+xgain3  vdd 0 s2p s2n s3p s3n vtail fast quarter remlim_gain w=24
+xgain4  vdd 0 s3p s3n s4p s4n vtail fast quarter remlim_gain w=24
+xbuffer vdd 0 s4p s4n outp outn vtail fast quarter remlim_buffer w=24
 
-xoffset vdd 0 outp outn corp corn nbias fast acq remlim_offset
+xoffset vdd 0 outp outn corp corn nbias fast quarter acq remlim_offset
 
 clp  outp 0 50f
 cln  outn 0 50f

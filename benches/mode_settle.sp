@@ -6,7 +6,7 @@ REMLIM mode_settle: bias settling after a mode change, against the new mode's op
 * fast is the mode before the change. The mode pin switches at 20 ns, acq
 * is high for 16 cycles of 10 ns after a 4-cycle wait, and ready rises as
 * acq falls, at 220 ns.
-.param fast=1 acq=0
+.param fast=1 acq=0 quarter=0
 .include ../cells/remlim.spice
 
 vdd  vdd  0 {vdd}
@@ -14,13 +14,14 @@ vdd  vdd  0 {vdd}
 vfc  fast_req 0 pwl(0 {(1-fast)*vdd} 20n {(1-fast)*vdd} 20.1n {fast*vdd})
 vac  acq_req  0 pwl(0 {(1-acq)*vdd} 60n {(1-acq)*vdd} 60.1n 0 220n 0 220.1n {vdd})
 xif  fast fast_req vdd 0 sg13g2_inv_1
+vqtr quarter 0 {quarter*vdd}
 xia  acq  acq_req  vdd 0 sg13g2_inv_1
 
 vcm  cm   0 {vdd-0.1}
 rsp  cm   inp 50
 rsn  cm   inn 50
 
-xdut vdd 0 inp inn outp outn fast acq remlim
+xdut vdd 0 inp inn outp outn fast quarter acq remlim
 
 clp  outp 0 50f
 cln  outn 0 50f

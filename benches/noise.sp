@@ -3,11 +3,12 @@ REMLIM noise: integrated noise referred to the input pins, loop closed
 * noise.sp                  input-referred noise at the pins
 * ============================================================================
 
-.param fast=1 acq=0
+.param fast=1 acq=0 quarter=0
 .include ../cells/remlim.spice
 
 vdd  vdd  0 {vdd}
 vfst fast 0 {fast*vdd}
+vqtr quarter 0 {quarter*vdd}
 vacq acq  0 {acq*vdd}
 
 * The source resistors are noiseless, so that the figure is the amplifier's
@@ -18,7 +19,7 @@ vsn  sn   cm dc 0 ac 0.5 180
 rsp  sp   inp 50 noisy=0
 rsn  sn   inn 50 noisy=0
 
-xdut vdd 0 inp inn outp outn fast acq remlim
+xdut vdd 0 inp inn outp outn fast quarter acq remlim
 
 clp  outp 0 50f
 cln  outn 0 50f

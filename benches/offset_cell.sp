@@ -9,7 +9,7 @@ REMLIM offset_cell: the offset integrator alone, in all four modes
 * loop peaking and supply current. The sense inputs sit at vdd - 0.28 V,
 * the buffer outputs' common mode at typ.
 
-.param fast=1 acq=0
+.param fast=1 acq=0 quarter=0
 .param vcm_in='vdd-0.28'
 
 * supplies and modes: one supply a copy of the cell
@@ -19,6 +19,7 @@ vddcm    vddcm    0  {vdd}
 vddbias  vddbias  0  {vdd}
 vfast    fast     0  {fast*vdd}
 vacq     acq      0  {acq*vdd}
+vqtr     quarter  0  {quarter*vdd}
 
 * the bias diode of remlim_bias, fed by an ideal 10 uA
 ibias    vddbias  nbias  10u
@@ -36,14 +37,14 @@ esennsw  sennsw   incm   idsw  0  -0.5
 * gm, output resistance and integrator. The inductor shorts corp to corn at
 * DC only, so the operating point holds while the AC response above 0.1 Hz
 * sees the open integrator.
-xoff     vdd    0  senp    senn    corp    corn    nbias  fast  acq  remlim_offset
+xoff     vdd    0  senp    senn    corp    corn    nbias  fast quarter  acq  remlim_offset
 lhold    corp   corn   1e12
 
 * output swing, with 0.3 V of input difference
-xsw      vddsw  0  senpsw  sennsw  corpsw  cornsw  nbias  fast  acq  remlim_offset
+xsw      vddsw  0  senpsw  sennsw  corpsw  cornsw  nbias  fast quarter  acq  remlim_offset
 
 * common-mode loop, driven by a common-mode current
-xcm      vddcm  0  incm    incm    corpcm  corncm  nbias  fast  acq  remlim_offset
+xcm      vddcm  0  incm    incm    corpcm  corncm  nbias  fast quarter  acq  remlim_offset
 lholdcm  corpcm corncm 1e12
 icmp     0      corpcm dc 0 ac 1n
 icmn     0      corncm dc 0 ac 1n

@@ -3,12 +3,13 @@ REMLIM overdrive: 1 Vppd PRBS7 at 6 Gb/s in fast mode, output swing and stage he
 * overdrive.sp              output swing and tail headroom under full overdrive
 * ============================================================================
 
-.param fast=1 acq=0 amp=1
+.param fast=1 acq=0 quarter=0 amp=1
 .include ../cells/remlim.spice
 .include prbs7_6g.inc
 
 vdd  vdd  0 {vdd}
 vfst fast 0 {fast*vdd}
+vqtr quarter 0 {quarter*vdd}
 vacq acq  0 {acq*vdd}
 
 * amplitude is the differential peak-to-peak at the pins, half the open
@@ -19,7 +20,7 @@ esn  sn   cm bits_fast 0 {-amp/2}
 rsp  sp   inp 50
 rsn  sn   inn 50
 
-xdut vdd 0 inp inn outp outn fast acq remlim
+xdut vdd 0 inp inn outp outn fast quarter acq remlim
 
 clp  outp 0 50f
 cln  outn 0 50f

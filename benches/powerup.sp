@@ -37,8 +37,9 @@ atoa  [fast_n_d acq_d ready_d] [fast_n_l acq_l ready] to_analog
 xif  fast  fast_n_l vdd 0 sg13g2_inv_1
 xia1 acq_n acq_l    vdd 0 sg13g2_inv_1
 xia2 acq   acq_n    vdd 0 sg13g2_inv_1
+vqtr quarter 0 0
 
-xdut vdd 0 inp inn outp outn fast acq remlim
+xdut vdd 0 inp inn outp outn fast quarter acq remlim
 
 clp  outp 0 50f
 cln  outn 0 50f

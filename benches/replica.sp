@@ -3,18 +3,19 @@ REMLIM replica: replica swing and tail headroom against the chain stages
 * replica.sp                replica and stage tail operating point
 * ============================================================================
 
-.param fast=1 acq=0
+.param fast=1 acq=0 quarter=0
 .include ../cells/remlim.spice
 
 vdd  vdd  0 {vdd}
 vfst fast 0 {fast*vdd}
+vqtr quarter 0 {quarter*vdd}
 vacq acq  0 {acq*vdd}
 
 vcm  cm   0 {vdd-0.1}
 rsp  cm   inp 50
 rsn  cm   inn 50
 
-xdut vdd 0 inp inn outp outn fast acq remlim
+xdut vdd 0 inp inn outp outn fast quarter acq remlim
 
 clp  outp 0 50f
 cln  outn 0 50f

@@ -3,7 +3,7 @@ REMLIM startup: bias start-up from 1 us and 100 us supply ramps and from the zer
 * startup.sp                bias start-up against the conducting state
 * ============================================================================
 
-.param fast=1 acq=0
+.param fast=1 acq=0 quarter=0
 .param ramp=1u start=0 dead=0
 .include ../cells/remlim.spice
 
@@ -13,13 +13,14 @@ REMLIM startup: bias start-up from 1 us and 100 us supply ramps and from the zer
 
 vdd  vdd  0 dc {vdd}        pwl(0 {start*vdd}        {ramp} {vdd})
 vfst fast 0 dc {fast*vdd}   pwl(0 {start*fast*vdd}   {ramp} {fast*vdd})
+vqtr quarter 0 dc {quarter*vdd} pwl(0 {start*quarter*vdd} {ramp} {quarter*vdd})
 vacq acq  0 dc {acq*vdd}    pwl(0 {start*acq*vdd}    {ramp} {acq*vdd})
 vcm  cm   0 dc {vdd-0.1}    pwl(0 {start*(vdd-0.1)}  {ramp} {vdd-0.1})
 
 rsp  cm   inp 50
 rsn  cm   inn 50
 
-xdut vdd 0 inp inn outp outn fast acq remlim
+xdut vdd 0 inp inn outp outn fast quarter acq remlim
 
 clp  outp 0 50f
 cln  outn 0 50f

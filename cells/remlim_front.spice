@@ -2,7 +2,7 @@
 * remlim_front.spice        termination, input stage and first gain stage
 * ============================================================================
 
-.subckt remlim_front vdd vss inp inn outp outn corp corn vtail nbias fast
+.subckt remlim_front vdd vss inp inn outp outn corp corn vtail nbias fast quarter
 
 * ----------------------------------------------------------------------------
 * Termination
@@ -29,20 +29,29 @@ xin1 in_p inp  in_p  vss sg13_lv_nmos w=12u l=0.13u ng=3 ad=2.28p as=2.28p pd=13
 xin2 in_n inn  in_n  vss sg13_lv_nmos w=12u l=0.13u ng=3 ad=2.28p as=2.28p pd=13.14u ps=13.14u
 
 * loads 22 % below the chain's 4.6 kohm.um, because the correction pair's
-* current also flows in them and the output common mode must match gain1's
+* current also flows in them and the output common mode must match gain1's.
+* In quarter mode the correction keeps its low-power current, so the top
+* segment gives 3.45 times the fast load instead of 4 to hold the common
+* mode there too.
 xil1 in_p imidp vss rppd w=2u l=0.745u
 xil2 in_n imidn vss rppd w=2u l=0.745u
-xiu1 imidp vdd  vss rppd w=2u l=1.295u
-xiu2 imidn vdd  vss rppd w=2u l=1.295u
+xim1 imidp itopp vss rppd w=2u l=1.02u
+xim2 imidn itopn vss rppd w=2u l=1.02u
+xiu1 itopp vdd  vss rppd w=2u l=1.81u
+xiu2 itopn vdd  vss rppd w=2u l=1.81u
 xib1 imidp fastb vdd vdd sg13_lv_pmos w=36u l=0.13u ng=6 ad=6.84p as=8.64p pd=38.28u ps=50.88u
 xib2 imidn fastb vdd vdd sg13_lv_pmos w=36u l=0.13u ng=6 ad=6.84p as=8.64p pd=38.28u ps=50.88u
+xiq1 itopp qrt   vdd vdd sg13_lv_pmos w=36u l=0.13u ng=6 ad=6.84p as=8.64p pd=38.28u ps=50.88u
+xiq2 itopn qrt   vdd vdd sg13_lv_pmos w=36u l=0.13u ng=6 ad=6.84p as=8.64p pd=38.28u ps=50.88u
 
-* tail legs three quarters of the chain's: the input common mode sits
-* higher, so this tail has more V_DS than the replica's and would carry
-* too much current at full width (replica bench, tail_vds_input)
-xita itail vtail vss   vss sg13_lv_nmos w=90u l=0.26u ng=18 ad=17.1p as=18.6p pd=96.84u ps=107.44u
-xitb itail vtail ilegb vss sg13_lv_nmos w=90u l=0.26u ng=18 ad=17.1p as=18.6p pd=96.84u ps=107.44u
-xisw ilegb fast  vss   vss sg13_lv_nmos w=90u l=0.13u ng=18 ad=17.1p as=18.6p pd=96.84u ps=107.44u
+* tail legs 1:1:2 as in the chain, three quarters of its width: the input
+* common mode sits higher, so this tail has more V_DS than the replica's and
+* would carry too much current at full width (replica bench, tail_vds_input)
+xita itail vtail vss   vss sg13_lv_nmos w=45u l=0.26u ng=9 ad=9.3p as=9.3p pd=53.72u ps=53.72u
+xitb itail vtail ilegb vss sg13_lv_nmos w=45u l=0.26u ng=9 ad=9.3p as=9.3p pd=53.72u ps=53.72u
+xisb ilegb nqrt  vss   vss sg13_lv_nmos w=45u l=0.13u ng=9 ad=9.3p as=9.3p pd=53.72u ps=53.72u
+xitc itail vtail ilegc vss sg13_lv_nmos w=90u l=0.26u ng=18 ad=17.1p as=18.6p pd=96.84u ps=107.44u
+xisw ilegc fast  vss   vss sg13_lv_nmos w=90u l=0.13u ng=18 ad=17.1p as=18.6p pd=96.84u ps=107.44u
 
 * ----------------------------------------------------------------------------
 * Offset correction pair on the input stage loads
@@ -77,17 +86,30 @@ xgn2 outn in_n outn  vss sg13_lv_nmos w=12u l=0.13u ng=3 ad=2.28p as=2.28p pd=13
 
 xgl1 outp gmidp vss rppd w=2u l=0.985u
 xgl2 outn gmidn vss rppd w=2u l=0.985u
-xgu1 gmidp vdd  vss rppd w=2u l=1.69u
-xgu2 gmidn vdd  vss rppd w=2u l=1.69u
+xgm1 gmidp gtopp vss rppd w=2u l=1.34u
+xgm2 gmidn gtopn vss rppd w=2u l=1.34u
+xgu1 gtopp vdd  vss rppd w=2u l=3.168u
+xgu2 gtopn vdd  vss rppd w=2u l=3.168u
 xgb1 gmidp fastb vdd vdd sg13_lv_pmos w=36u l=0.13u ng=6 ad=6.84p as=8.64p pd=38.28u ps=50.88u
 xgb2 gmidn fastb vdd vdd sg13_lv_pmos w=36u l=0.13u ng=6 ad=6.84p as=8.64p pd=38.28u ps=50.88u
+xgq1 gtopp qrt   vdd vdd sg13_lv_pmos w=36u l=0.13u ng=6 ad=6.84p as=8.64p pd=38.28u ps=50.88u
+xgq2 gtopn qrt   vdd vdd sg13_lv_pmos w=36u l=0.13u ng=6 ad=6.84p as=8.64p pd=38.28u ps=50.88u
 
-xgta gtail vtail vss   vss sg13_lv_nmos w=120u l=0.26u ng=24 ad=22.8p as=24.3p pd=129.12u ps=139.72u
-xgtb gtail vtail glegb vss sg13_lv_nmos w=120u l=0.26u ng=24 ad=22.8p as=24.3p pd=129.12u ps=139.72u
-xgsw glegb fast  vss   vss sg13_lv_nmos w=120u l=0.13u ng=24 ad=22.8p as=24.3p pd=129.12u ps=139.72u
+xgta gtail vtail vss   vss sg13_lv_nmos w=60u l=0.26u ng=12 ad=11.4p as=12.9p pd=64.56u ps=75.16u
+xgtb gtail vtail glegb vss sg13_lv_nmos w=60u l=0.26u ng=12 ad=11.4p as=12.9p pd=64.56u ps=75.16u
+xgsb glegb nqrt  vss   vss sg13_lv_nmos w=60u l=0.13u ng=12 ad=11.4p as=12.9p pd=64.56u ps=75.16u
+xgtc gtail vtail glegc vss sg13_lv_nmos w=120u l=0.26u ng=24 ad=22.8p as=24.3p pd=129.12u ps=139.72u
+xgsw glegc fast  vss   vss sg13_lv_nmos w=120u l=0.13u ng=24 ad=22.8p as=24.3p pd=129.12u ps=139.72u
 
-* mode inverter
-xfp  fastb fast vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xfn  fastb fast vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* mode decode: qrt is high in quarter mode only (quarter and not fast),
+* nqrt its complement
+xfp  fastb fast    vdd  vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xfn  fastb fast    vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xdp1 nqrt  fastb   vdd  vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xdp2 nqrt  quarter vdd  vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xdn1 nqrt  fastb   dmid vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xdn2 dmid  quarter vss  vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xqp  qrt   nqrt    vdd  vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xqn  qrt   nqrt    vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 .ends remlim_front

@@ -17,7 +17,7 @@
 * copies of one unit, 0.32 uA at typ, so gm, R_out and the common mode
 * follow the beta multiplier.
 
-.subckt remlim_offset vdd vss senp senn corp corn nbias fast acq
+.subckt remlim_offset vdd vss senp senn corp corn nbias fast quarter acq
 
 * ----------------------------------------------------------------------------
 * Mode inverters (minimum size: they drive gates only)
@@ -26,6 +26,13 @@ xiqn acq_b  acq  vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u 
 xiqp acq_b  acq  vdd vdd sg13_lv_pmos w=1u   l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xifn fast_b fast vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xifp fast_b fast vdd vdd sg13_lv_pmos w=1u   l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* qrt high in quarter mode only, nqrt its complement
+xdp1 nqrt fast_b  vdd  vdd sg13_lv_pmos w=1u   l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xdp2 nqrt quarter vdd  vdd sg13_lv_pmos w=1u   l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xdn1 nqrt fast_b  dmid vss sg13_lv_nmos w=1u   l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xdn2 dmid quarter vss  vss sg13_lv_nmos w=1u   l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xiqtn qrt nqrt    vss  vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xiqtp qrt nqrt    vdd  vdd sg13_lv_pmos w=1u   l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * ----------------------------------------------------------------------------
 * Unit current, about 0.32 uA at typ
@@ -105,24 +112,37 @@ xrmc ns_mc vss vss rppd w=0.5u l=6u
 * slow_cold in fast mode (ac bench).
 xmap dn mp sa vss sg13_lv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xman dp mn sa vss sg13_lv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* always-on switch, a copy of half B's; two units of tail, drawn as fingers
-* of the unit's 8 um: the units run in weak inversion, where the threshold's
-* width dependence would skew any other ratio
-xswa sa vdd ta vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmta ta ntail ns_ta vss sg13_lv_nmos w=16u l=2u ng=2 ad=3.04p as=5.44p pd=17.52u ps=32.68u
-xrta ns_ta vss vss rppd w=0.5u l=48u
+* two units of tail, each behind a switch that copies half B's: the units
+* run in weak inversion, where the threshold's width dependence would skew
+* any other ratio. The second unit is off in quarter mode, where the chain
+* gains about three times more than in low-power mode, which halves the
+* integrator's gm there.
+xswa  sa  vdd  ta  vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmta  ta  ntail ns_ta vss sg13_lv_nmos w=8u l=2u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xrta  ns_ta vss vss rppd w=0.5u l=96u
+xswa2 sa  nqrt ta2 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmta2 ta2 ntail ns_ta2 vss sg13_lv_nmos w=8u l=2u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xrta2 ns_ta2 vss vss rppd w=0.5u l=96u
 * cascodes shared by both halves, gates on the centre of the q shunt,
 * 0.17 V above the pair's gates, so the pair's V_DS (0.18 V at typ) follows
 * the level shift. They raise R_out by their own gain.
 xkcn corn qc dn vss sg13_lv_nmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 xkcp corp qc dp vss sg13_lv_nmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-* one PMOS unit a side as load; its gate is the common-mode control
-xmlap corp vcmfb ps_lap vdd sg13_lv_pmos w=8u l=4u ad=2.72p as=2.72p pd=16.68u ps=16.68u
-xrlap loadap ps_lap vss rppd w=0.5u l=230u
-xslap loadap vss vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmlan corn vcmfb ps_lan vdd sg13_lv_pmos w=8u l=4u ad=2.72p as=2.72p pd=16.68u ps=16.68u
-xrlan loadan ps_lan vss rppd w=0.5u l=230u
-xslan loadan vss vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* one PMOS unit a side as load, in two halves (the unit's ratio on half its
+* width, with twice its degeneration), so that one half follows the tail
+* unit that quarter mode turns off. Their gate is the common-mode control.
+xmlap  corp vcmfb ps_lap vdd sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xrlap  loadap ps_lap vss rppd w=0.5u l=460u
+xslap  loadap vss vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmlap2 corp vcmfb ps_lap2 vdd sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xrlap2 loadap2 ps_lap2 vss rppd w=0.5u l=460u
+xslap2 loadap2 qrt vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmlan  corn vcmfb ps_lan vdd sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xrlan  loadan ps_lan vss rppd w=0.5u l=460u
+xslan  loadan vss vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmlan2 corn vcmfb ps_lan2 vdd sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xrlan2 loadan2 ps_lan2 vss rppd w=0.5u l=460u
+xslan2 loadan2 qrt vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * Half B: four units a side (four fingers of half A's device), for five
 * times half A's gm in all. Its tail and loads are switched off in

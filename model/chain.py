@@ -333,8 +333,9 @@ HEADER = """{title}
 SUPPLIES = """
 vdd  vdd  0 {{vdd}}
 vfst fast 0 {{fast*vdd}}
+vqtr quarter 0 {{quarter*vdd}}
 vacq acq  0 {{acq*vdd}}
-.param fast={fast} acq=0
+.param fast={fast} quarter={quarter} acq=0
 """
 
 CLOSED = """
@@ -345,7 +346,7 @@ vsn  sn   cm dc 0 ac -0.5
 rsp  sp   inp 50 noisy=0
 rsn  sn   inn 50 noisy=0
 
-xdut vdd 0 inp inn outp outn fast acq remlim
+xdut vdd 0 inp inn outp outn fast quarter acq remlim
 clp  outp 0 50f
 cln  outn 0 50f
 
@@ -484,7 +485,7 @@ def closed_deck(header, netlist, fast, ac_file, noise_file):
     return (HEADER.format(title=f"model_closed: stage nodes and noise of the chain, fast={fast}",
                           header=header, netlist=netlist)
             + f".include {ROOT / 'cells' / 'remlim.spice'}\n"
-            + SUPPLIES.format(fast=fast)
+            + SUPPLIES.format(fast=fast, quarter=0)
             + CLOSED.format(nodes=node_lets(probes), names=" ".join(NODES),
                             ac_file=ac_file, noise_file=noise_file))
 
@@ -528,7 +529,7 @@ def open_deck(header, netlist, fast, corp, corn, dc_file):
                       for node in held_nodes())
     return (HEADER.format(title=f"model_open: stage transfer curves and capacitances, fast={fast}",
                           header=header, netlist=netlist)
-            + SUPPLIES.format(fast=fast)
+            + SUPPLIES.format(fast=fast, quarter=0)
             + OPEN.format(corp=f"{corp:.6g}", corn=f"{corn:.6g}", top=open_top(), holds=holds,
                           sweep=f"{SWEEP_SOURCE:g}", dc_nodes=node_lets(PROBES),
                           names=" ".join(NODES), dc_file=dc_file, cap_runs=cap_runs()))
