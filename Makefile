@@ -7,9 +7,9 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/remlim.toml
 SIM     := build/sim
 
-.PHONY: all chain plots blocks crossings dummy-check test signoff check clean
+.PHONY: all prepare chain plots blocks crossings bandwidth test signoff check clean
 
-all: chain plots
+all: prepare chain plots
 
 # ----------------------------------------------------------------------------
 # remlim_ctrl for d_cosim: the whole bench starts past power-up with a
@@ -34,7 +34,7 @@ $(COSIM)/remlim_ctrl_powerup.vvp: $(CTRL_RTL)
 # Chain at the typical corner
 # ----------------------------------------------------------------------------
 
-chain: layout cosim
+chain: prepare
 	$(SIGNOFF) sim $(CONFIG) ac eye whole model --corner typ --out $(SIM)
 	$(SIGNOFF) sim $(CONFIG) eye --corner slow_hot --out $(SIM)_worst
 	$(SIGNOFF) sim $(CONFIG) offset --corner typ --samples 50 --out $(SIM)_samples
@@ -51,7 +51,7 @@ tables:
 # Block benches that no row uses (typ; the device bench at three corners)
 # ----------------------------------------------------------------------------
 
-blocks: layout
+blocks: prepare
 	$(SIGNOFF) sim $(CONFIG) gain_stage replica mode_settle input_cm overdrive offset_cell --corner typ --out build/blocks
 	for corner in typ slow_hot slow_cold; do \
 	  $(SIGNOFF) sim $(CONFIG) device --corner $$corner --out build/device/$$corner || exit 1; \
@@ -65,7 +65,7 @@ blocks: layout
 CROSSINGS      := slow_cold ss_bcs_hot ss_bcs_cold ff_wcs_hot ff_wcs_cold fast_hot_low
 BLOCK_BENCHES  := replica mode_settle gain_stage input_cm overdrive offset_cell startup ac
 
-crossings: layout
+crossings: prepare
 	mkdir -p build/crossings
 	for corner in $(CROSSINGS); do \
 	  $(SIGNOFF) sim signoff/remlim_crossings.toml $(BLOCK_BENCHES) --corner $$corner --at fast=1,0 \
@@ -87,35 +87,44 @@ layout:
 	  -rd out=build/layout/remlim_front.gds -rd png=doc/plots/layout_front.png
 
 # ----------------------------------------------------------------------------
-# Chain bandwidth with the dummies' junctions as drawn (Magic misreads them)
+# Front end extracted, dummy junctions mended
 # ----------------------------------------------------------------------------
 
-DUMMY_CHECK := build/dummy_check
+# Magic gives each tied-diffusion C_N dummy the whole net's junction or as=0,
+# so every configuration simulates this copy with the drawn junctions instead.
+# The extraction drops the configuration's own netlist (front_netlist), since
+# signoff extract would otherwise check and write that one in place of
+# Magic's. The old copy goes first, so that a failed step leaves none behind.
+MENDED              := build/mended/remlim_front.spice
+FRONT_TIED_DEVICES  := 16
 
-dummy-check: layout
-	$(SIGNOFF) extract signoff/remlim_front.toml remlim_front
-	$(PYTHON) layout/dummy_junctions.py build/extracted/remlim_front.spice \
-	  $(DUMMY_CHECK)/remlim_front.spice --expect 16
-	sed '/^parasitics = "c"$$/a extracted  = "$(DUMMY_CHECK)/remlim_front.spice"' $(CONFIG) \
-	  > $(DUMMY_CHECK)/remlim.toml
-	for corner in slow_hot slow_cold; do \
-	  $(SIGNOFF) sim $(DUMMY_CHECK)/remlim.toml ac --corner $$corner --out $(DUMMY_CHECK)/$$corner || exit 1; \
-	done
+prepare: layout cosim
+	rm -f $(MENDED)
+	$(SIGNOFF) extract -D front_netlist= signoff/remlim_front.toml remlim_front
+	$(PYTHON) layout/dummy_junctions.py build/extracted/remlim_front.spice $(MENDED) \
+	  --expect $(FRONT_TIED_DEVICES)
+
+# ----------------------------------------------------------------------------
+# Chain bandwidth at the slow corners, fast mode
+# ----------------------------------------------------------------------------
+
+bandwidth: prepare
+	$(SIGNOFF) sim $(CONFIG) ac --corner slow_hot,slow_cold --at fast=1 --out build/bandwidth
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
-test:
+test: prepare
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout cosim
+signoff: prepare
 	@echo "signoff/pending:"; sed 's/^/  /' signoff/pending
 	$(SIGNOFF) run signoff/remlim_front.toml
 	$(SIGNOFF) run $(CONFIG)
 	$(SIGNOFF) run signoff/remlim_crossings.toml
 
-check: test signoff
+check: prepare test signoff
 
 clean:
 	rm -rf build
