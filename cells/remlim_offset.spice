@@ -181,9 +181,16 @@ xgqn  gqn acq_b qn  vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=
 xgqno gqn acq_b vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xmqp corn gqp sq vss sg13_lv_nmos w=4u l=2u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
 xmqn corp gqn sq vss sg13_lv_nmos w=4u l=2u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+* Leg 1 is split 4:12, and its larger part is also off in quarter mode,
+* where the chain's gain raised the boosted loop's unity gain to 97 MHz and
+* left 42 degrees of margin at fast_cold (loop_offset bench).
 xsq1 sq acq tq1 vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmq1 tq1 ntail ns_q1 vss sg13_lv_nmos w=128u l=2u ng=16 ad=24.32p as=26.72p pd=134.08u ps=150.68u
-xrq1 ns_q1 vss vss rppd w=0.5u l=6u
+xmq1 tq1 ntail ns_q1 vss sg13_lv_nmos w=32u l=2u ng=4 ad=6.08p as=7.28p pd=35.04u ps=43.64u
+xrq1 ns_q1 vss vss rppd w=0.5u l=24u
+xsq4 sq acq tq4a vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xsq5 tq4a nqrt tq4 vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmq4 tq4 ntail ns_q4 vss sg13_lv_nmos w=96u l=2u ng=12 ad=18.24p as=20.64p pd=100.56u ps=117.16u
+xrq4 ns_q4 vss vss rppd w=0.5u l=8u
 xsq2 sq acq tq2a vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xsq3 tq2a fast tq2 vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmq2 tq2 ntail ns_q2 vss sg13_lv_nmos w=320u l=2u ng=40 ad=60.8p as=63.2p pd=335.2u ps=351.8u
@@ -192,12 +199,20 @@ xrq2 ns_q2 vss vss rppd w=0.5u l=2.4u
 * W/L 2/1: the unit's ratio on a sixteenth of its gate area, so that the
 * loads hang little capacitance on vcmfb. At 8/4 they put 8 pF there, and
 * the common mode sagged by 0.25 V through the acquisition.
-xpq1p corp vcmfb ps_pq1p vdd sg13_lv_pmos w=16u l=1u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u
-xrq1p lq1p ps_pq1p vss rppd w=0.5u l=28.75u
+xpq1p corp vcmfb ps_pq1p vdd sg13_lv_pmos w=4u l=1u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+xrq1p lq1p ps_pq1p vss rppd w=0.5u l=115u
 xsq1p lq1p acq_b vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xpq1n corn vcmfb ps_pq1n vdd sg13_lv_pmos w=16u l=1u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u
-xrq1n lq1n ps_pq1n vss rppd w=0.5u l=28.75u
+xpq1n corn vcmfb ps_pq1n vdd sg13_lv_pmos w=4u l=1u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+xrq1n lq1n ps_pq1n vss rppd w=0.5u l=115u
 xsq1n lq1n acq_b vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpq4p corp vcmfb ps_pq4p vdd sg13_lv_pmos w=12u l=1u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u
+xrq4p lq4p ps_pq4p vss rppd w=0.5u l=38.33u
+xsq4p lq4p acq_b lq4pa vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xsq5p lq4pa qrt vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpq4n corn vcmfb ps_pq4n vdd sg13_lv_pmos w=12u l=1u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u
+xrq4n lq4n ps_pq4n vss rppd w=0.5u l=38.33u
+xsq4n lq4n acq_b lq4na vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xsq5n lq4na qrt vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xpq2p corp vcmfb ps_pq2p vdd sg13_lv_pmos w=40u l=1u ng=20 ad=7.6p as=8.2p pd=47.6u ps=52.2u
 xrq2p lq2p ps_pq2p vss rppd w=0.5u l=11.5u
 xsq2p lq2p acq_b lq2pa vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u

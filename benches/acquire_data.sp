@@ -1,0 +1,119 @@
+REMLIM acquire with data: residual offset at ready after a mode change, 25 mVppd PRBS7 at the new rate
+* ============================================================================
+* acquire_data.sp           offset acquisition through a mode change
+* ============================================================================
+*
+* Modes are numbered 0 (low power), 1 (quarter rate) and 2 (fast). The
+* chain starts settled in mode_from with a DC difference of 15 mV at the
+* pins and the correction that this mode's loop left for it. The mode pins
+* move to mode_to at 10 ns, and remlim_ctrl's sequence follows: the 12-cycle
+* wait, acq high for the new mode's acquisition count, ready as acq falls.
+* Data at the new mode's rate is present from 1 ns on.
+*
+* The residual is the pin difference that the correction at ready leaves
+* uncancelled: the correction's distance from the settled correction of
+* mode_to for the same offset, over the correction's slope there. Both
+* come from operating points in mode_to without data.
+
+.param mode_from=2 mode_to=0 sign=1
+.param amp=25m offset=15m
+.param period=10n settle=12
+.param acquire_fast=16 acquire_low_power=16 acquire_quarter=40
+
+* the acquisition counts are remlim_ctrl's defaults
+.param cycles={mode_to==2?acquire_fast:(mode_to==1?acquire_quarter:acquire_low_power)}
+.param t_switch = 10n
+.param t_ready  = {t_switch + (settle + cycles)*period}
+.param t_acq    = {t_switch + settle*period}
+
+.include ../cells/remlim.spice
+.include acquire_6g.inc
+.include acquire_2g5.inc
+.include acquire_1g25.inc
+
+vdd  vdd  0 {vdd}
+
+* ----------------------------------------------------------------------------
+* Mode and acq pins, through kit inverters as remlim_ctrl drives them
+* ----------------------------------------------------------------------------
+
+vfr  fast_req 0 pwl(0 {(mode_from == 2 ? 0 : 1)*vdd} {t_switch} {(mode_from == 2 ? 0 : 1)*vdd}
++                   {t_switch+0.1n} {(mode_to == 2 ? 0 : 1)*vdd})
+vqr  qrt_req  0 pwl(0 {(mode_from == 1 ? 0 : 1)*vdd} {t_switch} {(mode_from == 1 ? 0 : 1)*vdd}
++                   {t_switch+0.1n} {(mode_to == 1 ? 0 : 1)*vdd})
+vac  acq_req  0 pwl(0 {vdd} {t_acq} {vdd} {t_acq+0.1n} 0 {t_ready} 0 {t_ready+0.1n} {vdd})
+xif  fast    fast_req vdd 0 sg13g2_inv_1
+xiq  quarter qrt_req  vdd 0 sg13g2_inv_1
+xia  acq     acq_req  vdd 0 sg13g2_inv_1
+
+* ----------------------------------------------------------------------------
+* Offset and data at the new rate
+* ----------------------------------------------------------------------------
+
+bsel bits 0 v = {mode_to == 2 ? 1 : 0}*v(bits_fast) + {mode_to == 1 ? 1 : 0}*v(bits_quarter)
++             + {mode_to == 0 ? 1 : 0}*v(bits_lp)
+
+* the open source's difference is twice that at the pins
+vcm  cm   0  {vdd-0.1}
+vos  os   0  dc {sign*offset}
+eosp osp  cm os 0 1
+eosn osn  cm os 0 -1
+esp  sp   osp bits 0 {amp/2}
+esn  sn   osn bits 0 {-amp/2}
+rsp  sp   inp 50
+rsn  sn   inn 50
+
+xdut vdd 0 inp inn outp outn fast quarter acq remlim
+
+clp  outp 0 50f
+cln  outn 0 50f
+
+.csparam t_ready = {t_ready}
+.csparam old_mode = {mode_from}
+.csparam new_mode = {mode_to}
+.csparam pin_offset = {sign*offset}
+.csparam offset_step = {sign*offset/15}
+.csparam fine = {mode_to == 2 ? 2p : (mode_to == 1 ? 10p : 5p)}
+
+.control
+set num_threads=1
+save v(xdut.corp) v(xdut.corn) v(inp) v(inn) v(fast) v(quarter) v(acq)
+
+* ----------------------------------------------------------------------------
+* Settled correction and its slope in the new mode
+* ----------------------------------------------------------------------------
+
+* the pins held in the new mode from the start
+set old_mode = "$&old_mode"
+alterparam mode_from = $&new_mode
+reset
+* The operating point with the full offset does not converge at slow_cold
+* in quarter mode, so the offset is stepped up from zero.
+dc vos 0 $&pin_offset $&offset_step
+let pins = v(inp)-v(inn)
+let corr = v(xdut.corp)-v(xdut.corn)
+let last = length(corr) - 1
+let slope = (corr[last] - corr[0])/(pins[last] - pins[0])
+let settled = corr[last]
+set slope = "$&slope"
+set corr_settled = "$&settled"
+
+* ----------------------------------------------------------------------------
+* Acquisition from the old mode's correction
+* ----------------------------------------------------------------------------
+
+alterparam mode_from = $old_mode
+reset
+let stop = t_ready + 0.5n
+tran $&fine $&stop 0 $&fine
+let corr = v(xdut.corp)-v(xdut.corn)
+meas tran corr_ready find corr at=$&t_ready
+meas tran corr_start find corr at=5n
+let residual_mv = ($corr_settled - corr_ready)/$slope*1000
+let start_mv = ($corr_settled - corr_start)/$slope*1000
+let slope_v_per_mv = $slope/1000
+let ready_ns = t_ready*1e9
+print residual_mv start_mv slope_v_per_mv ready_ns
+rusage time
+.endc
+.end
