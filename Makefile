@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/remlim.toml
 SIM     := build/sim
 
-.PHONY: all prepare chain plots blocks crossings bandwidth test signoff check clean
+.PHONY: all prepare chain model-quarter plots blocks crossings bandwidth test signoff check clean
 
 all: prepare chain plots
 
@@ -38,6 +38,9 @@ chain: prepare
 	$(SIGNOFF) sim $(CONFIG) ac eye whole model --corner typ --out $(SIM)
 	$(SIGNOFF) sim $(CONFIG) eye --corner slow_hot --out $(SIM)_worst
 	$(SIGNOFF) sim $(CONFIG) offset --corner typ --samples 50 --out $(SIM)_samples
+
+model-quarter: prepare
+	$(SIGNOFF) sim $(CONFIG) model_quarter --corner typ --out build/model_quarter
 
 plots: chain
 	$(PYTHON) model/plots.py --sim $(SIM) --worst $(SIM)_worst --samples $(SIM)_samples --out doc/plots

@@ -32,15 +32,17 @@ EDGE           = 30e-12     # 0 to 100 %
 FIRST_BIT      = 1e-9
 RATE_FAST      = 6e9
 RATE_LOW       = 2.5e9
+RATE_QUARTER   = 1.25e9
 AMPLITUDE      = 25e-3      # Vppd at the pins
 BER_TARGET     = 1e-12
 NOISE_BAND     = (1e6, 20e9)
 NOISE_SEED     = 1
 
-# transistor eye window, as in the eye bench
-EYE_BITS       = 254
-EYE_FROM_BIT   = 16
-EYE_STOP       = 44e-9
+# transistor eye windows, as in the eye benches
+EYE_BITS         = 254
+EYE_FROM_BIT     = 16
+EYE_STOP         = 44e-9
+EYE_QUARTER_STOP = 206e-9
 
 LONG_BITS      = 2 ** 15
 SAMPLES_PER_UI = 32
@@ -52,6 +54,39 @@ SENSITIVITY_STEPS = 16
 
 class ModelError(ValueError):
     """A parameter or a simulation result that the model can't use."""
+
+
+@dataclass(frozen=True)
+class Mode:
+    name: str
+    fast: int
+    quarter: int
+    rate: float
+
+
+MODES = {
+    "fast":    Mode("fast",    fast=1, quarter=0, rate=RATE_FAST),
+    "low":     Mode("low",     fast=0, quarter=0, rate=RATE_LOW),
+    "quarter": Mode("quarter", fast=0, quarter=1, rate=RATE_QUARTER),
+}
+
+
+@dataclass(frozen=True)
+class EyeBench:
+    deck: str                    # in benches/
+    source: str                  # PRBS7 include next to it
+    record: str                  # its wrdata file
+    mode: Mode
+    stop: float                  # s, end of its transient
+
+    @property
+    def name(self):
+        return Path(self.deck).stem
+
+
+EYE_FAST    = EyeBench("eye.sp", "prbs7_6g.inc", "eye.dat", MODES["fast"], EYE_STOP)
+EYE_QUARTER = EyeBench("eye_quarter.sp", "prbs7_1g25.inc", "eye_quarter.dat", MODES["quarter"],
+                       EYE_QUARTER_STOP)
 
 
 # ============================================================================
@@ -478,14 +513,15 @@ def node_lets(probes):
     return "\n".join(f"let {name} = v({p})-v({n})" for name, (p, n) in probes.items())
 
 
-def closed_deck(header, netlist, fast, ac_file, noise_file):
+def closed_deck(header, netlist, mode, ac_file, noise_file):
     probes = {name: tuple(f"xdut.{net}" for net in nets) for name, nets in PROBES.items()}
     probes.update(pins=PROBES["pins"], output=PROBES["output"],
                   stage0=("xdut.xfront.in_p", "xdut.xfront.in_n"))
-    return (HEADER.format(title=f"model_closed: stage nodes and noise of the chain, fast={fast}",
-                          header=header, netlist=netlist)
+    title = (f"model_closed: stage nodes and noise of the chain, "
+             f"fast={mode.fast} quarter={mode.quarter}")
+    return (HEADER.format(title=title, header=header, netlist=netlist)
             + f".include {ROOT / 'cells' / 'remlim.spice'}\n"
-            + SUPPLIES.format(fast=fast, quarter=0)
+            + SUPPLIES.format(fast=mode.fast, quarter=mode.quarter)
             + CLOSED.format(nodes=node_lets(probes), names=" ".join(NODES),
                             ac_file=ac_file, noise_file=noise_file))
 
@@ -524,29 +560,31 @@ def cap_names():
     return [f"{kind}_{stage}" for stage in STAGES for kind in ("cgd", "cn", "g", "c")]
 
 
-def open_deck(header, netlist, fast, corp, corn, dc_file):
+def open_deck(header, netlist, mode, corp, corn, dc_file):
     holds = "\n".join(f"c_{node} {node} p_{node} 1\nv_{node} p_{node} 0 dc 0 ac 0"
                       for node in held_nodes())
-    return (HEADER.format(title=f"model_open: stage transfer curves and capacitances, fast={fast}",
-                          header=header, netlist=netlist)
-            + SUPPLIES.format(fast=fast, quarter=0)
+    title = (f"model_open: stage transfer curves and capacitances, "
+             f"fast={mode.fast} quarter={mode.quarter}")
+    return (HEADER.format(title=title, header=header, netlist=netlist)
+            + SUPPLIES.format(fast=mode.fast, quarter=mode.quarter)
             + OPEN.format(corp=f"{corp:.6g}", corn=f"{corn:.6g}", top=open_top(), holds=holds,
                           sweep=f"{SWEEP_SOURCE:g}", dc_nodes=node_lets(PROBES),
                           names=" ".join(NODES), dc_file=dc_file, cap_runs=cap_runs()))
 
 
-def eye_deck(header, netlist):
-    """benches/eye.sp with the corner's models and cells and absolute includes."""
-    text = (ROOT / "benches" / "eye.sp").read_text()
+def eye_deck(header, netlist, bench=EYE_FAST):
+    """An eye bench with the corner's models and cells and absolute includes."""
+    text = (ROOT / "benches" / bench.deck).read_text()
     title, _, rest = text.partition("\n")
     replaced = {"../cells/remlim.spice": str(ROOT / "cells" / "remlim.spice"),
-                "prbs7_6g.inc": str(ROOT / "benches" / "prbs7_6g.inc")}
+                bench.source: str(ROOT / "benches" / bench.source)}
     lines = []
     for line in rest.splitlines():
         words = line.split()
         if len(words) == 2 and words[0].lower() == ".include":
             if words[1] not in replaced:
-                raise ModelError(f"benches/eye.sp includes {words[1]}, which the model does not know")
+                raise ModelError(f"benches/{bench.deck} includes {words[1]}, "
+                                 "which the model does not know")
             line = f".include {replaced[words[1]]}"
         lines.append(line)
     return HEADER.format(title=title, header=header, netlist=netlist) + "\n".join(lines) + "\n"
@@ -729,12 +767,12 @@ def environment():
             Path(os.environ["SIGNOFF_NETLIST"]), int(seed))
 
 
-def block_benches(folder, header, netlist, fast):
+def block_benches(folder, header, netlist, mode):
     """Closed-loop AC and noise, then the open-loop DC sweep and capacitances, of one mode."""
-    tag = "fast" if fast else "low"
+    tag = mode.name
     ac_file, noise_file, dc_file = f"ac_{tag}.dat", f"noise_{tag}.dat", f"dc_{tag}.dat"
 
-    text = run_deck(folder, f"closed_{tag}", closed_deck(header, netlist, fast, ac_file, noise_file),
+    text = run_deck(folder, f"closed_{tag}", closed_deck(header, netlist, mode, ac_file, noise_file),
                     (ac_file, noise_file))
     operating = printed(text, ("vtail_v", "corp_v", "corn_v"))
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
@@ -749,18 +787,23 @@ def block_benches(folder, header, netlist, fast):
         exposed = with_ports(exposed, cell, nets)
     open_netlist = folder / "model_cells.spice"
     open_netlist.write_text(exposed)
-    text = run_deck(folder, f"open_{tag}", open_deck(header, open_netlist, fast, operating["corp_v"],
+    text = run_deck(folder, f"open_{tag}", open_deck(header, open_netlist, mode, operating["corp_v"],
                                                      operating["corn_v"], dc_file), (dc_file,))
     capacitances = printed(text, cap_names())
     dc = columns(folder / dc_file, NODES, "v-sweep")
     return mode_parameters(ac, (noise[0], noise[1]["onoise_spectrum"]), dc, capacitances)
 
 
-def transistor_eye(folder, header, netlist):
-    run_deck(folder, "eye", eye_deck(header, netlist), ("eye.dat",))
-    command = [sys.executable, str(ROOT / "model" / "measure.py"), "eye", "--file", "eye.dat",
-               "--rate", "6e9", "--prbs7", str(EYE_BITS), "--delay-first", "1e-9",
-               "--from-bit", str(EYE_FROM_BIT)]
+def eye_arguments(bench):
+    """measure.py's arguments for an eye bench's record, as its post line gives them."""
+    return ["eye", "--file", bench.record, "--rate", f"{bench.mode.rate:g}",
+            "--prbs7", str(EYE_BITS), "--delay-first", f"{FIRST_BIT:g}",
+            "--from-bit", str(EYE_FROM_BIT)]
+
+
+def transistor_eye(folder, header, netlist, bench=EYE_FAST):
+    run_deck(folder, bench.name, eye_deck(header, netlist, bench), (bench.record,))
+    command = [sys.executable, str(ROOT / "model" / "measure.py"), *eye_arguments(bench)]
     run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
                          env=dict(os.environ, SIGNOFF_DIR=str(folder)))
     if run.returncode:
@@ -842,8 +885,8 @@ def stage_figures(parameters, suffix):
 
 def signoff():
     folder, header, netlist, seed = environment()
-    fast = block_benches(folder, header, netlist, 1)
-    low = block_benches(folder, header, netlist, 0)
+    fast = block_benches(folder, header, netlist, MODES["fast"])
+    low = block_benches(folder, header, netlist, MODES["low"])
     transistor = transistor_eye(folder, header, netlist)
 
     time, output, sent = prbs7_record(fast.chain, RATE_FAST)
@@ -880,6 +923,37 @@ def signoff():
     return 0
 
 
+def signoff_quarter():
+    folder, header, netlist, seed = environment()
+    quarter = block_benches(folder, header, netlist, MODES["quarter"])
+    transistor = transistor_eye(folder, header, netlist, EYE_QUARTER)
+
+    time, output, sent = prbs7_record(quarter.chain, RATE_QUARTER, stop=EYE_QUARTER.stop)
+    short = model_eye(time, output, RATE_QUARTER, sent, EYE_FROM_BIT)
+    eye_long = long_eye(quarter.chain, RATE_QUARTER, seed, short.delay)
+    sensitivity_quarter = sensitivity(quarter.chain, RATE_QUARTER, seed, short.delay)
+
+    print(f"chain.py: {os.environ['SIGNOFF_CORNER']}: eye_quarter_transistor_mv is the transistor "
+          "chain's; every other figure is the model's")
+    stage_figures(quarter, "_qr")
+    figure("eye_quarter_transistor_mv", transistor * 1e3)
+    figure("eye_quarter_model_mv", short.opening * 1e3)
+    figure("eye_quarter_error_pct", 100 * abs(short.opening - transistor) / transistor, 3)
+    figure("eye_1g25_prbs15_mv", eye_long["eye"] * 1e3)
+    figure("bathtub_width_1g25_ui", eye_long["width"], 3)
+    figure("sensitivity_1g25_uvpp", sensitivity_quarter * 1e6)
+
+    transistor_data = measure.read_wrdata(folder / EYE_QUARTER.record)
+    grid = np.arange(0.0, EYE_QUARTER.stop, 1 / (16 * RATE_QUARTER))
+    kept = {"eye_1g25": {"time": grid, "model": np.interp(grid, time, output),
+                         "transistor": np.interp(grid, transistor_data.scale,
+                                                 measure.pick_column(transistor_data)),
+                         "model_delay": short.delay},
+            "bathtub_1g25": eye_long}
+    (folder / "model.json").write_text(json.dumps(kept, default=_listed))
+    return 0
+
+
 def _listed(value):
     if isinstance(value, np.ndarray):
         return [float(f"{item:.6g}") for item in value]
@@ -890,9 +964,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="model/chain.py", description="behavioural model of the chain")
     parser.add_argument("--signoff", action="store_true", required=True,
                         help="block benches at the signoff corner, the model and the transistor eye")
-    parser.parse_args(argv)
+    parser.add_argument("--quarter", action="store_true",
+                        help="the quarter rate alone, against the 1.25 Gb/s transistor eye")
+    args = parser.parse_args(argv)
+    run = signoff_quarter if args.quarter else signoff
     try:
-        return signoff()
+        return run()
     except (ModelError, measure.MeasureError) as error:
         print(f"chain.py: {error}", file=sys.stderr)
         return 1

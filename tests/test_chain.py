@@ -3,6 +3,8 @@
 # ============================================================================
 
 import math
+import re
+import tomllib
 
 import numpy as np
 import pytest
@@ -378,3 +380,115 @@ def test_a_deck_that_writes_nothing_fails(tmp_path):
     deck = "quiet: runs and writes no file\nr1 a 0 1k\nv1 a 0 1\n.control\nop\n.endc\n.end\n"
     with pytest.raises(chain.ModelError, match="wrote no"):
         chain.run_deck(tmp_path, "quiet", deck, ("quiet.dat",))
+
+
+# ----------------------------------------------------------------------------
+# Modes and the quarter rate
+# ----------------------------------------------------------------------------
+
+SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+0-9.e]+?)([fpnum]?)", text.lower())
+    return float(match.group(1)) * SPICE_SCALE[match.group(2)]
+
+
+def configuration():
+    with open(chain.ROOT / "signoff" / "remlim.toml", "rb") as file:
+        return tomllib.load(file)
+
+
+def bench_entry(name):
+    return next(bench for bench in configuration()["bench"] if bench["name"] == name)
+
+
+def test_modes_drive_the_rate_pins():
+    pins = {name: (mode.fast, mode.quarter) for name, mode in chain.MODES.items()}
+    assert pins == {"fast": (1, 0), "low": (0, 0), "quarter": (0, 1)}
+    assert chain.MODES["quarter"].rate == 1.25e9
+    assert chain.MODES["low"].rate == 2.5e9
+    assert chain.MODES["fast"].rate == 6e9
+
+
+@pytest.mark.parametrize("name", ["fast", "low", "quarter"])
+def test_block_decks_set_the_mode_pins(name):
+    mode = chain.MODES[name]
+    decks = (chain.closed_deck("/run/header.spice", "/run/cells.spice", mode, "ac.dat", "noise.dat"),
+             chain.open_deck("/run/header.spice", "/run/open.spice", mode, 0.6, 0.6, "dc.dat"))
+    for text in decks:
+        lines = text.splitlines()
+        assert lines[0].endswith(f"fast={mode.fast} quarter={mode.quarter}")
+        assert f".param fast={mode.fast} quarter={mode.quarter} acq=0" in lines
+        assert "vqtr quarter 0 {quarter*vdd}" in lines
+        assert "vfst fast 0 {fast*vdd}" in lines
+
+
+def test_quarter_eye_deck_runs_the_quarter_bench():
+    text = chain.eye_deck("/run/header.spice", "/run/cells.spice", chain.EYE_QUARTER)
+    lines = text.splitlines()
+    assert lines[0].startswith("REMLIM eye_quarter")
+    assert lines[1] == ".include /run/header.spice"
+    assert lines[2] == ".include /run/cells.spice"
+    includes = [line.split()[1] for line in lines if line.startswith(".include")]
+    assert str(chain.ROOT / "benches" / "prbs7_1g25.inc") in includes
+    assert not any(name.startswith("..") or name.endswith("prbs7_6g.inc") for name in includes)
+    assert ".param fast=0 acq=0 quarter=1 amp=25m" in lines
+    assert "wrdata eye_quarter.dat vout" in lines
+
+
+@pytest.mark.parametrize("bench", [chain.EYE_FAST, chain.EYE_QUARTER], ids=lambda bench: bench.name)
+def test_eye_bench_record_and_stop_follow_the_deck(bench):
+    text = (chain.ROOT / "benches" / bench.deck).read_text()
+    transient = next(line.split() for line in text.splitlines() if line.startswith("tran "))
+    assert spice_number(transient[2]) == pytest.approx(bench.stop)
+    assert f"wrdata {bench.record} vout" in text.splitlines()
+    assert f".include {bench.source}" in text.splitlines()
+    command = next(line.split() for line in (chain.ROOT / "benches" / bench.source).read_text()
+                   .splitlines() if "model/prbs.py pwl" in line)
+    assert float(command[command.index("--rate") + 1]) == bench.mode.rate
+    assert int(command[command.index("--bits") + 1]) == chain.EYE_BITS
+    assert float(command[command.index("--delay") + 1]) == chain.FIRST_BIT
+
+
+@pytest.mark.parametrize("bench", [chain.EYE_FAST, chain.EYE_QUARTER], ids=lambda bench: bench.name)
+def test_eye_arguments_match_the_bench_post_line(bench):
+    post = bench_entry(bench.name)["post"].split()
+    expected = post[post.index("model/measure.py") + 1:]
+    arguments = chain.eye_arguments(bench)
+    assert arguments[0] == expected[0] == "eye"
+    assert arguments[1::2] == expected[1::2]
+    for ours, theirs in zip(arguments[2::2], expected[2::2]):
+        if ours.endswith(".dat"):
+            assert ours == theirs
+        else:
+            assert float(ours) == float(theirs)
+
+
+def test_model_quarter_bench_has_no_row():
+    model = bench_entry("model")
+    quarter = bench_entry("model_quarter")
+    assert quarter["command"] == model["command"] + " --quarter"
+    assert quarter["cell"] == model["cell"]
+    figures = []
+    for path in (chain.ROOT / "signoff").glob("*.toml"):
+        with open(path, "rb") as file:
+            figures += [row.get("figure", "") for row in tomllib.load(file).get("spec", [])]
+    assert "model.eye_error_pct" in figures
+    assert not any(name.startswith("model_quarter.") for name in figures)
+
+
+def test_quarter_option_picks_the_quarter_model(monkeypatch):
+    monkeypatch.setattr(chain, "signoff", lambda: 5)
+    monkeypatch.setattr(chain, "signoff_quarter", lambda: 7)
+    assert chain.main(["--signoff"]) == 5
+    assert chain.main(["--signoff", "--quarter"]) == 7
+    with pytest.raises(SystemExit):
+        chain.main(["--quarter"])
+
+
+def test_quarter_signoff_without_its_corner_fails(monkeypatch, capsys):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER"):
+        monkeypatch.delenv(name, raising=False)
+    assert chain.main(["--signoff", "--quarter"]) == 1
+    assert "SIGNOFF_DIR" in capsys.readouterr().err

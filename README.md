@@ -127,6 +127,9 @@ the layout. The drawn front (`make layout`, 42.2 x 65.0 um) is shown below.
   front) and the device bench at typ, slow_hot and slow_cold.
 - `make crossings` runs each block's shortest bench, in both modes, at slow_cold and at the
   crossings of signoff/remlim_crossings.toml. It runs outside CI; its figures are in design note 21.
+- `make model-quarter` fits the model from quarter-mode block benches at typ and sets its
+  1.25 Gb/s eye beside the transistor quarter-rate eye (benches/eye_quarter.sp), with the
+  PRBS15 eye, bathtub width and sensitivity at that rate. It has no row and runs outside CI.
 - `make dummy-check` runs the chain's ac bench at the slow corners with the front's extraction
   mended for the dummies' junctions (design note 19).
 - `python3 model/budget.py --levers` prices each bandwidth lever node by node at the named corners.
