@@ -12,23 +12,30 @@ SIM     := build/sim
 all: prepare chain plots
 
 # ----------------------------------------------------------------------------
-# remlim_ctrl for d_cosim: the whole bench starts past power-up with a
-# 2-cycle wait, the power-up bench runs the full 1000 cycles
+# remlim_ctrl for d_cosim: the whole and quarter-rate benches start past
+# power-up with a 2-cycle wait, the power-up bench runs the full 1000 cycles
 # ----------------------------------------------------------------------------
 
 COSIM     := build/cosim
 CTRL_RTL  := rtl/remlim_ctrl.sv benches/remlim_ctrl_pins.sv
+CTRL_TOP  := -g2012 -s remlim_ctrl_pins
 
 .PHONY: cosim
-cosim: $(COSIM)/remlim_ctrl_whole.vvp $(COSIM)/remlim_ctrl_powerup.vvp
+cosim: $(COSIM)/remlim_ctrl_whole.vvp $(COSIM)/remlim_ctrl_powerup.vvp $(COSIM)/remlim_ctrl_quarter.vvp
 
 $(COSIM)/remlim_ctrl_whole.vvp: $(CTRL_RTL)
 	mkdir -p $(COSIM)
-	iverilog -g2012 -s remlim_ctrl_pins -P remlim_ctrl_pins.POWERUP_CYCLES=2 -o $@ $(CTRL_RTL)
+	iverilog $(CTRL_TOP) -P remlim_ctrl_pins.POWERUP_CYCLES=2 -o $@ $(CTRL_RTL)
 
 $(COSIM)/remlim_ctrl_powerup.vvp: $(CTRL_RTL)
 	mkdir -p $(COSIM)
-	iverilog -g2012 -s remlim_ctrl_pins -o $@ $(CTRL_RTL)
+	iverilog $(CTRL_TOP) -o $@ $(CTRL_RTL)
+
+# leaves reset in low-power mode, with fast not inverted
+$(COSIM)/remlim_ctrl_quarter.vvp: $(CTRL_RTL)
+	mkdir -p $(COSIM)
+	iverilog $(CTRL_TOP) -P remlim_ctrl_pins.POWERUP_CYCLES=2 -P "remlim_ctrl_pins.RESET_RATE=2'b00" \
+	  -P remlim_ctrl_pins.FAST_INVERTED=0 -o $@ $(CTRL_RTL)
 
 # ----------------------------------------------------------------------------
 # Chain at the typical corner

@@ -13,7 +13,8 @@ REMLIM powerup: supply ramp, reset release and the full power-up wait to ready
 vdd  vdd  0 pwl(0 0 1u {vdd})
 vclk clk  0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
 vrst rst  0 pwl(0 0 1.2u 0 1.2001u {vdd})
-vreq req  0 {vdd}
+vrq1 req1 0 {vdd}
+vrq0 req0 0 0
 
 * no data: the input sits at its common mode, 0.1 V under the supply
 vcm  cm   0 pwl(0 0 1u {vdd-0.1})
@@ -28,16 +29,17 @@ rsn  cm   inn 50
 .model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
 .model ctrl      d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/remlim_ctrl_powerup.vvp"]
 
-atol  [clk rst req] [clk_d rst_d req_d] to_logic
-actrl [clk_d rst_d req_d] [fast_n_d acq_d ready_d] ctrl
-atoa  [fast_n_d acq_d ready_d] [fast_n_l acq_l ready] to_analog
+atol  [clk rst req1 req0] [clk_d rst_d req1_d req0_d] to_logic
+actrl [clk_d rst_d req1_d req0_d] [fast_n_d quarter_d acq_d ready_d] ctrl
+atoa  [fast_n_d quarter_d acq_d ready_d] [fast_n_l quarter_l acq_l ready] to_analog
 
 * the dac levels are fixed, so the inverters see a full-swing input
 * before the supply is up; their own supply is the ramp
-xif  fast  fast_n_l vdd 0 sg13g2_inv_1
-xia1 acq_n acq_l    vdd 0 sg13g2_inv_1
-xia2 acq   acq_n    vdd 0 sg13g2_inv_1
-vqtr quarter 0 0
+xif  fast      fast_n_l  vdd 0 sg13g2_inv_1
+xiq1 quarter_n quarter_l vdd 0 sg13g2_inv_1
+xiq2 quarter   quarter_n vdd 0 sg13g2_inv_1
+xia1 acq_n     acq_l     vdd 0 sg13g2_inv_1
+xia2 acq       acq_n     vdd 0 sg13g2_inv_1
 
 xdut vdd 0 inp inn outp outn fast quarter acq remlim
 

@@ -19,7 +19,8 @@ vdd  vdd  0 {vdd}
 * in fast mode. The power-up bench runs the full wait.
 vclk clk 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
 vrst rst 0 pwl(0 0 2n 0 2.1n {vdd})
-vreq req 0 pwl(0 {vdd} 232n {vdd} 232.1n 0)
+vrq1 req1 0 pwl(0 {vdd} 232n {vdd} 232.1n 0)
+vrq0 req0 0 0
 
 * equal thresholds: a band between them reads as X, and 0-X-1 is two
 * rising edges to Icarus
@@ -27,15 +28,16 @@ vreq req 0 pwl(0 {vdd} 232n {vdd} 232.1n 0)
 .model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
 .model ctrl      d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/remlim_ctrl_whole.vvp"]
 
-atol  [clk rst req] [clk_d rst_d req_d] to_logic
-actrl [clk_d rst_d req_d] [fast_n_d acq_d ready_d] ctrl
-atoa  [fast_n_d acq_d ready_d] [fast_n_l acq_l ready] to_analog
+atol  [clk rst req1 req0] [clk_d rst_d req1_d req0_d] to_logic
+actrl [clk_d rst_d req1_d req0_d] [fast_n_d quarter_d acq_d ready_d] ctrl
+atoa  [fast_n_d quarter_d acq_d ready_d] [fast_n_l quarter_l acq_l ready] to_analog
 
 * kit inverters to the mode pins
-xif  fast  fast_n_l vdd 0 sg13g2_inv_1
-xia1 acq_n acq_l    vdd 0 sg13g2_inv_1
-xia2 acq   acq_n    vdd 0 sg13g2_inv_1
-vqtr quarter 0 0
+xif  fast      fast_n_l  vdd 0 sg13g2_inv_1
+xiq1 quarter_n quarter_l vdd 0 sg13g2_inv_1
+xiq2 quarter   quarter_n vdd 0 sg13g2_inv_1
+xia1 acq_n     acq_l     vdd 0 sg13g2_inv_1
+xia2 acq       acq_n     vdd 0 sg13g2_inv_1
 
 * ----------------------------------------------------------------------------
 * Data through the mode change

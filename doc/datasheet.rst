@@ -42,7 +42,7 @@ loads, unless it says otherwise.
    remlim_bias + remlim_replica: beta-multiplier reference, balanced replica
    stage with headroom and swing loops ──▶ vtail to every tail
    fast: tail leg and load segment of every stage and the replica; integrator gm
-   remlim_ctrl (100 MHz clk): rst_n, mode_req ──▶ fast, acq, ready
+   remlim_ctrl (100 MHz clk): rst_n, rate_req[1:0] ──▶ fast, quarter, acq, ready
 
 3. Pins
 =======
@@ -56,7 +56,9 @@ vdd        supply    1.08 to 1.32 V
 vss        supply    ground
 inp, inn   input     differential input, 2 x 50 ohm on-chip termination
 outp, outn output    limited CML output, drives the sampler (50 fF each)
-fast       input     1.2 V CMOS, high for fast mode, low for low-power mode
+fast       input     1.2 V CMOS, high for fast mode
+quarter    input     1.2 V CMOS, high with ``fast`` low for quarter mode;
+                     both low select low-power mode, and ``fast`` wins
 acq        input     1.2 V CMOS, high during offset acquisition
 ========== ========= ==========================================================
 
@@ -69,14 +71,29 @@ Pin       Direction Function
 clk       input     100 MHz housekeeping clock
 rst_n     input     asynchronous reset, active low; release only with a valid
                     supply (it is released through two flip-flops)
-mode_req  input     requested mode, 1 for fast mode; passes two flip-flops
+rate_req  input     requested rate, two bits: 1x fast, 01 quarter, 00
+                    low-power mode; each bit passes two flip-flops
 fast      output    to remlim's ``fast`` pin through a kit buffer or inverter
+quarter   output    to remlim's ``quarter`` pin, never high with ``fast``
 acq       output    to remlim's ``acq`` pin
 ready     output    high when the chain's output may be sampled
 ========= ========= ==========================================================
 
-remlim_ctrl has three parameters: POWERUP_CYCLES (1000), SETTLE_CYCLES (12)
-and ACQUIRE_CYCLES (16).
+remlim_ctrl has the parameters below.
+
+================= ======= =====================================================
+Parameter         Default Function
+================= ======= =====================================================
+POWERUP_CYCLES    1000    wait after reset release before the first acquisition
+SETTLE_CYCLES     12      wait after a mode change before ``acq`` rises
+ACQUIRE_FAST      16      cycles of ``acq`` on entering fast mode
+ACQUIRE_LOW_POWER 16      cycles of ``acq`` on entering low-power mode
+ACQUIRE_QUARTER   16      cycles of ``acq`` on entering quarter mode
+RESET_RATE        2'b10   rate code taken at reset (fast mode)
+================= ======= =====================================================
+
+SETTLE_CYCLES and every ACQUIRE_* count must be at least 1, and the
+counter widens to hold the largest count.
 
 4. Operating conditions
 =======================
@@ -157,8 +174,8 @@ C_N/C_gd, input stage and        0.986 and 1.006 at typ,      front_cn bench, ex
 gain stage 1                     0.985 and 1.018 at slow_hot
 input noise, typ                 196.5 and 150.3 uVrms in     model bench (.noise at the pins,
                                  fast and low-power mode      1 MHz to 20 GHz)
-remlim_ctrl                      119 cells, 19 flip-flops,    ctrl_flow bench (OpenROAD,
-                                 94.7 x 94.7 um die           ihp-sg13g2)
+remlim_ctrl                      129 cells, 24 flip-flops,    ctrl_flow bench (OpenROAD,
+                                 101.2 x 101.2 um die         ihp-sg13g2)
 ================================ ============================ ================================
 
 6. Modes and control sequence
@@ -174,18 +191,24 @@ other, and vtail needs up to 277 ns to come within 1 % where ss transistors
 meet bcs passives at -40 C (mode_settle bench, crossing runs). remlim_ctrl
 therefore waits 12 cycles before it raises ``acq``.
 
-After reset, remlim_ctrl is in fast mode with ``acq`` and ``ready`` low.
-It waits POWERUP_CYCLES + 1 cycles after its internal reset release, which
-covers the 10 us start-up limit, holds ``acq`` high for 16 cycles, and
-raises ``ready`` on the edge where ``acq`` falls. A change of ``mode_req``
-reaches ``fast`` on the third rising edge after it. On that edge ``ready``
-falls. ``acq`` rises 12 cycles later, falls 16 cycles after that, and
-``ready`` rises with its fall. A request that changes during a sequence
-restarts it, and during the power-up wait it restarts the whole wait. A
-pulse on ``mode_req`` that spans no rising clock edge is never seen.
+After reset, remlim_ctrl is in the mode of RESET_RATE (fast mode) with
+``acq`` and ``ready`` low. It waits POWERUP_CYCLES + 1 cycles after its
+internal reset release, which covers the 10 us start-up limit, holds
+``acq`` high for the mode's ACQUIRE_* count, and raises ``ready`` on the
+edge where ``acq`` falls. A new mode on ``rate_req`` is taken once two
+consecutive synchronised samples agree, because the two bits can resolve
+on different edges. It reaches ``fast`` and ``quarter`` on the fourth
+rising edge after the change, and both pins move on that edge. On that
+edge ``ready`` falls. ``acq`` rises 12 cycles later and stays high for the
+new mode's count, and ``ready`` rises with its fall. The same sequence
+follows each of the six changes between the three modes, and a change
+between the codes 10 and 11 is none. A request that changes during a
+sequence restarts it, and during the power-up wait it restarts the whole
+wait. A code seen at one rising edge only is ignored.
 
 The cycle counts are below, with edge 1 the first rising edge of ``clk``
-after ``rst_n`` rises.
+after ``rst_n`` rises and ``count`` the ACQUIRE_* count of the mode
+entered (16).
 
 ============================================== ==============================
 Event                                          Rising edge of clk
@@ -193,19 +216,20 @@ Event                                          Rising edge of clk
 internal reset released                        2
 power-up wait counted                          3 to POWERUP_CYCLES + 2
 acq rises after power-up                       POWERUP_CYCLES + 3 (1003)
-ready rises after power-up                     POWERUP_CYCLES + 19 (1019)
-mode_req sampled                               k
-fast changes, ready falls                      k + 2 (= D)
+ready rises after power-up                     POWERUP_CYCLES + 3 + count
+rate_req first sampled                         k
+fast and quarter change, ready falls           k + 3 (= D)
 acq rises                                      D + 12
-acq falls, ready rises                         D + 28
+acq falls, ready rises                         D + 12 + count
 ============================================== ==============================
 
 6.2 Timing diagram
 ------------------
 
 The whole bench runs the chain with remlim_ctrl in Icarus through
-ngspice's d_cosim and the kit's inverters on ``fast`` and ``acq``, while
-25 mVppd PRBS7 data keeps arriving: 6 Gb/s until 270 ns, then 2.5 Gb/s.
+ngspice's d_cosim and the kit's inverters on ``fast``, ``quarter`` and
+``acq``, while 25 mVppd PRBS7 data keeps arriving: 6 Gb/s until 270 ns,
+then 2.5 Gb/s.
 It starts past power-up, from an operating point with the bias settled, and
 its logic is built with a 2-cycle power-up wait, because the full 10 us at
 a 5 ps step would take over an hour a corner. Bit errors are counted while
@@ -214,22 +238,51 @@ a 5 ps step would take over an hour a corner. Bit errors are counted while
 
 .. image:: plots/timing_typ.png
 
-The edges measured in the whole bench at slow_cold, with ``mode_req``
-falling at 232 ns, are below (CI run, extracted front).
+The edges measured in the whole bench at typ, with ``rate_req[1]``
+falling at 232 ns, are below (``signoff sim`` at typ, schematic front).
+The plot above predates the request filter and shows every edge after the
+change one cycle earlier.
 
 =================================== ==========
 Event                               Time
 =================================== ==========
 ready rises (fast mode)             206.1 ns
-ready falls (mode change)           256.1 ns
-fast pin falls, after the inverter  260.5 ns
-acq rises                           376.2 ns
-ready rises (low-power mode)        536.1 ns
+ready falls (mode change)           266.1 ns
+fast pin falls, after the inverter  269.2 ns
+acq rises                           386.2 ns
+ready rises (low-power mode)        546.1 ns
 =================================== ==========
 
 In the power-up bench the supply ramps from 0 in 1 us and ``rst_n`` is
 released at 1.2 us. ``acq`` rises at 11.23 us and ``ready`` at 11.39
 us, when vtail is within 0.0001 % of its final value (typ, CI run).
+
+6.3 Quarter-rate round trip
+---------------------------
+
+The quarter_trip bench starts from the settled low-power chain, with
+remlim_ctrl built to leave reset in low-power mode after a 2-cycle wait.
+It carries one PRBS7 period or more of 25 mVppd data in each segment
+while ``ready`` is high: 2.5 Gb/s, then 1.25 Gb/s after a request for
+quarter mode at 230 ns, then 2.5 Gb/s again after a request for low-power
+mode at 620 ns. The source changes rate at 270 ns and 660 ns, after
+``ready`` has fallen. The figures below are from ``signoff sim`` at typ
+with the schematic front (20 ps step, 40 ps at most, 374 s of CPU time).
+The correction is v(corp) - v(corn) of the offset integrator when
+``ready`` rises, and it is 0 in the operating point.
+
+=================================== ============ ==================
+Event                               Time         Correction
+=================================== ============ ==================
+ready rises (low-power mode)        206.1 ns     9.36 mV
+ready falls, quarter pin rises      266.1 ns
+ready rises (quarter mode)          546.1 ns     1.01 mV
+ready falls, quarter pin falls      656.1 ns
+ready rises (low-power mode)        936.1 ns     1.10 mV
+=================================== ============ ==================
+
+No bit is decided wrongly in the three windows (149, 137 and 134 bits),
+and the ``fast`` pin stays below 4 mV throughout.
 
 7. Behavioural model
 ====================
@@ -346,9 +399,11 @@ valid.
 10.4 Mode pin
 -------------
 
-Drive ``fast`` and ``acq`` from remlim_ctrl's flip-flops through kit
-buffers or inverters, and change modes only through ``mode_req``, so the
-12-cycle wait and the acquisition follow every change. Data may keep
+Drive ``fast``, ``quarter`` and ``acq`` from remlim_ctrl's flip-flops
+through kit buffers or inverters, and change modes only through
+``rate_req``, so the 12-cycle wait and the acquisition follow every
+change. Between fast and quarter mode both pins move on one clock edge,
+and an overlap of the two paths' delays reads as fast mode. Data may keep
 arriving during a mode change. The sampler must ignore the output while
 ``ready`` is low.
 

@@ -469,6 +469,15 @@ The wrapper around the logic for d_cosim (benches/remlim_ctrl_pins.sv)
 carries ``fast`` inverted, so one kit inverter gives the chain fast mode
 from the start, as after reset; ``acq`` passes two inverters.
 
+The quarter-rate round trip starts from the settled low-power chain. Its
+image leaves reset in low-power mode (RESET_RATE = 2'b00), and the wrapper
+passes ``fast`` uninverted (FAST_INVERTED = 0) through two inverters like
+the other pins. An ``op`` or a short ``dc`` before the ``tran``, a
+``reset`` between them, and a second ``tran`` all fail in the same way in
+a scratch deck: the later analysis prints only a warning that the
+co-simulator has no inputs or outputs, and every logic output stays at 0.
+The failure shows only as measures of ``ready`` that find no edge.
+
 24. C_N against C_gd read from the wrong side
 =============================================
 

@@ -36,11 +36,11 @@ set_output_delay {*}$outside -min 0.0 [all_outputs]
 # Asynchronous inputs
 # ----------------------------------------------------------------------------
 
-set asynchronous [get_ports {mode_req rst_n}]
+set asynchronous [get_ports {rate_req[*] rst_n}]
 set_input_delay -clock clk 0.0 $asynchronous
 
-# mode_req may change at any time and rst_n may be released at any time, and
-# each enters through its own two-stage synchroniser, so neither has a setup
+# rate_req may change at any time and rst_n may be released at any time, and
+# each bit enters through its own two-stage synchroniser, so none has a setup
 # or hold relation to clk. Hold is false, and setup is replaced by a 2 ns
 # bound from the port to the first stage, which keeps that path timed.
 set_max_delay 2.0 -ignore_clock_latency -from $asynchronous

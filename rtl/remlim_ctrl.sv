@@ -3,22 +3,35 @@
 // ============================================================================
 
 module remlim_ctrl #(
-    parameter int POWERUP_CYCLES = 1000,
-    parameter int SETTLE_CYCLES  = 12,
-    parameter int ACQUIRE_CYCLES = 16
+    parameter int         POWERUP_CYCLES    = 1000,
+    parameter int         SETTLE_CYCLES     = 12,
+    parameter int         ACQUIRE_FAST      = 16,
+    parameter int         ACQUIRE_LOW_POWER = 16,
+    parameter int         ACQUIRE_QUARTER   = 16,
+    parameter logic [1:0] RESET_RATE        = 2'b10
 ) (
-    input  logic clk,
-    input  logic rst_n,
-    input  logic mode_req,
-    output logic fast,
-    output logic acq,
-    output logic ready
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic [1:0] rate_req,
+    output logic       fast,
+    output logic       quarter,
+    output logic       acq,
+    output logic       ready
 );
 
-    localparam int COUNT_MAX   = (POWERUP_CYCLES > SETTLE_CYCLES)
-                               ? ((POWERUP_CYCLES > ACQUIRE_CYCLES) ? POWERUP_CYCLES : ACQUIRE_CYCLES)
-                               : ((SETTLE_CYCLES > ACQUIRE_CYCLES) ? SETTLE_CYCLES : ACQUIRE_CYCLES);
+    function automatic int larger(input int first, input int second);
+        return (first > second) ? first : second;
+    endfunction
+
+    localparam int COUNT_MAX   = larger(larger(POWERUP_CYCLES, SETTLE_CYCLES),
+                                        larger(ACQUIRE_FAST, larger(ACQUIRE_LOW_POWER, ACQUIRE_QUARTER)));
     localparam int COUNT_WIDTH = $clog2(COUNT_MAX + 1);
+
+    // Each wait ends where its count less one is reached, so a zero count
+    // would never end.
+    if (SETTLE_CYCLES < 1 || ACQUIRE_FAST < 1 || ACQUIRE_LOW_POWER < 1 || ACQUIRE_QUARTER < 1) begin : count_check
+        $error("remlim_ctrl: SETTLE_CYCLES and every ACQUIRE_* count must be at least 1");
+    end
 
     typedef enum logic [1:0] {
         POWERUP,
@@ -40,18 +53,46 @@ module remlim_ctrl #(
 
     assign reset_n = reset_sync[1];
 
-    // mode request synchroniser
-    logic [1:0] mode_sync;
-    logic       mode;
+    // rate request synchroniser and filter
+    // The two bits can resolve on different edges, so a change between two
+    // codes that differ in both bits can show an intermediate code for one
+    // cycle. A code is taken only once two consecutive synchronised samples
+    // agree. Reset loads every stage with RESET_RATE, so a request for the
+    // reset mode at reset release starts no mode change.
+    logic [1:0] rate_meta;
+    logic [1:0] rate_sync;
+    logic [1:0] rate_last;
 
-    // Reset leaves the block in fast mode, the line's normal rate, so a
-    // request for fast mode at reset release starts no mode change.
     always_ff @(posedge clk or negedge reset_n) begin
-        if (!reset_n) mode_sync <= 2'b11;
-        else          mode_sync <= {mode_sync[0], mode_req};
+        if (!reset_n) begin
+            rate_meta <= RESET_RATE;
+            rate_sync <= RESET_RATE;
+            rate_last <= RESET_RATE;
+        end else begin
+            rate_meta <= rate_req;
+            rate_sync <= rate_meta;
+            rate_last <= rate_sync;
+        end
     end
 
-    assign mode = mode_sync[1];
+    // requested mode
+    logic want_fast;
+    logic want_quarter;
+    logic change;
+
+    assign want_fast    = rate_sync[1];
+    assign want_quarter = !rate_sync[1] && rate_sync[0];
+    assign change       = (rate_sync == rate_last)
+                       && ({want_fast, want_quarter} != {fast, quarter});
+
+    // acquisition length of the mode in force
+    int acquire_cycles;
+
+    always_comb begin
+        if (fast)         acquire_cycles = ACQUIRE_FAST;
+        else if (quarter) acquire_cycles = ACQUIRE_QUARTER;
+        else              acquire_cycles = ACQUIRE_LOW_POWER;
+    end
 
     // sequence
     state_t                 state;
@@ -59,18 +100,22 @@ module remlim_ctrl #(
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            state <= POWERUP;
-            count <= '0;
-            fast  <= 1'b1;
-            acq   <= 1'b0;
-            ready <= 1'b0;
-        end else if (mode != fast) begin
+            state   <= POWERUP;
+            count   <= '0;
+            fast    <= RESET_RATE[1];
+            quarter <= !RESET_RATE[1] && RESET_RATE[0];
+            acq     <= 1'b0;
+            ready   <= 1'b0;
+        end else if (change) begin
             // A new request restarts the running sequence. Before the
-            // first acquisition that is the whole power-up wait.
-            fast  <= mode;
-            acq   <= 1'b0;
-            ready <= 1'b0;
-            count <= '0;
+            // first acquisition that is the whole power-up wait. Between
+            // fast and quarter both pins move on this edge, and any overlap
+            // at the pins reads as fast mode, because fast wins there.
+            fast    <= want_fast;
+            quarter <= want_quarter;
+            acq     <= 1'b0;
+            ready   <= 1'b0;
+            count   <= '0;
             if (state != POWERUP) state <= SETTLE;
         end else begin
             case (state)
@@ -95,7 +140,7 @@ module remlim_ctrl #(
                 end
 
                 ACQUIRE: begin
-                    if (count == COUNT_WIDTH'(ACQUIRE_CYCLES - 1)) begin
+                    if (count == COUNT_WIDTH'(acquire_cycles - 1)) begin
                         state <= READY;
                         count <= '0;
                         acq   <= 1'b0;

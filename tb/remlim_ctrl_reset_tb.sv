@@ -19,12 +19,12 @@ module remlim_ctrl_reset_tb;
     int samples  = 0;
 
     // Every sample counts, and one with any X or Z bit is an unknown.
-    task automatic sample(input string name, input logic [2:0] outputs);
+    task automatic sample(input string name, input logic [3:0] outputs);
         samples++;
         if (^outputs === 1'bx) begin
             unknowns++;
             if (unknowns <= SHOWN_UNKNOWNS)
-                $display("UNKNOWN %t  %s  fast acq ready = %b", $realtime, name, outputs);
+                $display("UNKNOWN %t  %s  fast quarter acq ready = %b", $realtime, name, outputs);
         end
     endtask
 
@@ -32,17 +32,19 @@ module remlim_ctrl_reset_tb;
     // Reset asserted before the first clock edge
     // ------------------------------------------------------------------------
 
-    logic early_rst_n;
-    logic early_mode;
-    logic early_fast;
-    logic early_acq;
-    logic early_ready;
+    logic       early_rst_n;
+    logic [1:0] early_rate;
+    logic       early_fast;
+    logic       early_quarter;
+    logic       early_acq;
+    logic       early_ready;
 
     remlim_ctrl early (
         .clk      (clk),
         .rst_n    (early_rst_n),
-        .mode_req (early_mode),
+        .rate_req (early_rate),
         .fast     (early_fast),
+        .quarter  (early_quarter),
         .acq      (early_acq),
         .ready    (early_ready)
     );
@@ -50,7 +52,7 @@ module remlim_ctrl_reset_tb;
     task automatic watch_early(input int count);
         repeat (count) begin
             @(negedge clk);
-            sample("early", {early_fast, early_acq, early_ready});
+            sample("early", {early_fast, early_quarter, early_acq, early_ready});
         end
     endtask
 
@@ -58,25 +60,46 @@ module remlim_ctrl_reset_tb;
     // Clock and unknown request running before the first reset
     // ------------------------------------------------------------------------
 
-    logic late_rst_n;
-    logic late_mode;
-    logic late_fast;
-    logic late_acq;
-    logic late_ready;
+    logic       late_rst_n;
+    logic [1:0] late_rate;
+    logic       late_fast;
+    logic       late_quarter;
+    logic       late_acq;
+    logic       late_ready;
 
     remlim_ctrl late (
         .clk      (clk),
         .rst_n    (late_rst_n),
-        .mode_req (late_mode),
+        .rate_req (late_rate),
         .fast     (late_fast),
+        .quarter  (late_quarter),
         .acq      (late_acq),
         .ready    (late_ready)
+    );
+
+    // the same stimulus into a sequencer that leaves reset in low-power mode
+    logic       low_fast;
+    logic       low_quarter;
+    logic       low_acq;
+    logic       low_ready;
+
+    remlim_ctrl #(
+        .RESET_RATE (2'b00)
+    ) low (
+        .clk      (clk),
+        .rst_n    (late_rst_n),
+        .rate_req (late_rate),
+        .fast     (low_fast),
+        .quarter  (low_quarter),
+        .acq      (low_acq),
+        .ready    (low_ready)
     );
 
     task automatic watch_late(input int count);
         repeat (count) begin
             @(negedge clk);
-            sample("late", {late_fast, late_acq, late_ready});
+            sample("late", {late_fast, late_quarter, late_acq, late_ready});
+            sample("low", {low_fast, low_quarter, low_acq, low_ready});
         end
     endtask
 
@@ -88,16 +111,16 @@ module remlim_ctrl_reset_tb;
     bit late_done  = 1'b0;
 
     initial begin
-        early_mode = 1'b0;
+        early_rate = 2'b00;
         #1 early_rst_n = 1'b0;
         watch_early(HELD_CYCLES);
         #2 early_rst_n = 1'b1;
         watch_early(RELEASED_CYCLES);
 
-        // reset in ready, released with the request high
+        // reset in ready, released with a request for quarter mode
         @(posedge clk);
         #2 early_rst_n = 1'b0;
-        early_mode = 1'b1;
+        early_rate = 2'b01;
         watch_early(HELD_CYCLES);
         #2 early_rst_n = 1'b1;
         watch_early(RELEASED_CYCLES);
@@ -106,24 +129,24 @@ module remlim_ctrl_reset_tb;
 
     initial begin
         late_rst_n = 1'b1;
-        late_mode  = 1'bx;
+        late_rate  = 2'bxx;
         repeat (3) @(posedge clk);
-        #2 late_mode = 1'bz;
+        #2 late_rate = 2'bzz;
         repeat (3) @(posedge clk);
 
         // asserted mid-cycle, with the request still floating
         #3 late_rst_n = 1'b0;
         watch_late(HELD_CYCLES);
-        late_mode = 1'bx;
+        late_rate = 2'bx1;
         watch_late(HELD_CYCLES);
         #2 late_rst_n = 1'b1;
-        late_mode = 1'b0;
+        late_rate = 2'b00;
         watch_late(RELEASED_CYCLES);
 
         // a reset pulse within one cycle, during acquisition
         @(posedge clk);
-        #2 late_mode = 1'b1;
-        repeat (15) @(posedge clk);
+        #2 late_rate = 2'b01;
+        repeat (22) @(posedge clk);
         #2 late_rst_n = 1'b0;
         #3 late_rst_n = 1'b1;
         watch_late(RELEASED_CYCLES);
