@@ -14,8 +14,10 @@ PAIR_FINGER_W        = 4.0
 PAIR_L               = 0.13
 
 TAIL_FINGER_W        = 5.0
-INPUT_TAIL_NG        = 18
-GAIN_TAIL_NG         = 24
+INPUT_LEG_NG         = 9          # xita, xitb, xisb
+INPUT_FAST_LEG_NG    = 18         # xitc, xisw
+GAIN_LEG_NG          = 12         # xgta, xgtb, xgsb
+GAIN_FAST_LEG_NG     = 24         # xgtc, xgsw
 TAIL_L               = 0.26
 SWITCH_L             = 0.13
 
@@ -34,7 +36,8 @@ BYPASS_L             = 0.13
 
 INVERTER_P_W         = 1.0
 INVERTER_N_W         = 0.5
-INVERTER_L           = 0.13
+NAND_W               = 1.0
+DECODE_L             = 0.13
 
 TERMINATION_W        = 8.0
 TERMINATION_L        = 1.4
@@ -44,9 +47,11 @@ DEGENERATION_W       = 1.0
 DEGENERATION_L       = 7.5
 LOAD_W               = 2.0
 INPUT_LOAD_LOW       = 0.745      # xil1, xil2
-INPUT_LOAD_UP        = 1.295      # xiu1, xiu2
+INPUT_LOAD_MID       = 1.02       # xim1, xim2
+INPUT_LOAD_UP        = 1.81       # xiu1, xiu2
 GAIN_LOAD_LOW        = 0.985      # xgl1, xgl2
-GAIN_LOAD_UP         = 1.69       # xgu1, xgu2
+GAIN_LOAD_MID        = 1.34       # xgm1, xgm2
+GAIN_LOAD_UP         = 3.168      # xgu1, xgu2
 
 CMIM_W               = 36.0
 CMIM_L               = 36.0
@@ -71,29 +76,44 @@ EDGE = {
     "vdd":   (19.3, 20.3),
 }
 PULLUP_X             = -21.7
-TOP_Y                = 65.0
+TOP_Y                = 67.4
+
+# qrt and nqrt run on Metal3 lanes just inside the trunks, nqrt below the
+# decode (left only) and qrt above it (both sides)
+MODE_LANE_X          = 16.2
 
 ROW_Y                = [2.0, 9.5, 17.0, 25.0]
 TIE_ROWS             = [0.2, 7.6, 15.1, 22.45, 30.5]
 ROW_GAP              = 1.0
+LEG_GAP              = 0.5        # gain legs, whose row is the widest
 CMIM_Y               = 1.0
 TERMINATION_Y        = 39.6
 CTAP_Y               = 38.8
 INPUT_Y              = 42.8
 GAIN_Y               = 49.2
 GAIN_LOAD_Y          = 54.5
-GAIN_BYPASS_Y        = 54.0
+GAIN_BYPASS_Y        = 54.8
 BYPASS_Y             = 44.0
-INVERTER_X           = -14.0
-INVERTER_Y           = 54.5
-FASTB_LINE           = (60.2, 60.7)
-VSS_RAIL             = (62.3, 63.0)
-VDD_RAIL             = (63.4, 64.4)
+INPUT_QUARTER_Y      = 51.0
+GAIN_QUARTER_Y       = 58.0
+FASTB_LINE           = (61.0, 61.5)
+FASTB_JOG_Y          = (43.0, 43.4)
+TOP_TIE_Y            = 63.5
+VSS_RAIL             = (64.7, 65.4)
+VDD_RAIL             = (65.8, 66.8)
+
+DECODE_X             = -15.0
+DECODE_PITCH         = 1.5
+DECODE_N_Y           = 32.0
+DECODE_P_Y           = 35.7
+DECODE_TRACK         = {"fast": 33.45, "fastb": 34.0, "nqrt": 34.55, "quarter": 35.1}
+QRT_LINE             = (37.3, 37.6)
 
 CASCODE_X            = 5.68
 LOAD_X               = 6.6
 TIE_X                = 8.0
 FASTB_X              = 9.5
+FASTB_FEED_X         = -13.8
 BYPASS_X             = 10.1
 GAIN_BYPASS_X        = 4.54
 WIRE_Y               = 47.15
@@ -380,20 +400,62 @@ for inner, outer in EDGE.values():
     rect("Metal3", -outer, 0.0, -inner, TOP_Y)
 
 # ----------------------------------------------------------------------------
+# Substrate ties of the tail area
+# ----------------------------------------------------------------------------
+
+tie_rows = []
+for y in TIE_ROWS:
+    metal = tap("ptap1", -16.4, y, 32.8, 0.78)
+    rect("Metal2", -EDGE["vss"][1], metal.bottom, EDGE["vss"][1], metal.top)
+    via("Metal1", "Metal2", metal.left + 0.3, metal.bottom, metal.right - 0.3, metal.top)
+    for side in (-1, 1):
+        edge_via("vss", metal.bottom, metal.top, side)
+    tie_rows.append(metal)
+
+# ----------------------------------------------------------------------------
+# Tail rows
+# ----------------------------------------------------------------------------
+
+
+def tail_row(y, devices, gap):
+    """Tail devices (length, ng, source, drain, gate) side by side, centred on the axis."""
+    widths = [width_of(ng, length) for length, ng, _, _, _ in devices]
+    x = -(sum(widths) + gap * (len(devices) - 1)) / 2
+    row = []
+    for (length, ng, source, drain, gate), width in zip(devices, widths):
+        row.append(plain_device("nmos", TAIL_FINGER_W, length, ng, source, drain, gate, x, y))
+        x += width + gap
+    return row
+
+
+def lane_strap(device, net):
+    """Gate strap of a left-end device out to the nqrt lane."""
+    strap = device.gate_strap(net, left=-MODE_LANE_X - 0.15)
+    via("Metal1", "Metal3", -MODE_LANE_X - 0.15, strap[1], -MODE_LANE_X + 0.15, strap[3])
+
+
+# ----------------------------------------------------------------------------
 # Row 1: gain stage 1 tail legs
 # ----------------------------------------------------------------------------
 
 y = ROW_Y[0]
-w = width_of(GAIN_TAIL_NG, TAIL_L)
-gain_leg_b = plain_device("nmos", TAIL_FINGER_W, TAIL_L, GAIN_TAIL_NG, "glegb", "gtail", "vtail", -ROW_GAP / 2 - w, y)
-gain_leg_a = plain_device("nmos", TAIL_FINGER_W, TAIL_L, GAIN_TAIL_NG, "vss", "gtail", "vtail", ROW_GAP / 2, y)
-gain_leg_b.strip_bus("gtail", *TAIL_BUS_LOW, right=gain_leg_a.x1 - 0.2)
-gain_leg_a.strip_bus("gtail", *TAIL_BUS_LOW)
+gain_leg_b, gain_leg_a, gain_leg_c = tail_row(y, [
+    (TAIL_L, GAIN_LEG_NG, "glegb", "gtail", "vtail"),
+    (TAIL_L, GAIN_LEG_NG, "vss", "gtail", "vtail"),
+    (TAIL_L, GAIN_FAST_LEG_NG, "glegc", "gtail", "vtail")], LEG_GAP)
+for leg in (gain_leg_b, gain_leg_a, gain_leg_c):
+    leg.strip_bus("gtail", *TAIL_BUS_LOW)
+rect("Metal2", gain_leg_b.x0, y + TAIL_BUS_LOW[0], gain_leg_c.x1, y + TAIL_BUS_LOW[1])
 gain_leg_b.strip_bus("glegb", *TAIL_BUS_HIGH)
+gain_leg_c.strip_bus("glegc", *TAIL_BUS_HIGH)
+
+# leg a's sources reach vss through the tie row above
 bus = gain_leg_a.strip_bus("vss", *TAIL_BUS_HIGH)
-to_edge("vss", bus[1], bus[3], bus[2], +1)
+rect("Metal2", bus[0], bus[3], bus[2], tie_rows[1].bottom)
+
 strap = gain_leg_b.gate_strap("vtail", left=-EDGE["vtail"][1], right=EDGE["vtail"][1])
-gain_leg_a.gate_pads(range(GAIN_TAIL_NG))
+gain_leg_a.gate_pads(range(GAIN_LEG_NG))
+gain_leg_c.gate_pads(range(GAIN_FAST_LEG_NG))
 for side in (-1, 1):
     edge_via("vtail", strap[1], strap[3], side, "Metal1")
 
@@ -402,44 +464,65 @@ for side in (-1, 1):
 # ----------------------------------------------------------------------------
 
 y = ROW_Y[1]
-w = width_of(GAIN_TAIL_NG, SWITCH_L)
-gain_switch = plain_device("nmos", TAIL_FINGER_W, SWITCH_L, GAIN_TAIL_NG, "vss", "glegb", "fast", -ROW_GAP / 2 - w, y)
-input_switch = plain_device("nmos", TAIL_FINGER_W, SWITCH_L, INPUT_TAIL_NG, "vss", "ilegb", "fast", ROW_GAP / 2, y)
-bus = gain_switch.strip_bus("vss", *TAIL_BUS_LOW, right=input_switch.x1 - 0.2)
-input_switch.strip_bus("vss", *TAIL_BUS_LOW)
+gain_quarter_switch, input_switch, gain_switch = tail_row(y, [
+    (SWITCH_L, GAIN_LEG_NG, "vss", "glegb", "nqrt"),
+    (SWITCH_L, INPUT_FAST_LEG_NG, "vss", "ilegc", "fast"),
+    (SWITCH_L, GAIN_FAST_LEG_NG, "vss", "glegc", "fast")], ROW_GAP)
+for switch in (gain_quarter_switch, input_switch, gain_switch):
+    switch.strip_bus("vss", *TAIL_BUS_LOW)
+bus = rect("Metal2", gain_quarter_switch.x0, y + TAIL_BUS_LOW[0], gain_switch.x1, y + TAIL_BUS_LOW[1])
 to_edge("vss", bus[1], bus[3], bus[0], -1)
 to_edge("vss", bus[1], bus[3], bus[2], +1)
-gain_switch.strip_bus("glegb", *TAIL_BUS_HIGH)
-input_switch.strip_bus("ilegb", *TAIL_BUS_HIGH)
-strap = gain_switch.gate_strap("fast", left=-EDGE["fast"][1], right=EDGE["fast"][1])
-input_switch.gate_pads(range(INPUT_TAIL_NG))
-for side in (-1, 1):
-    edge_via("fast", strap[1], strap[3], side, "Metal1")
+gain_quarter_switch.strip_bus("glegb", *TAIL_BUS_HIGH)
+input_switch.strip_bus("ilegc", *TAIL_BUS_HIGH)
+gain_switch.strip_bus("glegc", *TAIL_BUS_HIGH)
+
+lane_strap(gain_quarter_switch, "nqrt")
+strap = input_switch.gate_strap("fast", right=EDGE["fast"][1])
+gain_switch.gate_pads(range(GAIN_FAST_LEG_NG))
+edge_via("fast", strap[1], strap[3], +1, "Metal1")
 
 # ----------------------------------------------------------------------------
 # Row 3: input stage tail legs
 # ----------------------------------------------------------------------------
 
+# The quarter switch sits at the row's end beside its leg, so that ilegb is
+# one bus across the two.
 y = ROW_Y[2]
-w = width_of(INPUT_TAIL_NG, TAIL_L)
-input_leg_a = plain_device("nmos", TAIL_FINGER_W, TAIL_L, INPUT_TAIL_NG, "vss", "itail", "vtail", -ROW_GAP / 2 - w, y)
-input_leg_b = plain_device("nmos", TAIL_FINGER_W, TAIL_L, INPUT_TAIL_NG, "ilegb", "itail", "vtail", ROW_GAP / 2, y)
-input_leg_a.strip_bus("itail", *TAIL_BUS_HIGH, right=input_leg_b.strip_x[1])
-input_leg_b.strip_bus("itail", *TAIL_BUS_HIGH)
-bus = input_leg_a.strip_bus("vss", *TAIL_BUS_LOW)
+input_quarter_switch, input_leg_b, input_leg_c, input_leg_a = tail_row(y, [
+    (SWITCH_L, INPUT_LEG_NG, "vss", "ilegb", "nqrt"),
+    (TAIL_L, INPUT_LEG_NG, "ilegb", "itail", "vtail"),
+    (TAIL_L, INPUT_FAST_LEG_NG, "ilegc", "itail", "vtail"),
+    (TAIL_L, INPUT_LEG_NG, "vss", "itail", "vtail")], ROW_GAP)
+for leg in (input_leg_b, input_leg_c, input_leg_a):
+    leg.strip_bus("itail", *TAIL_BUS_HIGH)
+rect("Metal2", input_leg_b.x0, y + TAIL_BUS_HIGH[0], input_leg_a.x1, y + TAIL_BUS_HIGH[1])
+bus = input_quarter_switch.strip_bus("vss", *TAIL_BUS_HIGH)
 to_edge("vss", bus[1], bus[3], bus[0], -1)
-input_leg_b.strip_bus("ilegb", *TAIL_BUS_LOW)
-strap = input_leg_a.gate_strap("vtail", left=-EDGE["vtail"][1], right=EDGE["vtail"][1])
-input_leg_b.gate_pads(range(INPUT_TAIL_NG))
-for side in (-1, 1):
-    edge_via("vtail", strap[1], strap[3], side, "Metal1")
+bus = input_leg_a.strip_bus("vss", *TAIL_BUS_LOW)
+to_edge("vss", bus[1], bus[3], bus[2], +1)
+input_quarter_switch.strip_bus("ilegb", *TAIL_BUS_LOW)
+input_leg_b.strip_bus("ilegb", *TAIL_BUS_LOW, left=input_quarter_switch.x1 - 0.2)
+input_leg_c.strip_bus("ilegc", *TAIL_BUS_LOW)
 
-# leg links: glegb from row 1 up to row 2, ilegb from row 2 up to row 3
-for x, low, high in ((-8.0, (ROW_Y[0], TAIL_BUS_HIGH), (ROW_Y[1], TAIL_BUS_HIGH)),
-                     (6.0, (ROW_Y[1], TAIL_BUS_HIGH), (ROW_Y[2], TAIL_BUS_LOW))):
+lane_strap(input_quarter_switch, "nqrt")
+strap = input_leg_b.gate_strap("vtail", right=EDGE["vtail"][1])
+input_leg_c.gate_pads(range(INPUT_FAST_LEG_NG))
+input_leg_a.gate_pads(range(INPUT_LEG_NG))
+edge_via("vtail", strap[1], strap[3], +1, "Metal1")
+
+# leg links: glegb and glegc from row 1 up to row 2, ilegc from row 2 up to row 3
+for first, second, (low, high) in (
+        (gain_leg_b, gain_quarter_switch, ((ROW_Y[0], TAIL_BUS_HIGH), (ROW_Y[1], TAIL_BUS_HIGH))),
+        (gain_leg_c, gain_switch, ((ROW_Y[0], TAIL_BUS_HIGH), (ROW_Y[1], TAIL_BUS_HIGH))),
+        (input_switch, input_leg_c, ((ROW_Y[1], TAIL_BUS_HIGH), (ROW_Y[2], TAIL_BUS_LOW)))):
+    x = snap((max(first.x0, second.x0) + min(first.x1, second.x1)) / 2)
     vertical("Metal3", x, low[0] + low[1][0], high[0] + high[1][1], 0.3)
     for row_y, (bus_low, bus_high) in (low, high):
         via("Metal2", "Metal3", x - 0.3, row_y + bus_low, x + 0.3, row_y + bus_high)
+
+# nqrt lane from the row 2 switch up to the decode
+vertical("Metal3", -MODE_LANE_X, ROW_Y[1] - GATE_END - POLY_PAD, DECODE_TRACK["nqrt"] + 0.15, 0.1)
 
 # ----------------------------------------------------------------------------
 # Row 4: offset correction pairs, their tails and the degeneration resistor
@@ -495,7 +578,9 @@ for side, tag, cascode_source, correction in ((-1, "1", "ccp", "corp"), (1, "2",
     strap_b = tail_b.gate_strap("vtail")
     rect("Metal1", min(strap[0], strap_b[0]), strap[1], max(strap[2], strap_b[2]), strap[3])
     edge_via("vtail", strap[1], strap[3], side, "Metal1")
-    outer = {"left": -EDGE["fast"][1]} if side < 0 else {"right": EDGE["fast"][1]}
+    # the fast strap of the left switch runs on across the row and joins the
+    # trunks of both edges
+    outer = {"left": -EDGE["fast"][1], "right": EDGE["fast"][1]} if side < 0 else {}
     strap = switch.gate_strap("fast", level=2, **outer)
     edge_via("fast", strap[1], strap[3], side, "Metal1")
     correction_gates[correction] = pair.gate_strap(correction)
@@ -507,15 +592,109 @@ for head, tag in ((degeneration.low, "1"), (degeneration.high, "2")):
     via("Metal1", "Metal2", head.left, max(head.bottom, bus[1]), head.right, min(head.top, bus[3]))
 
 # ----------------------------------------------------------------------------
-# Substrate ties of the tail area
+# Mode decode, under the centre tap capacitor on the left
 # ----------------------------------------------------------------------------
 
-for y in TIE_ROWS:
-    metal = tap("ptap1", -16.4, y, 32.8, 0.78)
-    rect("Metal2", -EDGE["vss"][1], metal.bottom, EDGE["vss"][1], metal.top)
-    via("Metal1", "Metal2", metal.left + 0.3, metal.bottom, metal.right - 0.3, metal.top)
-    for side in (-1, 1):
-        edge_via("vss", metal.bottom, metal.top, side)
+# Columns from the left: the fast inverter, the NAND's two inputs and the qrt
+# inverter. Each column is an nmos under a pmos on one gate, with the gate's
+# pad on its input's track. The pad sits left of the gate, clear of the
+# output strip on the right.
+DECODE = [
+    # gate       n width       n strips          p strips
+    ("fast",     INVERTER_N_W, ["vss", "fastb"], ["vdd", "fastb"]),   # xfn, xfp
+    ("fastb",    NAND_W,       ["dmid", "nqrt"], ["vdd", "nqrt"]),    # xdn1, xdp1
+    ("quarter",  NAND_W,       ["dmid", "vss"],  ["vdd", "nqrt"]),    # xdn2, xdp2
+    ("nqrt",     INVERTER_N_W, ["vss", "qrt"],   ["vdd", "qrt"]),     # xqn, xqp
+]
+
+decode_n, decode_p, decode_pad = [], [], []
+for k, (gate, n_width, n_strips, p_strips) in enumerate(DECODE):
+    x = DECODE_X + k * DECODE_PITCH
+    n = Row("nmos", n_width, DECODE_L, [gate], n_strips, x, DECODE_N_Y)
+    p = Row("pmos", INVERTER_P_W, DECODE_L, [gate], p_strips, x, DECODE_P_Y)
+    x_gate, track = n.gate_x[0], DECODE_TRACK[gate]
+    x_pad = x_gate - 0.2
+    rect("GatPoly", x_gate - DECODE_L / 2, n.y1 + GATE_END - 0.01, x_gate + DECODE_L / 2, p.y0 - GATE_END + 0.01)
+    rect("GatPoly", x_pad - POLY_PAD / 2, track - POLY_PAD / 2, x_gate + DECODE_L / 2, track + POLY_PAD / 2)
+    rect("Cont", x_pad - CONT / 2, track - CONT / 2, x_pad + CONT / 2, track + CONT / 2)
+    via("Metal1", "Metal2", x_pad - 0.15, track - 0.15, x_pad + 0.15, track + 0.15)
+    if n_strips[1] == p_strips[1]:
+        rect("Metal1", n.strip_x[1] - 0.08, n.y0, n.strip_x[1] + 0.08, p.y1)
+    decode_n.append(n)
+    decode_p.append(p)
+    decode_pad.append(x_pad)
+fast_inverter, nand_fastb, nand_quarter, qrt_inverter = range(4)
+
+
+def track_wire(net, x0, x1):
+    y = DECODE_TRACK[net]
+    return rect("Metal2", x0, y - 0.15, x1, y + 0.15)
+
+
+def track_landing(net, x):
+    y = DECODE_TRACK[net]
+    via("Metal1", "Metal2", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+
+
+# fast in from the left trunk
+wire = track_wire("fast", -EDGE["fast"][1], decode_pad[fast_inverter] + 0.15)
+edge_via("fast", wire[1], wire[3], -1)
+
+# fastb to the NAND and up to the bypass risers
+x_out = decode_n[fast_inverter].strip_x[1]
+track_landing("fastb", x_out)
+wire = track_wire("fastb", x_out - 0.15, decode_pad[nand_fastb] + 0.15)
+via("Metal2", "Metal3", FASTB_FEED_X - 0.25, wire[1], FASTB_FEED_X + 0.25, wire[3])
+vertical("Metal3", FASTB_FEED_X, wire[1], FASTB_JOG_Y[1], 0.25)
+rect("Metal3", FASTB_FEED_X - 0.25, FASTB_JOG_Y[0], -FASTB_X + 0.25, FASTB_JOG_Y[1])
+vertical("Metal3", -FASTB_X, FASTB_JOG_Y[0], BYPASS_Y - 0.6, 0.25)
+
+# nqrt: both pmos drains and the upper nmos drain, to the qrt inverter and
+# down the lane to the tail switches
+x_out = decode_n[nand_fastb].strip_x[1]
+track_landing("nqrt", x_out)
+wire = track_wire("nqrt", -MODE_LANE_X - 0.15, decode_pad[qrt_inverter] + 0.15)
+via("Metal2", "Metal3", -MODE_LANE_X - 0.15, wire[1], -MODE_LANE_X + 0.15, wire[3])
+p_nand_fastb, p_nand_quarter = decode_p[nand_fastb], decode_p[nand_quarter]
+for row in (p_nand_fastb, p_nand_quarter):
+    via("Metal1", "Metal2", row.strip_x[1] - STRIP_PAD, row.y0, row.strip_x[1] + STRIP_PAD, row.y1)
+rect("Metal2", p_nand_fastb.strip_x[1] - STRIP_PAD, p_nand_fastb.y0,
+     p_nand_quarter.strip_x[1] + STRIP_PAD, p_nand_fastb.y1)
+
+# dmid between the two NAND nmos
+n_nand_fastb, n_nand_quarter = decode_n[nand_fastb], decode_n[nand_quarter]
+for row in (n_nand_fastb, n_nand_quarter):
+    via("Metal1", "Metal2", row.strip_x[0] - STRIP_PAD, row.y0, row.strip_x[0] + STRIP_PAD, row.y1)
+rect("Metal2", n_nand_fastb.strip_x[0] - STRIP_PAD, n_nand_fastb.y0,
+     n_nand_quarter.strip_x[0] + STRIP_PAD, n_nand_fastb.y1)
+
+# quarter in from the cell's left side
+quarter_wire = track_wire("quarter", -EDGE["vdd"][1], decode_pad[nand_quarter] + 0.15)
+
+# sources: nmos down to the tie row below, pmos up to a vdd rail
+tie_top = tie_rows[-1].top - 0.05
+for row, strip in ((decode_n[fast_inverter], 0), (n_nand_quarter, 1), (decode_n[qrt_inverter], 0)):
+    x = row.strip_x[strip]
+    rect("Metal1", x - 0.08, tie_top, x + 0.08, row.y0)
+rail = rect("Metal1", -EDGE["vdd"][1], DECODE_P_Y + INVERTER_P_W + 0.2,
+            decode_p[-1].x1, DECODE_P_Y + INVERTER_P_W + 0.5)
+edge_via("vdd", rail[1], rail[3], -1, "Metal1")
+for row in decode_p:
+    rect("Metal1", row.strip_x[0] - 0.08, row.y1, row.strip_x[0] + 0.08, rail[1])
+tie = tap("ntap1", DECODE_X - 1.6, DECODE_P_Y, 1.0, 1.0)
+rect("Metal1", tie.left, tie.top, tie.right, rail[1])
+rect("NWell", DECODE_X - 1.91, DECODE_P_Y - 0.31, decode_p[-1].x1 + 0.31, DECODE_P_Y + INVERTER_P_W + 0.31)
+
+# qrt up over the rail, across the cell and up both lanes to the switches
+row = decode_p[qrt_inverter]
+x_out = row.strip_x[1]
+via("Metal1", "Metal2", x_out - STRIP_PAD, row.y0, x_out + STRIP_PAD, row.y1)
+rect("Metal2", x_out - STRIP_PAD, row.y0, x_out + STRIP_PAD, QRT_LINE[1])
+rect("Metal2", -MODE_LANE_X - 0.15, QRT_LINE[0], MODE_LANE_X + 0.15, QRT_LINE[1])
+for side in (-1, 1):
+    x = side * MODE_LANE_X
+    via("Metal2", "Metal3", x - 0.15, QRT_LINE[0], x + 0.15, QRT_LINE[1])
+    vertical("Metal3", x, QRT_LINE[0], GAIN_QUARTER_Y - GATE_END, 0.1)
 
 # ----------------------------------------------------------------------------
 # Centre tap capacitor, termination and pull-up
@@ -573,8 +752,10 @@ via("Metal2", "Metal3", -0.3, ROW_Y[2] + TAIL_BUS_HIGH[0], 0.3, ROW_Y[2] + TAIL_
 # Input stage loads, bypass switches and correction cascodes
 # ----------------------------------------------------------------------------
 
+outer_wells = {}
 signal_bars = {}
-for side, drain, mid, cascode_source in ((-1, "in_p", "imidp", "ccp"), (1, "in_n", "imidn", "ccn")):
+for side, drain, mid, upper, cascode_source in ((-1, "in_p", "imidp", "itopp", "ccp"),
+                                                (1, "in_n", "imidn", "itopn", "ccn")):
     # stage output up to gain stage 1 (in_p) or to its load wire (in_n)
     x_signal = side * SIGNAL_X
     bus = BUS_POS if drain == "in_p" else BUS_NEG
@@ -601,45 +782,61 @@ for side, drain, mid, cascode_source in ((-1, "in_p", "imidp", "ccp"), (1, "in_n
     via("Metal2", "Metal3", x_mid - 0.3, y_low, x_mid + 0.3, ROW_Y[3] + CORRECTION_BUS_HIGH[1])
     via("Metal2", "Metal3", x_mid - 0.3, INPUT_Y + BUS_NEG[0], x_mid + 0.3, INPUT_Y + BUS_NEG[1])
 
-    # load: lower segment from the output, upper segment to vdd
+    # load: three segments in a column from the output up to vdd
     x_load = -LOAD_X - LOAD_W if side < 0 else LOAD_X
     low = Resistor(LOAD_W, INPUT_LOAD_LOW, x_load, WIRE_Y + 0.66)
-    up = Resistor(LOAD_W, INPUT_LOAD_UP, x_load, low.high.top + 0.63)
+    middle = Resistor(LOAD_W, INPUT_LOAD_MID, x_load, low.high.top + 0.63)
+    up = Resistor(LOAD_W, INPUT_LOAD_UP, x_load, middle.high.top + 0.63)
     x_far = low.low.left + 0.3 if side < 0 else low.low.right - 0.3
     signal_bars[drain] = rect("Metal3", min(x_signal, x_far) - SIGNAL_HALF, WIRE_Y + 0.2,
                               max(x_signal, x_far) + SIGNAL_HALF, WIRE_Y + 0.5)
     via("Metal1", "Metal3", low.low.left + 0.3, low.low.bottom, low.low.right - 0.3, low.low.top)
-    rect("Metal1", low.high.left, low.high.bottom, low.high.right, up.low.top)
+    for lower, higher in ((low, middle), (middle, up)):
+        rect("Metal1", lower.high.left, lower.high.bottom, lower.high.right, higher.low.top)
 
-    # bypass switch across the upper segment
+    # bypass switches outside the column: fastb across the upper two
+    # segments, qrt above it across the top segment
     x_bypass = -BYPASS_X - width_of(BYPASS_NG, BYPASS_L) if side < 0 else BYPASS_X
     bypass = plain_device("pmos", BYPASS_FINGER_W, BYPASS_L, BYPASS_NG, "vdd", mid, "fastb", x_bypass, BYPASS_Y)
     vdd_bus = bypass.strip_bus("vdd", 0.25, 2.5)
     mid_bus = bypass.strip_bus(mid, 3.5, 5.75)
-    y0, y1 = low.high.bottom + 0.03, up.low.top - 0.03
-    if side < 0:
-        rect("Metal2", mid_bus[2] - 0.2, y0, up.low.right, y1)
-    else:
-        rect("Metal2", up.low.left, y0, mid_bus[0] + 0.2, y1)
-    via("Metal1", "Metal2", up.low.left, y0, up.low.right, y1)
+    quarter = plain_device("pmos", BYPASS_FINGER_W, BYPASS_L, BYPASS_NG, "vdd", upper, "qrt", x_bypass, INPUT_QUARTER_Y)
+    upper_bus = quarter.strip_bus(upper, 0.25, 2.25)
+    supply_bus = quarter.strip_bus("vdd", 2.75, 5.75)
+    for lower, higher, bus in ((low, middle, mid_bus), (middle, up, upper_bus)):
+        y0, y1 = lower.high.bottom + 0.03, higher.low.top - 0.03
+        if side < 0:
+            rect("Metal2", bus[2] - 0.2, y0, higher.low.right, y1)
+        else:
+            rect("Metal2", higher.low.left, y0, bus[0] + 0.2, y1)
+        via("Metal1", "Metal2", higher.low.left, y0, higher.low.right, y1)
 
-    # n-well and its tie outside the switch
+    # top segment to vdd through the quarter switch's source bus
+    head = up.high
+    via("Metal1", "Metal2", head.left, head.bottom, head.right, head.top)
+    if side < 0:
+        rect("Metal2", supply_bus[2] - 0.2, head.bottom, head.right, head.top)
+    else:
+        rect("Metal2", head.left, head.bottom, supply_bus[0] + 0.2, head.top)
+
+    # n-well tie outside the fastb switch. The well runs on over the switches
+    # of both stages, and its only other tie is beside the gain qrt switch.
+    # Each tie carries the kit's buried layer, which must stay 1.5 um from the
+    # one that the deck derives under a wide well, so no tie sits in between.
     x_tie = bypass.x0 - 1.4 if side < 0 else bypass.x1 + 0.4
     tie = tap("ntap1", x_tie, BYPASS_Y, 1.0, BYPASS_FINGER_W)
-    rect("NWell", min(x_tie, bypass.x0) - 0.31, BYPASS_Y - 0.31,
-         max(x_tie + 1.0, bypass.x1) + 0.31, BYPASS_Y + BYPASS_FINGER_W + 0.31)
-    to_edge("vdd", vdd_bus[1], vdd_bus[3], vdd_bus[0] if side < 0 else vdd_bus[2], side)
     via("Metal1", "Metal2", tie.left, vdd_bus[1], tie.right, vdd_bus[3])
+    for bus in (vdd_bus, supply_bus):
+        to_edge("vdd", bus[1], bus[3], bus[0] if side < 0 else bus[2], side)
+    outer_wells[side] = (min(x_tie, bypass.x0) - 0.31, max(x_tie + 1.0, bypass.x1) + 0.31)
 
-    # upper segment to vdd
-    head = up.high
-    to_edge("vdd", head.bottom - 0.05, head.top + 0.05, head.right if side < 0 else head.left, side)
-    via("Metal1", "Metal2", head.left, head.bottom, head.right, head.top)
-
-    # bypass gates to the fastb riser
+    # gates: fastb to its riser, qrt out to the lane
     reach = {"right": -FASTB_X + 0.25} if side < 0 else {"left": FASTB_X - 0.25}
     gate = bypass.gate_strap("fastb", **reach)
     via("Metal1", "Metal3", side * FASTB_X - 0.25, gate[1], side * FASTB_X + 0.25, gate[3])
+    lane = {"left": -MODE_LANE_X - 0.15} if side < 0 else {"right": MODE_LANE_X + 0.15}
+    gate = quarter.gate_strap("qrt", **lane)
+    via("Metal1", "Metal3", side * MODE_LANE_X - 0.15, gate[1], side * MODE_LANE_X + 0.15, gate[3])
 
     # substrate tie beside the cascode, to vss on Metal4
     x_tie = -TIE_X - 1.0 if side < 0 else TIE_X
@@ -677,34 +874,47 @@ via("Metal2", "Metal4", -0.3, ROW_Y[0] + TAIL_BUS_LOW[0], 0.3, ROW_Y[0] + TAIL_B
 # Gain stage 1 loads and bypass switches
 # ----------------------------------------------------------------------------
 
-for side, drain, mid in ((-1, "outp", "gmidp"), (1, "outn", "gmidn")):
+# gmid leaves the column on the fastb switch's lower bus, gtop over that
+# switch's upper part, which carries no via, to the qrt switch outside.
+for side, drain, mid, upper in ((-1, "outp", "gmidp", "gtopp"), (1, "outn", "gmidn", "gtopn")):
     x_signal = side * SIGNAL_X
     low = Resistor(LOAD_W, GAIN_LOAD_LOW, x_signal - LOAD_W / 2, GAIN_LOAD_Y)
-    up = Resistor(LOAD_W, GAIN_LOAD_UP, x_signal - LOAD_W / 2, low.high.top + 0.73)
+    middle = Resistor(LOAD_W, GAIN_LOAD_MID, x_signal - LOAD_W / 2, low.high.top + 0.73)
+    up = Resistor(LOAD_W, GAIN_LOAD_UP, x_signal - LOAD_W / 2, middle.high.top + 0.73)
     bus = GAIN_BUS[drain]
     vertical("Metal3", x_signal, GAIN_Y + bus[0], low.low.top)
     via("Metal2", "Metal3", x_signal - SIGNAL_HALF, GAIN_Y + bus[0], x_signal + SIGNAL_HALF, GAIN_Y + bus[1])
     via("Metal1", "Metal3", x_signal - 0.3, low.low.bottom, x_signal + 0.3, low.low.top)
-    rect("Metal1", low.high.left, low.high.bottom, low.high.right, up.low.top)
+    for lower, higher in ((low, middle), (middle, up)):
+        rect("Metal1", lower.high.left, lower.high.bottom, lower.high.right, higher.low.top)
 
     x_bypass = -GAIN_BYPASS_X - width_of(BYPASS_NG, BYPASS_L) if side < 0 else GAIN_BYPASS_X
     bypass = plain_device("pmos", BYPASS_FINGER_W, BYPASS_L, BYPASS_NG, "vdd", mid, "fastb", x_bypass, GAIN_BYPASS_Y)
     mid_bus = bypass.strip_bus(mid, 0.25, 2.5)
-    vdd_bus = bypass.strip_bus("vdd", 3.5, 5.75)
-    y0, y1 = low.high.bottom + 0.03, up.low.top - 0.03
-    if side < 0:
-        rect("Metal2", mid_bus[2] - 0.2, y0, low.high.right, y1)
-    else:
-        rect("Metal2", low.high.left, y0, mid_bus[0] + 0.2, y1)
-    via("Metal1", "Metal2", low.high.left, y0, low.high.right, y1)
+    vdd_bus = bypass.strip_bus("vdd", 4.45, 5.75)
+    x_quarter = -BYPASS_X - width_of(BYPASS_NG, BYPASS_L) if side < 0 else BYPASS_X
+    quarter = plain_device("pmos", BYPASS_FINGER_W, BYPASS_L, BYPASS_NG, "vdd", upper, "qrt", x_quarter, GAIN_QUARTER_Y)
+    upper_bus = quarter.strip_bus(upper, 0.25, 2.25)
+    supply_bus = quarter.strip_bus("vdd", 2.75, 5.75)
+    for lower, higher, bus in ((low, middle, mid_bus), (middle, up, upper_bus)):
+        y0, y1 = lower.high.bottom + 0.03, higher.low.top - 0.03
+        if side < 0:
+            rect("Metal2", bus[2] - 0.2, y0, lower.high.right, y1)
+        else:
+            rect("Metal2", lower.high.left, y0, bus[0] + 0.2, y1)
+        via("Metal1", "Metal2", lower.high.left, y0, lower.high.right, y1)
 
-    x_tie = bypass.x0 - 1.4 if side < 0 else bypass.x1 + 0.4
-    tie = tap("ntap1", x_tie, GAIN_BYPASS_Y, 1.0, BYPASS_FINGER_W)
-    rect("NWell", min(x_tie, bypass.x0) - 0.31, GAIN_BYPASS_Y - 0.31,
-         max(x_tie + 1.0, bypass.x1) + 0.31, GAIN_BYPASS_Y + BYPASS_FINGER_W + 0.31)
-    x0, x1 = (tie.left, vdd_bus[2]) if side < 0 else (vdd_bus[0], tie.right)
-    rect("Metal2", x0, vdd_bus[1], x1, vdd_bus[3])
-    via("Metal1", "Metal2", tie.left, vdd_bus[1], tie.right, vdd_bus[3])
+    x_tie = quarter.x0 - 1.4 if side < 0 else quarter.x1 + 0.4
+    tie = tap("ntap1", x_tie, GAIN_QUARTER_Y, 1.0, BYPASS_FINGER_W)
+    via("Metal1", "Metal2", tie.left, supply_bus[1], tie.right, supply_bus[3])
+    to_edge("vdd", supply_bus[1], supply_bus[3], supply_bus[0] if side < 0 else supply_bus[2], side)
+
+    # one n-well over the fastb switch and the column of switches outside it
+    well_x0, well_x1 = outer_wells[side]
+    rect("NWell", well_x0, BYPASS_Y - 0.31, well_x1, GAIN_QUARTER_Y + BYPASS_FINGER_W + 0.31)
+    inner = bypass.x1 + 0.31 if side < 0 else bypass.x0 - 0.31
+    rect("NWell", min(inner, well_x0), GAIN_BYPASS_Y - 0.31, max(inner, well_x1),
+         GAIN_BYPASS_Y + BYPASS_FINGER_W + 0.31)
 
     # vdd risers to the top rail, over the fastb line and the vss rail
     x_riser = (bypass.x0 + bypass.x1) / 2
@@ -718,41 +928,13 @@ for side, drain, mid in ((-1, "outp", "gmidp"), (1, "outn", "gmidn")):
 
     gate = bypass.gate_strap("fastb", side="top")
     via("Metal1", "Metal2", gate[0], gate[1], gate[2], gate[3])
+    lane = {"left": -MODE_LANE_X - 0.15} if side < 0 else {"right": MODE_LANE_X + 0.15}
+    gate = quarter.gate_strap("qrt", **lane)
+    via("Metal1", "Metal3", side * MODE_LANE_X - 0.15, gate[1], side * MODE_LANE_X + 0.15, gate[3])
 
 rect("Metal2", -FASTB_X - 0.25, FASTB_LINE[0], FASTB_X + 0.25, FASTB_LINE[1])
 for side in (-1, 1):
     via("Metal2", "Metal3", side * FASTB_X - 0.25, FASTB_LINE[0], side * FASTB_X + 0.25, FASTB_LINE[1])
-
-# ----------------------------------------------------------------------------
-# Mode inverter, top left corner
-# ----------------------------------------------------------------------------
-
-inverter_n = Row("nmos", INVERTER_N_W, INVERTER_L, ["fast"], ["vss", "fastb"], INVERTER_X, INVERTER_Y)
-inverter_p = Row("pmos", INVERTER_P_W, INVERTER_L, ["fast"], ["vdd", "fastb"], INVERTER_X, INVERTER_Y + 2.5)
-x_gate = inverter_n.gate_x[0]
-y_pad = (inverter_n.y1 + inverter_p.y0) / 2
-rect("GatPoly", x_gate - INVERTER_L / 2, inverter_n.y1 + GATE_END - 0.01,
-     x_gate + INVERTER_L / 2, inverter_p.y0 - GATE_END + 0.01)
-rect("GatPoly", x_gate - POLY_PAD / 2, y_pad - POLY_PAD / 2, x_gate + POLY_PAD / 2, y_pad + POLY_PAD / 2)
-rect("Cont", x_gate - CONT / 2, y_pad - CONT / 2, x_gate + CONT / 2, y_pad + CONT / 2)
-rect("Metal1", INVERTER_X - 0.8, y_pad - 0.13, x_gate + 0.08, y_pad + 0.13)
-via("Metal1", "Metal2", INVERTER_X - 0.8, y_pad - 0.25, INVERTER_X - 0.3, y_pad + 0.25)
-to_edge("fast", y_pad - 0.25, y_pad + 0.25, INVERTER_X - 0.8, -1)
-
-x_out = inverter_n.strip_x[1]
-for row in (inverter_n, inverter_p):
-    via("Metal1", "Metal2", x_out - STRIP_PAD, row.y0, x_out + STRIP_PAD, row.y1)
-rect("Metal2", x_out - STRIP_PAD, inverter_n.y0, x_out + STRIP_PAD, inverter_p.y1)
-rect("Metal2", x_out - STRIP_PAD, y_pad + 0.6, -FASTB_X + 0.25, y_pad + 1.0)
-via("Metal2", "Metal3", -FASTB_X - 0.25, y_pad + 0.6, -FASTB_X + 0.25, y_pad + 1.0)
-
-x_source = inverter_n.strip_x[0]
-for row, net in ((inverter_n, "vss"), (inverter_p, "vdd")):
-    via("Metal1", "Metal2", x_source - STRIP_PAD, row.y0, x_source + STRIP_PAD, row.y1)
-    to_edge(net, row.y0, row.y1, x_source + STRIP_PAD, -1)
-tie = tap("ntap1", INVERTER_X - 1.6, inverter_p.y0, 1.0, 1.0)
-via("Metal1", "Metal2", tie.left, inverter_p.y0, tie.right, inverter_p.y0 + 1.0)
-rect("NWell", INVERTER_X - 1.9, inverter_p.y0 - 0.31, inverter_p.x1 + 0.31, inverter_p.y1 + 0.31)
 
 # ----------------------------------------------------------------------------
 # Top rails
@@ -763,7 +945,7 @@ rect("Metal2", -EDGE["vdd"][1], VDD_RAIL[0], EDGE["vdd"][1], VDD_RAIL[1])
 for side in (-1, 1):
     edge_via("vss", VSS_RAIL[0], VSS_RAIL[1], side)
     edge_via("vdd", VDD_RAIL[0], VDD_RAIL[1], side)
-metal = tap("ptap1", -9.0, 61.1, 18.0, 0.78)
+metal = tap("ptap1", -9.0, TOP_TIE_Y, 18.0, 0.78)
 rect("Metal2", metal.left, metal.bottom, metal.right, VSS_RAIL[1])
 via("Metal1", "Metal2", metal.left + 0.3, metal.bottom, metal.right - 0.3, metal.top)
 
@@ -783,10 +965,11 @@ for name, box in correction_gates.items():
     label("Metal1", name, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
 label("Metal3", "vtail", -sum(EDGE["vtail"]) / 2, 5.0)
 label("Metal3", "fast", -sum(EDGE["fast"]) / 2, 5.0)
+label("Metal2", "quarter", quarter_wire[0] + 0.3, (quarter_wire[1] + quarter_wire[3]) / 2)
 
 # nbias passes the front untouched and needs only a labelled piece of metal
-rect("Metal2", 14.0, 57.0, 15.0, 57.5)
-label("Metal2", "nbias", 14.5, 57.25)
+rect("Metal2", 14.0, 34.0, 15.0, 34.5)
+label("Metal2", "nbias", 14.5, 34.25)
 
 # ----------------------------------------------------------------------------
 # Output
