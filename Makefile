@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/remlim.toml
 SIM     := build/sim
 
-.PHONY: all prepare chain model-quarter plots blocks crossings bandwidth test signoff check clean
+.PHONY: all prepare chain model-quarter plots blocks crossings acquire-search bandwidth test signoff check clean
 
 all: prepare chain plots
 
@@ -80,8 +80,27 @@ crossings: prepare
 	for corner in $(CROSSINGS); do \
 	  $(SIGNOFF) sim signoff/remlim_crossings.toml $(BLOCK_BENCHES) --corner $$corner --at fast=1,0 \
 	    --out build/crossings/$$corner > build/crossings/$$corner.txt || exit 1; \
+	  $(SIGNOFF) sim signoff/remlim_crossings.toml $(BLOCK_BENCHES) --corner $$corner --at fast=0 \
+	    --at quarter=1 --out build/crossings/$${corner}_quarter > build/crossings/$${corner}_quarter.txt || exit 1; \
 	done
 	cat build/crossings/*.txt
+
+# ----------------------------------------------------------------------------
+# Acquisition with data through the six mode changes, every corner
+# ----------------------------------------------------------------------------
+
+# Modes 0 (low power), 1 (quarter rate) and 2 (fast). The rows of
+# signoff/remlim.toml run each change at the corner where this search finds
+# it worst.
+acquire-search: prepare
+	mkdir -p build/acquire_search
+	for target in 0 1 2; do \
+	  sources=$$(echo 0 1 2 | tr ' ' '\n' | grep -v $$target | paste -sd, -); \
+	  $(SIGNOFF) sim $(CONFIG) acquire_data --corner typ,slow_hot,slow_cold,fast_cold \
+	    --at mode_from=$$sources --at mode_to=$$target --out build/acquire_search/to$$target \
+	    > build/acquire_search/to$$target.txt || exit 1; \
+	done
+	cat build/acquire_search/*.txt
 
 # ----------------------------------------------------------------------------
 # Drawn front end: GDS in build/layout, picture in doc/plots

@@ -20,6 +20,10 @@ REMLIM acquire with data: residual offset at ready after a mode change, 25 mVppd
 .param period=10n settle=12
 .param acquire_fast=16 acquire_low_power=16 acquire_quarter=40
 
+* Largest time steps: the residual is a slow figure, and these moved it by
+* less than 0.05 mV from runs at 2, 5 and 10 ps.
+.param step_fast=5p step_low_power=20p step_quarter=40p
+
 * the acquisition counts are remlim_ctrl's defaults
 .param cycles={mode_to==2?acquire_fast:(mode_to==1?acquire_quarter:acquire_low_power)}
 .param t_switch = 10n
@@ -50,8 +54,10 @@ xia  acq     acq_req  vdd 0 sg13g2_inv_1
 * Offset and data at the new rate
 * ----------------------------------------------------------------------------
 
-bsel bits 0 v = {mode_to == 2 ? 1 : 0}*v(bits_fast) + {mode_to == 1 ? 1 : 0}*v(bits_quarter)
-+             + {mode_to == 0 ? 1 : 0}*v(bits_lp)
+* ngspice pastes a brace expression into a B source without parentheses,
+* so the selectors are parameters
+.param pick_fast={mode_to==2?1:0} pick_quarter={mode_to==1?1:0} pick_lp={mode_to==0?1:0}
+bsel bits 0 v = pick_fast*v(bits_fast) + pick_quarter*v(bits_quarter) + pick_lp*v(bits_lp)
 
 * the open source's difference is twice that at the pins
 vcm  cm   0  {vdd-0.1}
@@ -68,27 +74,41 @@ xdut vdd 0 inp inn outp outn fast quarter acq remlim
 clp  outp 0 50f
 cln  outn 0 50f
 
+* The transient starts from the old mode's settled correction, which the
+* control script finds first. Held there, the operating point converges
+* everywhere; the loop closed, it fell to a wrong state at slow_cold in
+* quarter mode.
+.param corp_old=0.7 corn_old=0.7
+.ic v(xdut.corp)={corp_old} v(xdut.corn)={corn_old}
+
 .csparam t_ready = {t_ready}
 .csparam old_mode = {mode_from}
 .csparam new_mode = {mode_to}
 .csparam pin_offset = {sign*offset}
 .csparam offset_step = {sign*offset/15}
-.csparam fine = {mode_to == 2 ? 2p : (mode_to == 1 ? 10p : 5p)}
+.csparam fine = {mode_to == 2 ? step_fast : (mode_to == 1 ? step_quarter : step_low_power)}
 
 .control
 set num_threads=1
-save v(xdut.corp) v(xdut.corn) v(inp) v(inn) v(fast) v(quarter) v(acq)
+save v(xdut.corp) v(xdut.corn) v(inp) v(inn) v(fast) v(quarter) v(acq) v(bits)
 
 * ----------------------------------------------------------------------------
 * Settled correction and its slope in the new mode
 * ----------------------------------------------------------------------------
 
-* the pins held in the new mode from the start
+* The operating point with the full offset does not converge at slow_cold
+* in quarter mode, so the offset is stepped up from zero, first in the old
+* mode and then with the pins held in the new mode from the start.
+dc vos 0 $&pin_offset $&offset_step
+let last = length(v(inp)) - 1
+let corp_old = v(xdut.corp)[last]
+let corn_old = v(xdut.corn)[last]
+set corp_old = "$&corp_old"
+set corn_old = "$&corn_old"
+
 set old_mode = "$&old_mode"
 alterparam mode_from = $&new_mode
 reset
-* The operating point with the full offset does not converge at slow_cold
-* in quarter mode, so the offset is stepped up from zero.
 dc vos 0 $&pin_offset $&offset_step
 let pins = v(inp)-v(inn)
 let corr = v(xdut.corp)-v(xdut.corn)
@@ -103,17 +123,23 @@ set corr_settled = "$&settled"
 * ----------------------------------------------------------------------------
 
 alterparam mode_from = $old_mode
+alterparam corp_old = $corp_old
+alterparam corn_old = $corn_old
 reset
 let stop = t_ready + 0.5n
 tran $&fine $&stop 0 $&fine
 let corr = v(xdut.corp)-v(xdut.corn)
 meas tran corr_ready find corr at=$&t_ready
 meas tran corr_start find corr at=5n
+let corr_old = $corp_old - $corn_old
+print corr_old
 let residual_mv = ($corr_settled - corr_ready)/$slope*1000
 let start_mv = ($corr_settled - corr_start)/$slope*1000
 let slope_v_per_mv = $slope/1000
 let ready_ns = t_ready*1e9
 print residual_mv start_mv slope_v_per_mv ready_ns
+meas tran bits_min min v(bits)
+meas tran bits_max max v(bits)
 rusage time
 .endc
 .end

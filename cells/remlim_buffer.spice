@@ -14,12 +14,16 @@
 .param npair = 'w/4'
 .param wdum  = 'w/2'
 .param wleg  = '5*w'
-.param wbyp  = '1.5*w'
+.param wbyp  = '1.55*w'
 .param rlow  = '(3500/w - 17.5)/130'
 .param rmid  = '(4600/w - 17.5)/130'
 .param rtop  = '(10300/w - 17.5)/130'
 .param wlegh = '2.5*w'
 .param nlegh = 'w/2'
+.param wswh  = '3.75*w'
+.param nswh  = '3*w/4'
+.param wsw   = '7.5*w'
+.param nsw   = '3*w/2'
 
 * pair: 4 um fingers, drains shared between finger pairs
 xm1 outn inp tail vss sg13_lv_nmos w='w*1u' l=0.13u ng='npair'
@@ -40,7 +44,9 @@ xn2 outn inn outn vss sg13_lv_nmos w='wdum*1u' l=0.13u ng='npair/2'
 * the top segment in low-power mode. Each bypass is counted as 1100 ohm.um
 * of on-resistance, so the middle segment is that much short of the
 * low-power step and the top segment that much over the quarter step. The
-* output node keeps one segment end in every mode.
+* output node keeps one segment end in every mode. The bypasses are 1.55 w
+* wide: at 1.5 w the chain reached 2.99 GHz at slow_hot in fast mode, and
+* at 1.6 w the gain at the ss/bcs crossing fell to 23.97 dB (ac bench).
 xrl1 outp midp vss rppd w=2u l='rlow*1u'
 xrl2 outn midn vss rppd w=2u l='rlow*1u'
 xrm1 midp topp vss rppd w=2u l='rmid*1u'
@@ -58,17 +64,20 @@ xbq2 topn qrt   vdd vdd sg13_lv_pmos w='wbyp*1u' l=0.13u ng='nf/2'
 
 * tail legs 1:1:2. Leg a is always on, leg b is off in quarter mode and
 * leg c is on in fast mode only. The legs are twice the first cut's width,
-* so that the replica's 7 % of vdd of tail V_DS leaves them near saturation
+* so that the replica's 7 % of vdd of tail V_DS leaves them near saturation.
+* The switches are 1.5 times their legs' width. Three quarters of the tail
+* now sits behind a switch, and at equal widths their drop left the
+* replica loop 0.45 dB of gain at slow_cold in fast mode (loop_replica).
 xta tail vtail vss  vss sg13_lv_nmos w='wlegh*1u' l=0.26u ng='nlegh'
 + ad='wlegh*0.19p' as='wlegh*0.19p+1.9p' pd='wlegh*1.076u' ps='wlegh*1.076u+10.76u'
 xtb tail vtail legb vss sg13_lv_nmos w='wlegh*1u' l=0.26u ng='nlegh'
 + ad='wlegh*0.19p' as='wlegh*0.19p+1.9p' pd='wlegh*1.076u' ps='wlegh*1.076u+10.76u'
-xsb legb nqrt  vss  vss sg13_lv_nmos w='wlegh*1u' l=0.13u ng='nlegh'
-+ ad='wlegh*0.19p' as='wlegh*0.19p+1.9p' pd='wlegh*1.076u' ps='wlegh*1.076u+10.76u'
+xsb legb nqrt  vss  vss sg13_lv_nmos w='wswh*1u' l=0.13u ng='nswh'
++ ad='wswh*0.19p' as='wswh*0.19p+1.9p' pd='wswh*1.076u' ps='wswh*1.076u+10.76u'
 xtc tail vtail legc vss sg13_lv_nmos w='wleg*1u' l=0.26u ng='nleg'
 + ad='wleg*0.19p' as='wleg*0.19p+1.9p' pd='wleg*1.076u' ps='wleg*1.076u+10.76u'
-xsw legc fast  vss  vss sg13_lv_nmos w='wleg*1u' l=0.13u ng='nleg'
-+ ad='wleg*0.19p' as='wleg*0.19p+1.9p' pd='wleg*1.076u' ps='wleg*1.076u+10.76u'
+xsw legc fast  vss  vss sg13_lv_nmos w='wsw*1u' l=0.13u ng='nsw'
++ ad='wsw*0.19p' as='wsw*0.19p+1.9p' pd='wsw*1.076u' ps='wsw*1.076u+10.76u'
 
 * mode decode: qrt is high in quarter mode only (quarter and not fast),
 * nqrt its complement
