@@ -91,12 +91,14 @@ crossings: prepare
 
 # Modes 0 (low power), 1 (quarter rate) and 2 (fast). The rows of
 # signoff/remlim.toml run each change at the corner where this search finds
-# it worst.
+# it worst. ACQUIRE_SEARCH = --schematic runs the front as schematic.
+ACQUIRE_SEARCH ?=
+
 acquire-search: prepare
 	mkdir -p build/acquire_search
 	for target in 0 1 2; do \
 	  sources=$$(echo 0 1 2 | tr ' ' '\n' | grep -v $$target | paste -sd, -); \
-	  $(SIGNOFF) sim $(CONFIG) acquire_data --corner typ,slow_hot,slow_cold,fast_cold \
+	  $(SIGNOFF) sim $(CONFIG) acquire_data $(ACQUIRE_SEARCH) --corner typ,slow_hot,slow_cold,fast_cold \
 	    --at mode_from=$$sources --at mode_to=$$target --out build/acquire_search/to$$target \
 	    > build/acquire_search/to$$target.txt || exit 1; \
 	done

@@ -7,25 +7,26 @@ REMLIM acquire with data: residual offset at ready after a mode change, 25 mVppd
 * chain starts settled in mode_from with a DC difference of 15 mV at the
 * pins and the correction that this mode's loop left for it. The mode pins
 * move to mode_to at 10 ns, and remlim_ctrl's sequence follows: the 12-cycle
-* wait, acq high for the new mode's acquisition count, ready as acq falls.
+* wait, acq high for the new mode's acquisition count (its own count after
+* quarter mode), ready as acq falls.
 * Data at the new mode's rate is present from 1 ns on.
 *
 * The residual is the pin difference that the correction at ready leaves
 * uncancelled: the correction's distance from the settled correction of
 * mode_to for the same offset, over the correction's slope there. Both
-* come from operating points in mode_to without data.
+* come from a DC sweep of the offset in mode_to without data.
 
 .param mode_from=2 mode_to=0 sign=1
 .param amp=25m offset=15m
 .param period=10n settle=12
-.param acquire_fast=16 acquire_low_power=16 acquire_quarter=40
+.param acquire_fast=16 acquire_low_power=16 acquire_quarter=120 acquire_after_quarter=64
 
 * Largest time steps: the residual is a slow figure, and these moved it by
 * less than 0.05 mV from runs at 2, 5 and 10 ps.
 .param step_fast=5p step_low_power=20p step_quarter=40p
 
 * the acquisition counts are remlim_ctrl's defaults
-.param cycles={mode_to==2?acquire_fast:(mode_to==1?acquire_quarter:acquire_low_power)}
+.param cycles={mode_to==1?acquire_quarter:(mode_from==1?acquire_after_quarter:(mode_to==2?acquire_fast:acquire_low_power))}
 .param t_switch = 10n
 .param t_ready  = {t_switch + (settle + cycles)*period}
 .param t_acq    = {t_switch + settle*period}

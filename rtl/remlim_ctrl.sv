@@ -7,7 +7,8 @@ module remlim_ctrl #(
     parameter int         SETTLE_CYCLES     = 12,
     parameter int         ACQUIRE_FAST      = 16,
     parameter int         ACQUIRE_LOW_POWER = 16,
-    parameter int         ACQUIRE_QUARTER   = 16,
+    parameter int         ACQUIRE_QUARTER   = 120,
+    parameter int         ACQUIRE_AFTER_QUARTER = 64,
     parameter logic [1:0] RESET_RATE        = 2'b10
 ) (
     input  logic       clk,
@@ -24,12 +25,14 @@ module remlim_ctrl #(
     endfunction
 
     localparam int COUNT_MAX   = larger(larger(POWERUP_CYCLES, SETTLE_CYCLES),
-                                        larger(ACQUIRE_FAST, larger(ACQUIRE_LOW_POWER, ACQUIRE_QUARTER)));
+                                        larger(larger(ACQUIRE_FAST, ACQUIRE_LOW_POWER),
+                                               larger(ACQUIRE_QUARTER, ACQUIRE_AFTER_QUARTER)));
     localparam int COUNT_WIDTH = $clog2(COUNT_MAX + 1);
 
     // Each wait ends where its count less one is reached, so a zero count
     // would never end.
-    if (SETTLE_CYCLES < 1 || ACQUIRE_FAST < 1 || ACQUIRE_LOW_POWER < 1 || ACQUIRE_QUARTER < 1) begin : count_check
+    if (SETTLE_CYCLES < 1 || ACQUIRE_FAST < 1 || ACQUIRE_LOW_POWER < 1 || ACQUIRE_QUARTER < 1
+        || ACQUIRE_AFTER_QUARTER < 1) begin : count_check
         $error("remlim_ctrl: SETTLE_CYCLES and every ACQUIRE_* count must be at least 1");
     end
 
@@ -86,12 +89,17 @@ module remlim_ctrl #(
                        && ({want_fast, want_quarter} != {fast, quarter});
 
     // acquisition length of the mode in force
-    int acquire_cycles;
+    // A correction acquired in quarter mode stands for about twice the
+    // offset in the other modes, and with data present the loop removes
+    // that slowly, so leaving quarter mode takes its own, longer count.
+    int   acquire_cycles;
+    logic held_quarter;
 
     always_comb begin
-        if (fast)         acquire_cycles = ACQUIRE_FAST;
-        else if (quarter) acquire_cycles = ACQUIRE_QUARTER;
-        else              acquire_cycles = ACQUIRE_LOW_POWER;
+        if (quarter)           acquire_cycles = ACQUIRE_QUARTER;
+        else if (held_quarter) acquire_cycles = ACQUIRE_AFTER_QUARTER;
+        else if (fast)         acquire_cycles = ACQUIRE_FAST;
+        else                   acquire_cycles = ACQUIRE_LOW_POWER;
     end
 
     // sequence
@@ -106,6 +114,7 @@ module remlim_ctrl #(
             quarter <= !RESET_RATE[1] && RESET_RATE[0];
             acq     <= 1'b0;
             ready   <= 1'b0;
+            held_quarter <= 1'b0;
         end else if (change) begin
             // A new request restarts the running sequence. Before the
             // first acquisition that is the whole power-up wait. Between
@@ -145,6 +154,7 @@ module remlim_ctrl #(
                         count <= '0;
                         acq   <= 1'b0;
                         ready <= 1'b1;
+                        held_quarter <= quarter;
                     end else begin
                         count <= count + 1'b1;
                     end

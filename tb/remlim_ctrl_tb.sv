@@ -37,7 +37,8 @@ module remlim_ctrl_check
     parameter int         SETTLE_CYCLES     = 12,
     parameter int         ACQUIRE_FAST      = 16,
     parameter int         ACQUIRE_LOW_POWER = 16,
-    parameter int         ACQUIRE_QUARTER   = 16,
+    parameter int         ACQUIRE_QUARTER   = 120,
+    parameter int         ACQUIRE_AFTER_QUARTER = 64,
     parameter logic [1:0] RESET_RATE        = RESET_CODE
 ) (
     input  logic       clk,
@@ -59,6 +60,7 @@ module remlim_ctrl_check
         .ACQUIRE_FAST      (ACQUIRE_FAST),
         .ACQUIRE_LOW_POWER (ACQUIRE_LOW_POWER),
         .ACQUIRE_QUARTER   (ACQUIRE_QUARTER),
+        .ACQUIRE_AFTER_QUARTER (ACQUIRE_AFTER_QUARTER),
         .RESET_RATE        (RESET_RATE)
     ) dut (
         .clk      (clk),
@@ -70,12 +72,17 @@ module remlim_ctrl_check
         .ready    (ready)
     );
 
+    // held: the correction in force was acquired in quarter mode
+    bit model_held;
+
+    function automatic int acquire_after(input logic [1:0] pins, input bit held);
+        if (mode_of(pins) == QUARTER) return ACQUIRE_QUARTER;
+        if (held)                     return ACQUIRE_AFTER_QUARTER;
+        return (mode_of(pins) == FAST) ? ACQUIRE_FAST : ACQUIRE_LOW_POWER;
+    endfunction
+
     function automatic int acquire_length(input logic [1:0] pins);
-        case (mode_of(pins))
-            FAST:    return ACQUIRE_FAST;
-            QUARTER: return ACQUIRE_QUARTER;
-            default: return ACQUIRE_LOW_POWER;
-        endcase
+        return acquire_after(pins, model_held);
     endfunction
 
     // ------------------------------------------------------------------------
@@ -123,6 +130,7 @@ module remlim_ctrl_check
         model_pins  = pins_of(RESET_RATE);
         model_acq   = 1'b0;
         model_ready = 1'b0;
+        model_held  = 1'b0;
     endfunction
 
     function automatic void model_edge();
@@ -142,6 +150,7 @@ module remlim_ctrl_check
             changes_in[phase()][mode_of(pins_of(newest))]++;
             started[mode_of(model_pins)][mode_of(pins_of(newest))]++;
             if (powering_up && elapsed > acq_delay()) powering_up = 1'b0;
+            if (model_ready) model_held = (mode_of(model_pins) == QUARTER);
             origin      = edge_number;
             model_pins  = pins_of(newest);
             model_acq   = 1'b0;
@@ -246,7 +255,7 @@ module remlim_ctrl_check
     task automatic trace(input logic [1:0] code);
         logic [1:0] source   = {fast, quarter};
         logic [1:0] target   = pins_of(code);
-        int         acquire  = acquire_length(target);
+        int         acquire  = acquire_after(target, mode_of(source) == QUARTER);
         int         settled  = 4 + SETTLE_CYCLES;
         int         last     = settled + acquire + 1;
         logic [3:0] expected;
@@ -362,6 +371,7 @@ module remlim_ctrl_tb;
     localparam int         SKEWED_FAST    = 3;
     localparam int         SKEWED_LOW     = 37;
     localparam int         SKEWED_QUARTER = 255;
+    localparam int         SKEWED_AFTER   = 5;
     localparam int         BENCH_POWERUP  = 2;
     localparam logic [1:0] LOW_POWER_CODE = 2'b00;
 
@@ -389,7 +399,8 @@ module remlim_ctrl_tb;
         .POWERUP_CYCLES    (SHORT_POWERUP),
         .ACQUIRE_FAST      (SKEWED_FAST),
         .ACQUIRE_LOW_POWER (SKEWED_LOW),
-        .ACQUIRE_QUARTER   (SKEWED_QUARTER)
+        .ACQUIRE_QUARTER   (SKEWED_QUARTER),
+        .ACQUIRE_AFTER_QUARTER (SKEWED_AFTER)
     ) skewed (
         .clk      (clk),
         .rst_n    (rst_n),
