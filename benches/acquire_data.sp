@@ -87,7 +87,7 @@ cln  outn 0 50f
 .csparam new_mode = {mode_to}
 .csparam pin_offset = {sign*offset}
 .csparam offset_step = {sign*offset/15}
-.csparam fine = {mode_to == 2 ? step_fast : (mode_to == 1 ? step_quarter : step_low_power)}
+.csparam fine={mode_to==2?step_fast:(mode_to==1?step_quarter:step_low_power)}
 
 .control
 set num_threads=1

@@ -81,16 +81,20 @@ ready     output    high when the chain's output may be sampled
 
 remlim_ctrl has the parameters below.
 
-================= ======= =====================================================
-Parameter         Default Function
-================= ======= =====================================================
-POWERUP_CYCLES    1000    wait after reset release before the first acquisition
-SETTLE_CYCLES     12      wait after a mode change before ``acq`` rises
-ACQUIRE_FAST      16      cycles of ``acq`` on entering fast mode
-ACQUIRE_LOW_POWER 16      cycles of ``acq`` on entering low-power mode
-ACQUIRE_QUARTER   16      cycles of ``acq`` on entering quarter mode
-RESET_RATE        2'b10   rate code taken at reset (fast mode)
-================= ======= =====================================================
+===================== ======= =================================================
+Parameter             Default Function
+===================== ======= =================================================
+POWERUP_CYCLES        1000    wait after reset release before the first
+                              acquisition
+SETTLE_CYCLES         12      wait after a mode change before ``acq`` rises
+ACQUIRE_FAST          16      cycles of ``acq`` on entering fast mode
+ACQUIRE_LOW_POWER     16      cycles of ``acq`` on entering low-power mode
+ACQUIRE_QUARTER       120     cycles of ``acq`` on entering quarter mode
+ACQUIRE_AFTER_QUARTER 64      cycles of ``acq`` on entering fast or low-power
+                              mode while the correction was last acquired in
+                              quarter mode
+RESET_RATE            2'b10   rate code taken at reset (fast mode)
+===================== ======= =================================================
 
 SETTLE_CYCLES and every ACQUIRE_* count must be at least 1, and the
 counter widens to hold the largest count.

@@ -384,3 +384,139 @@ logic, the model and the drawn front answer these cases.
      - As C7, and the front's schematic and layout share one finger plan.
      - front_cn bench; bw_fast with the extracted front (open)
 
+
+6. Review of the landed design and of the plan's fourth revision
+================================================================
+
+The landed two-rate design was read netlist by netlist and its CI run
+repeated, and the fourth revision of the plan (mended extraction, third
+rate, trimmed C_N bank, drawn signal path) was read by a reviewer with no
+part in it. Its findings and what answers them are listed below. V2 and
+V4 concern the trimmed C_N bank, which is the next work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Magic gives the tied C_N dummies the whole net's junction or none,
+       19.8 um2 on the interstage node where 10.6 um2 is drawn, and the
+       chain then reads 2.92 GHz where the drawing gives 3.02 GHz.
+     - high
+     - Every configuration names the mended netlist with ``extracted``,
+       built by ``make prepare``; a test holds its junction area net by
+       net against the schematic's strips (design note 27).
+     - tests/test_front_junctions.py; bw_fast at slow_hot and slow_cold
+   * - L2
+     - Every margin that a stage change touches is thin: bw_fast 0.7 %,
+       the gain at the ss/bcs crossing 0.01 dB, the replica loop 4.6 dB of
+       loop gain at slow_cold in fast mode.
+     - high
+     - The quarter-rate stage change was priced on the three figures and
+       repaired before it was kept (design note 28).
+     - bw_fast, gain_fast_crossing, loop_replica at slow_cold in fast mode
+   * - L3
+     - CI takes 23 to 26 of its 30 minutes.
+     - medium
+     - Each new run priced in core-minutes before it joined CI; sweeps
+       that do not fit are make targets (datasheet section 11).
+     - CI wall time on a clean clone
+   * - V1
+     - In quarter mode, with data present, the limited output carries the
+       offset only in its duty cycle, so the loop is about 30 times slower
+       than on a DC offset, and a correction carried from another mode
+       stands for about twice the offset.
+     - high
+     - acquire_data runs every mode change with 25 mVppd PRBS7 at the new
+       rate from the old mode's correction. remlim_ctrl acquires for 120
+       cycles on entering quarter mode and 64 on leaving it; the quarter
+       integrator's boost is a quarter of low-power mode's (design notes
+       29 and 30).
+     - acquire_data rows for the six changes; make acquire-search
+   * - V2
+     - A switched C_N bank in every stage adds about 28 fF over the chain.
+     - high
+     - The bank sits in the input stage alone (next work).
+     - not built yet; listed in signoff/pending
+   * - V3
+     - A quarter round trip inside the whole bench adds 7 to 14 minutes a
+       corner.
+     - high
+     - The round trip is its own deck (quarter_trip) beside the whole
+       bench; a CI budget table.
+     - quarter_trip bench; CI wall time
+   * - V4
+     - A fixed C_N part of 0.75 times today's value is not drawable.
+     - low
+     - Two fixed 4 um fingers and units of 1, 2 and 4 um (next work).
+     - not built yet; listed in signoff/pending
+
+7. Review of the quarter-rate acquisition
+=========================================
+
+The split of the acquisition leg and the first acquisition count for
+quarter mode were read by a reviewer with no part in them, who ran the
+acquire bench at the slow corners. Its findings and their answers are
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - The acquire bench applied no data: ngspice pastes a brace
+       expression into a B source without parentheses, so the selector
+       collapsed to a constant and the pins saw 12.5 mV of extra DC.
+     - high
+     - The selectors are parameters, and the bench prints the data
+       source's minimum and maximum (design note 30).
+     - acquire_data (bits_min, bits_max)
+   * - A2
+     - With data, 40 cycles into quarter mode leave -3.9 mV at typ and
+       -4.8 mV at slow_cold.
+     - high
+     - 120 cycles (design note 30).
+     - acquire_data rows into quarter mode
+   * - A3
+     - Leaving quarter mode with 16 cycles leaves 3.5 mV at slow_cold
+       (low power) and slow_hot (fast).
+     - high
+     - ACQUIRE_AFTER_QUARTER, 64 cycles, for the first acquisition after
+       quarter mode.
+     - acquire_data rows out of quarter mode; ctrl_bench
+   * - A4
+     - The bench's counts were not remlim_ctrl's.
+     - high
+     - A test compares the bench's counts with the logic's defaults.
+     - tests/test_acquire_counts.py
+   * - A5
+     - No row read the acquire bench with data.
+     - medium
+     - One row for each of the six mode changes.
+     - acquire_data rows
+   * - A6
+     - Every change at every corner and both signs is about 310
+       core-minutes.
+     - medium
+     - CI runs each change at its worst corner; the whole search is
+       ``make acquire-search``.
+     - CI budget table (datasheet section 11)
+   * - A7
+     - Under mismatch (20 samples, fast_cold, quarter mode, acq high) the
+       boosted loop's margin is 64.6 degrees on average with a sigma of
+       2.1 degrees, so mean less 3 sigma is 58.2 degrees, though no sample
+       fell under 60.
+     - low
+     - Not changed. The row is judged on the nominal circuit, as in the
+       other modes, and this spread is recorded here.
+     - offset_loop_pm_quarter (nominal)
