@@ -31,11 +31,18 @@ $(COSIM)/remlim_ctrl_powerup.vvp: $(CTRL_RTL)
 	mkdir -p $(COSIM)
 	iverilog $(CTRL_TOP) -o $@ $(CTRL_RTL)
 
-# leaves reset in low-power mode, with fast not inverted
+# Leaves reset in low-power mode, with fast not inverted. The pin wrapper's
+# own ACQUIRE_QUARTER default would hide remlim_ctrl's, so the RTL's count is
+# passed on. benches/quarter_trip.py reads its request times and windows
+# from the image (make cosim QUARTER_ACQUIRE=64 tries another count).
+QUARTER_ACQUIRE ?= $(shell sed -n 's/^ *parameter int *ACQUIRE_QUARTER *= *\([0-9]*\).*/\1/p' rtl/remlim_ctrl.sv)
+
 $(COSIM)/remlim_ctrl_quarter.vvp: $(CTRL_RTL)
+	test -n "$(QUARTER_ACQUIRE)"
 	mkdir -p $(COSIM)
 	iverilog $(CTRL_TOP) -P remlim_ctrl_pins.POWERUP_CYCLES=2 -P "remlim_ctrl_pins.RESET_RATE=2'b00" \
-	  -P remlim_ctrl_pins.FAST_INVERTED=0 -o $@ $(CTRL_RTL)
+	  -P remlim_ctrl_pins.FAST_INVERTED=0 -P remlim_ctrl_pins.ACQUIRE_QUARTER=$(QUARTER_ACQUIRE) \
+	  -o $@ $(CTRL_RTL)
 
 # ----------------------------------------------------------------------------
 # Chain at the typical corner

@@ -3,11 +3,13 @@ REMLIM quarter_trip: remlim_ctrl drives low-power mode to the quarter rate and b
 * quarter_trip.sp           quarter-rate round trip through d_cosim
 * ============================================================================
 
+* benches/quarter_trip.py runs this deck. Its run include holds the request
+* and data times derived from the image's counts, the three PRBS7 segments,
+* the pin offset and the settled low-power correction.
 .param amp=25m
 .include ../cells/remlim.spice
-.include quarter_trip_2g5a.inc
-.include quarter_trip_1g25.inc
-.include quarter_trip_2g5b.inc
+.include quarter_trip_pins.inc
+.include quarter_trip_run.inc
 
 vdd  vdd  0 {vdd}
 
@@ -17,24 +19,13 @@ vdd  vdd  0 {vdd}
 
 * The vvp leaves reset in low-power mode with a power-up wait of 2 cycles,
 * and its fast output is not inverted, so the operating point with every
-* digital output at 0 is the settled low-power chain.
-*
-* Request times follow the sequence's cycle counts (10 ns clock, edge k at
-* 10k - 4.95 ns). A request is taken 3 edges after the first edge that
-* samples it, and the wait of 12 cycles and 16 of acquisition put ready
-* 28 edges later. The outputs follow each edge by about 1.1 ns.
-*
-*   event                        edge   ready
-*   reset released at 2.1 ns        1
-*   first acquisition done         21   rises at 206 ns
-*   quarter requested at 230 ns    27   falls at 266 ns
-*   quarter acquisition done       55   rises at 546 ns
-*   low power requested at 620 ns  66   falls at 656 ns
-*   low-power acquisition done     94   rises at 936 ns
-vclk clk  0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
+* digital output at 0 is the low-power chain. Rising clock edge k comes at
+* (k - 0.5) period + 50 ps, and the outputs follow it by about 1.1 ns.
+vclk clk  0 pulse(0 {vdd} {period/2} 100p 100p {period/2-100p} {period})
 vrst rst  0 pwl(0 0 2n 0 2.1n {vdd})
 vrq1 req1 0 0
-vrq0 req0 0 pwl(0 0 230n 0 230.1n {vdd} 620n {vdd} 620.1n 0)
+vrq0 req0 0 pwl(0 0 {t_quarter_request} 0 {t_quarter_request+0.1n} {vdd}
++               {t_lp_request} {vdd} {t_lp_request+0.1n} 0)
 
 * equal thresholds: a band between them reads as X, and 0-X-1 is two
 * rising edges to Icarus
@@ -58,19 +49,15 @@ xia2 acq       acq_n     vdd 0 sg13g2_inv_1
 * Data through the round trip
 * ----------------------------------------------------------------------------
 
-* The source moves to 1.25 Gb/s at 270 ns and back to 2.5 Gb/s at 660 ns,
-* each time after ready has fallen.
-bsel bits 0 v = time < 270n ? v(bits_lp1) : (time < 660n ? v(bits_quarter) : v(bits_lp2))
-vcm  cm   0 {vdd-0.1}
-esp  sp   cm bits 0 {amp/2}
-esn  sn   cm bits 0 {-amp/2}
-rsp  sp   inp 50
-rsn  sn   inn 50
+* Each segment starts half a clock period after its mode change, once
+* ready has fallen.
+bsel bits 0 v = time < t_quarter_data ? v(bits_lp1) : (time < t_lp_data ? v(bits_quarter) : v(bits_lp2))
 
-xdut vdd 0 inp inn outp outn fast quarter acq remlim
+* The operating point with the full offset can fall to a wrong state, so
+* the correction is held there at the low-power sweep's settled values.
+.ic v(xdut.corp)={corp_start} v(xdut.corn)={corn_start}
 
-clp  outp 0 50f
-cln  outn 0 50f
+.csparam t_stop = {t_stop}
 
 .control
 set num_threads=1
@@ -82,7 +69,9 @@ save outp outn ready fast quarter acq xdut.corp xdut.corn
 * holds every logic output at 0 without an error. The transient's first
 * point is therefore the operating point. Above a 40 ps step the eyes
 * gain no speed, and at 40 ps they are within 3 ps of a 5 ps run.
-tran 20p 990n 0 40p
+tran 20p $&t_stop 0 40p
+
+* ready and mode pin times
 meas tran ready_lp_time when v(ready)=0.5 rise=1
 meas tran quarter_change_time when v(ready)=0.5 fall=1
 meas tran ready_quarter_time when v(ready)=0.5 rise=2
@@ -90,7 +79,7 @@ meas tran lp_change_time when v(ready)=0.5 fall=2
 meas tran ready_back_time when v(ready)=0.5 rise=3
 meas tran quarter_rise_time when v(quarter)=0.5 rise=1
 meas tran quarter_fall_time when v(quarter)=0.5 fall=1
-meas tran fast_high max v(fast) from=0 to=990n
+meas tran fast_high max v(fast) from=0 to=$&t_stop
 let fast_high_mv = fast_high*1e3
 let ready_lp_ns = ready_lp_time*1e9
 let quarter_change_ns = quarter_change_time*1e9
@@ -102,7 +91,7 @@ let quarter_fall_ns = quarter_fall_time*1e9
 print ready_lp_ns quarter_change_ns ready_quarter_ns lp_change_ns ready_back_ns
 print quarter_rise_ns quarter_fall_ns fast_high_mv
 
-* offset correction held on the integrator at the start and at each ready
+* correction at the start and at each ready
 let corr = v(xdut.corp)-v(xdut.corn)
 meas tran corr_start find corr at=0
 meas tran corr_lp find corr when v(ready)=0.5 rise=1
