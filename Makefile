@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/remlim.toml
 SIM     := build/sim
 
-.PHONY: all prepare chain model-quarter plots blocks crossings acquire-search bandwidth test signoff check clean
+.PHONY: all prepare chain model-quarter plots blocks crossings acquire-search quarter-trip bandwidth test signoff check clean
 
 all: prepare chain plots
 
@@ -91,6 +91,13 @@ crossings: prepare
 	    --at quarter=1 --out build/crossings/$${corner}_quarter > build/crossings/$${corner}_quarter.txt || exit 1; \
 	done
 	cat build/crossings/*.txt
+
+# ----------------------------------------------------------------------------
+# Quarter-rate round trip at every corner (CI runs typ)
+# ----------------------------------------------------------------------------
+
+quarter-trip: prepare
+	$(SIGNOFF) sim $(CONFIG) quarter_trip --corner typ,slow_hot,slow_cold,fast_cold --out build/quarter_trip
 
 # ----------------------------------------------------------------------------
 # Acquisition with data through the six mode changes, every corner

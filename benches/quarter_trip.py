@@ -44,6 +44,11 @@ HOLD_LOW_POWER = 6
 HOLD_QUARTER   = 11
 HOLD_RETURN    = 5
 
+# Data stops at each mode change and starts again this long before ready:
+# the acquisitions with data are the acquire_data bench's, and a quiet
+# input keeps the 2.5 us round trip affordable.
+DATA_LEAD      = 20e-9
+
 # The two-flop reset release and the request filter, in clock edges
 RESET_EDGES   = 3
 REQUEST_EDGES = 3
@@ -59,6 +64,7 @@ class Counts:
     settle: int
     acquire_low_power: int
     acquire_quarter: int
+    acquire_after_quarter: int
 
 
 def image_counts(text):
@@ -67,7 +73,8 @@ def image_counts(text):
     for name, bits in re.findall(r'\.param/l\s+"(\w+)"[^;\n]*?C4<([01]+)>', text):
         values.setdefault(name, set()).add(int(bits, 2))
     wanted = {"POWERUP_CYCLES": None, "SETTLE_CYCLES": None, "ACQUIRE_LOW_POWER": None,
-              "ACQUIRE_QUARTER": None, "RESET_RATE": 0, "FAST_INVERTED": 0}
+              "ACQUIRE_QUARTER": None, "ACQUIRE_AFTER_QUARTER": None, "RESET_RATE": 0,
+              "FAST_INVERTED": 0}
     found = {}
     for name, required in wanted.items():
         if name not in values:
@@ -79,8 +86,10 @@ def image_counts(text):
             raise ModelError(f"the image has {name} = {found[name]}, the bench needs {required}")
     counts = Counts(powerup=found["POWERUP_CYCLES"], settle=found["SETTLE_CYCLES"],
                     acquire_low_power=found["ACQUIRE_LOW_POWER"],
-                    acquire_quarter=found["ACQUIRE_QUARTER"])
-    if min(counts.settle, counts.acquire_low_power, counts.acquire_quarter) < 1:
+                    acquire_quarter=found["ACQUIRE_QUARTER"],
+                    acquire_after_quarter=found["ACQUIRE_AFTER_QUARTER"])
+    if min(counts.settle, counts.acquire_low_power, counts.acquire_quarter,
+           counts.acquire_after_quarter) < 1:
         raise ModelError(f"the image's counts must be at least 1: {counts}")
     return counts
 
@@ -146,7 +155,7 @@ class Timeline:
 
     @property
     def ready_back_edge(self):
-        return self.lp_change_edge + self.counts.settle + self.counts.acquire_low_power
+        return self.lp_change_edge + self.counts.settle + self.counts.acquire_after_quarter
 
     @staticmethod
     def request(change_edge):
@@ -161,12 +170,20 @@ class Timeline:
         return self.request(self.lp_change_edge)
 
     @property
-    def t_quarter_data(self):
+    def t_quarter_change(self):
         return self.quarter_change_edge * PERIOD
 
     @property
-    def t_lp_data(self):
+    def t_lp_change(self):
         return self.lp_change_edge * PERIOD
+
+    @property
+    def t_quarter_data(self):
+        return self.gate_start(2) - DATA_LEAD
+
+    @property
+    def t_lp_data(self):
+        return self.gate_start(3) - DATA_LEAD
 
     @property
     def t_stop(self):
@@ -193,9 +210,9 @@ class Timeline:
         low, quarter = chain.RATE_LOW, chain.RATE_QUARTER
         return (
             Segment("vlp1", "bits_lp1", low, chain.FIRST_BIT,
-                    bits_between(chain.FIRST_BIT, self.t_quarter_data, low), 1),
+                    bits_between(chain.FIRST_BIT, self.t_quarter_change, low), 1),
             Segment("vqrt", "bits_quarter", quarter, self.t_quarter_data,
-                    bits_between(self.t_quarter_data, self.t_lp_data, quarter), 2),
+                    bits_between(self.t_quarter_data, self.t_lp_change, quarter), 2),
             Segment("vlp2", "bits_lp2", low, self.t_lp_data,
                     bits_between(self.t_lp_data, self.t_stop, low), 3),
         )
@@ -259,6 +276,8 @@ def run_include(timeline, low):
         f".param period={spice_time(PERIOD)}",
         f".param t_quarter_request={spice_time(timeline.t_quarter_request)} "
         f"t_lp_request={spice_time(timeline.t_lp_request)}",
+        f".param t_quarter_change={spice_time(timeline.t_quarter_change)} "
+        f"t_lp_change={spice_time(timeline.t_lp_change)}",
         f".param t_quarter_data={spice_time(timeline.t_quarter_data)} "
         f"t_lp_data={spice_time(timeline.t_lp_data)} t_stop={spice_time(timeline.t_stop)}",
         f".param offset={OFFSET:g}",

@@ -49,9 +49,10 @@ xia2 acq       acq_n     vdd 0 sg13g2_inv_1
 * Data through the round trip
 * ----------------------------------------------------------------------------
 
-* Each segment starts half a clock period after its mode change, once
-* ready has fallen.
-bsel bits 0 v = time < t_quarter_data ? v(bits_lp1) : (time < t_lp_data ? v(bits_quarter) : v(bits_lp2))
+* Each segment ends at its mode change, and the next starts 20 ns before
+* ready rises; the input is quiet in between.
+bsel bits 0 v = time < t_quarter_change ? v(bits_lp1) : (time < t_quarter_data ? 0 :
++ (time < t_lp_change ? v(bits_quarter) : (time < t_lp_data ? 0 : v(bits_lp2))))
 
 * The operating point with the full offset can fall to a wrong state, so
 * the correction is held there at the low-power sweep's settled values.

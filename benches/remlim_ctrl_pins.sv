@@ -14,7 +14,8 @@ module remlim_ctrl_pins #(
     parameter int         POWERUP_CYCLES    = 1000,
     parameter int         ACQUIRE_FAST      = 16,
     parameter int         ACQUIRE_LOW_POWER = 16,
-    parameter int         ACQUIRE_QUARTER   = 16,
+    parameter int         ACQUIRE_QUARTER   = 120,
+    parameter int         ACQUIRE_AFTER_QUARTER = 64,
     parameter logic [1:0] RESET_RATE        = 2'b10,
     parameter bit         FAST_INVERTED     = 1'b1
 ) (
@@ -29,6 +30,7 @@ module remlim_ctrl_pins #(
         .ACQUIRE_FAST      (ACQUIRE_FAST),
         .ACQUIRE_LOW_POWER (ACQUIRE_LOW_POWER),
         .ACQUIRE_QUARTER   (ACQUIRE_QUARTER),
+        .ACQUIRE_AFTER_QUARTER (ACQUIRE_AFTER_QUARTER),
         .RESET_RATE        (RESET_RATE)
     ) ctrl (
         .clk      (pins_in[3]),

@@ -9,9 +9,10 @@ Two-speed CMOS limiting post-amplifier, IHP SG13G2 (sg13_lv, 1.2 V)
 
 REMLIM amplifies the differential output of a transimpedance amplifier and
 drives the sampler of a clock-and-data-recovery circuit with a limited CML
-signal. The ``fast`` pin selects fast mode, for 6 Gb/s NRZ, or low-power
-mode, for 2.5 Gb/s, where every stage runs at half its current with twice
-its load. Six resistor-loaded NMOS CML stages give at least 24 dB of gain.
+signal. The ``fast`` and ``quarter`` pins select fast mode, for 6 Gb/s
+NRZ, low-power mode, for 2.5 Gb/s, where every stage runs at half its
+current with twice its load, or quarter-rate mode, for 1.25 Gb/s, at a
+quarter of the current with four times the load. Six resistor-loaded NMOS CML stages give at least 24 dB of gain.
 Each stage that gains is neutralized: a cut-off sg13_lv dummy of half the
 pair's width, gate on one input and diffusion on the opposite output,
 cancels the pair's gate-drain capacitance, so each stage's input carries
@@ -188,9 +189,23 @@ remlim_ctrl                      129 cells, 24 flip-flops,    ctrl_flow bench (O
 6.1 Sequence
 ------------
 
-``fast`` switches, in every stage and in the replica at once, half of
-each tail and one resistor segment of each load, so the swing and vtail
-hardly move. After a mode change the idle bias loop hands over to the
+Each tail is three legs in the ratio 1:1:2 and each load three rppd
+segments with a PMOS bypass at each of the two upper taps. The mode pins
+switch them in every stage and in the replica at once, so the swing and
+vtail hardly move between the modes:
+
+============== ==== ======= ===== ===== ============ ============
+Mode           fast quarter leg b leg c lower bypass upper bypass
+============== ==== ======= ===== ===== ============ ============
+fast           1    any     on    on    on           on
+low power      0    0       on    off   off          on
+quarter rate   0    1       off   off   off          off
+============== ==== ======= ===== ===== ============ ============
+
+Leg a is always on. The load is 1, 2 and 4 times the fast-mode load with
+the bypasses' on-resistance counted. The offset integrator's gm and its
+acquisition boost follow the mode as well, the boost in quarter mode a
+quarter of low-power mode's (design note 29). After a mode change the idle bias loop hands over to the
 other, and vtail needs up to 277 ns to come within 1 % where ss transistors
 meet bcs passives at -40 C (mode_settle bench, crossing runs). remlim_ctrl
 therefore waits 12 cycles before it raises ``acq``.
@@ -210,9 +225,15 @@ between the codes 10 and 11 is none. A request that changes during a
 sequence restarts it, and during the power-up wait it restarts the whole
 wait. A code seen at one rising edge only is ignored.
 
+With 25 mVppd of data present the offset loop corrects much more slowly
+than on a DC offset, and a correction acquired in quarter mode stands for
+about twice the offset in the other modes. The acquisition therefore lasts
+120 cycles on entering quarter mode (ACQUIRE_QUARTER) and 64 cycles on the
+first change out of it (ACQUIRE_AFTER_QUARTER), and 16 cycles between fast
+and low-power mode (section 11.2).
+
 The cycle counts are below, with edge 1 the first rising edge of ``clk``
-after ``rst_n`` rises and ``count`` the ACQUIRE_* count of the mode
-entered (16).
+after ``rst_n`` rises and ``count`` the acquisition count of the change.
 
 ============================================== ==============================
 Event                                          Rising edge of clk
@@ -264,29 +285,34 @@ us, when vtail is within 0.0001 % of its final value (typ, CI run).
 6.3 Quarter-rate round trip
 ---------------------------
 
-The quarter_trip bench starts from the settled low-power chain, with
-remlim_ctrl built to leave reset in low-power mode after a 2-cycle wait.
-It carries one PRBS7 period or more of 25 mVppd data in each segment
-while ``ready`` is high: 2.5 Gb/s, then 1.25 Gb/s after a request for
-quarter mode at 230 ns, then 2.5 Gb/s again after a request for low-power
-mode at 620 ns. The source changes rate at 270 ns and 660 ns, after
-``ready`` has fallen. The figures below are from ``signoff sim`` at typ
-with the schematic front (20 ps step, 40 ps at most, 374 s of CPU time).
-The correction is v(corp) - v(corn) of the offset integrator when
-``ready`` rises, and it is 0 in the operating point.
+The quarter_trip bench starts from the low-power chain settled with a DC
+offset of 15.6 mV at the pins, with remlim_ctrl built to leave reset in
+low-power mode after a 2-cycle wait. It requests quarter mode once
+``ready`` has been high for 6 cycles and low-power mode again 11 cycles
+after the quarter-mode ``ready``. Each segment carries 25 mVppd PRBS7 from
+20 ns before its ``ready`` to its mode change (2.5 Gb/s, 1.25 Gb/s, then
+2.5 Gb/s), at least one PRBS7 period while ``ready`` is high, and the input
+is quiet in between: the acquisitions with data are the acquire_data
+bench's (section 11.2), and a quiet input keeps the 2.5 us run to about a
+quarter of an hour. The residual is the offset at the pins that the
+correction leaves when ``ready`` rises, against the settled correction and
+its slope from a DC sweep of the offset in that mode. The figures below
+are from ``signoff sim`` at typ with the front extracted, dummy junctions
+mended (12.5 min of CPU time).
 
 =================================== ============ ==================
-Event                               Time         Correction
+Event                               Time         Residual
 =================================== ============ ==================
-ready rises (low-power mode)        206.1 ns     9.36 mV
+ready rises (low-power mode)        206.1 ns     0.01 mV
 ready falls, quarter pin rises      266.1 ns
-ready rises (quarter mode)          546.1 ns     1.01 mV
-ready falls, quarter pin falls      656.1 ns
-ready rises (low-power mode)        936.1 ns     1.10 mV
+ready rises (quarter mode)          1586.1 ns    0.30 mV
+ready falls, quarter pin falls      1696.1 ns
+ready rises (low-power mode)        2456.1 ns    1.02 mV
 =================================== ============ ==================
 
-No bit is decided wrongly in the three windows (149, 137 and 134 bits),
-and the ``fast`` pin stays below 4 mV throughout.
+No bit is decided wrongly in the three windows, and the ``fast`` pin stays
+below 3 mV throughout. ``make quarter-trip`` runs the bench at every
+corner.
 
 7. Behavioural model
 ====================

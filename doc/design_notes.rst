@@ -545,3 +545,119 @@ The SDC took signoff's helper file (at_mean_arrival) from a fixed folder of
 this machine. flow/ctrl_flow.py now finds it beside the signoff command
 and passes it to the SDC in SIGNOFF_SDC_TCL, and stops with an error where
 either is missing.
+
+27. The front signed off on its mended extraction
+=================================================
+
+Magic reads each tied-diffusion C_N dummy of the drawn front with the
+whole net's junction as its source, or with none (note 19), so the chain
+was judged on junctions that the drawing does not have. Every
+configuration now names the mended netlist with ``extracted``: ``make
+prepare`` runs ``signoff extract`` and layout/dummy_junctions.py, which
+gives each tied device its drawn strips and changes nothing else, and
+tests/test_front_junctions.py holds the result net by net against the
+schematic's junction figures (within 5 %). Junction area and fast-mode
+bandwidth of the two netlists, cells of commit 4815a04 (extracted front,
+ac bench):
+
+========== ============= ============= ====================
+Net        Magic (um2)   mended (um2)  drawn strips (um2)
+========== ============= ============= ====================
+in_p       15.84         10.64         10.64
+in_n       16.24         10.64         10.64
+outp       11.45         9.12          9.12
+outn       11.45         9.12          9.12
+========== ============= ============= ====================
+
+The chain then reads 2.912 GHz (slow_hot) and 2.931 GHz (slow_cold) on
+Magic's netlist and 3.007 and 3.021 GHz on the mended one.
+
+The extraction runs with ``-D front_netlist=``, because ``signoff
+extract`` checks and keeps the netlist that ``extracted`` names instead of
+writing Magic's. The planted fault front_dummy_wrong_input still reaches
+LVS, which reads the GDS.
+
+28. The quarter-rate stage priced
+=================================
+
+Each stage and the replica took a third tail leg and load segment. Before
+it was kept, the change was priced on the three thin margins of the
+landed design (extracted front, mended):
+
+======================================== ========= ========= =========
+Figure                                   landed    first cut kept
+======================================== ========= ========= =========
+bw_fast, slow_hot (GHz)                  3.018     2.992     3.007
+bw_fast, slow_cold (GHz)                 3.02      3.007     3.021
+gain at the ss/bcs crossing, 85 C (dB)   24.01     24.52     24.24
+replica loop gain, slow_cold, fast (dB)  4.6       0.45      3.9
+======================================== ========= ========= =========
+
+The first cut split each tail 1:1:2 with switches as wide as their legs
+and hung the bypasses of the two upper taps on three segments. Three
+quarters of the tail then sat behind a switch instead of half, and the
+switches' drop left the replica loop almost without gain at slow_cold
+(loop_replica bench). Switches 1.5 times their legs' width gave the loop
+back 4.45 dB and left the bandwidth unchanged.
+
+The stage alone lost 0.8 % of bandwidth at slow_hot (gain_stage bench,
+8.884 to 8.812 GHz) and gained 0.15 % of gain. Putting the old two
+segments back in the new cell restored 8.883 GHz, so the loss comes with
+the third segment: the lower bypass now meets two segments in series
+instead of one, and its on-resistance weighs more in the fast-mode load.
+Widening the bypasses moves gain into bandwidth at about 0.55 dB of
+crossing gain for each 1 % of bandwidth (ac bench at slow_hot and the
+crossing): 1.5 w gave 2.992 GHz and 24.52 dB, 1.6 w 3.021 GHz and
+23.97 dB, which misses the crossing's 24 dB. 1.55 w is kept.
+
+29. The boosted offset loop in quarter mode
+===========================================
+
+The chain gains about 50 dB in quarter mode, and with the acquisition
+pair's full 16 units the boosted loop reached 97 MHz of unity gain and
+42 degrees of margin at fast_cold (loop_offset bench, schematic). Leg 1
+of the pair was split, and its larger part is off in quarter mode: with 6
+of 16 units left the margin was 60.0 degrees, with 4 it is 65.5 degrees
+(42 MHz) at fast_cold and 73.5 degrees at slow_cold. The pair runs near
+weak inversion only at low current, so its gm falls with the square root
+of the units at first.
+
+30. Acquisition with data present
+=================================
+
+The first version of the acquire bench with data applied none. ngspice
+pastes a brace expression into a B source without parentheses, so the
+selector ``{mode_to == 1 ? 1 : 0}*v(bits_quarter)`` collapsed to a
+constant, and the pins saw 12.5 mV more DC instead of PRBS7. Its figures
+(0.1 mV into quarter mode at 40 cycles) were wrong; the review of the
+acquisition found it. The selectors are parameters now, and the bench
+prints the data source's minimum and maximum.
+
+With data, the limited output carries the offset only in its duty
+cycle, and the loop is much slower than on a DC offset. Into quarter mode
+from fast mode at slow_cold (schematic, a 200-cycle window), the residual
+fell from -10.7 mV to -3.0 mV at 800 ns, -2.05 mV at 1000 ns and
+-1.10 mV at 1300 ns. Leaving quarter mode for low-power mode at slow_cold
+it fell from 5.7 mV to 2.0 mV at 500 ns and then held at 1.78 mV, which
+the data's own imbalance sets. The attempts:
+
+1. 16 cycles in every mode: -4.9 mV at the quarter-mode ready of the
+   round trip (quarter_trip, typ).
+2. 40 cycles into quarter mode: -3.89 mV at typ and -4.79 mV at slow_cold
+   from fast mode; 16 cycles out of it left 3.5 mV (low power, slow_cold;
+   fast, slow_hot).
+3. Correction tails halved in quarter mode, so that a carried correction
+   stands for about the same offset in every mode: the start fell from
+   -15.3 to -9.1 mV (fast to quarter, typ) but the loop slowed with it,
+   and -3.61 mV was left at 40 cycles; the correction range fell from
+   50 to 32 mV at slow_cold. Not kept.
+4. 120 cycles into quarter mode, and ACQUIRE_AFTER_QUARTER, 64 cycles,
+   for the first acquisition after it. Kept; the figures are the
+   acquire_data rows'.
+
+31. Time step of the acquire bench
+==================================
+
+The acquire bench's residual is a slow figure, so it runs at the largest
+steps that leave it alone: 5 ps into fast mode, 20 ps into low-power mode
+and 40 ps into quarter mode.

@@ -8,6 +8,7 @@ from pathlib import Path
 ROOT  = Path(__file__).resolve().parents[1]
 RTL   = ROOT / "rtl" / "remlim_ctrl.sv"
 BENCH = ROOT / "benches" / "acquire_data.sp"
+PINS  = ROOT / "benches" / "remlim_ctrl_pins.sv"
 
 PAIRS = {
     "ACQUIRE_FAST":          "acquire_fast",
@@ -39,6 +40,16 @@ def test_bench_uses_the_logic_counts():
         assert parameter in rtl, f"remlim_ctrl has no parameter {parameter}"
         assert name in deck, f"acquire_data.sp has no .param {name}"
         assert deck[name] == rtl[parameter], f"{name} = {deck[name]}, remlim_ctrl's {parameter} = {rtl[parameter]}"
+
+
+def test_cosim_wrapper_keeps_the_logic_defaults():
+    rtl = rtl_defaults(RTL.read_text())
+    wrapper = rtl_defaults(PINS.read_text())
+    for parameter, value in wrapper.items():
+        if parameter.startswith("ACQUIRE_"):
+            assert rtl.get(parameter) == value, f"the d_cosim wrapper sets {parameter} = {value}"
+    missing = {name for name in rtl if name.startswith("ACQUIRE_")} - set(wrapper)
+    assert not missing, f"the d_cosim wrapper does not pass {sorted(missing)}"
 
 
 def test_readers():

@@ -21,7 +21,8 @@ SPEC = importlib.util.spec_from_file_location("quarter_trip", ROOT / "benches" /
 quarter_trip = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(quarter_trip)
 
-COUNTS = quarter_trip.Counts(powerup=2, settle=12, acquire_low_power=16, acquire_quarter=16)
+COUNTS = quarter_trip.Counts(powerup=2, settle=12, acquire_low_power=16, acquire_quarter=16,
+                             acquire_after_quarter=16)
 
 # a vvp image's parameter lines, wrapper scope first
 IMAGE = """#! /usr/bin/vvp
@@ -30,10 +31,12 @@ P_0x1 .param/l "ACQUIRE_FAST" 0 3 15, +C4<00000000000000000000000000010000>;
 P_0x2 .param/l "ACQUIRE_LOW_POWER" 0 3 16, +C4<00000000000000000000000000010000>;
 P_0x3 .param/l "ACQUIRE_QUARTER" 0 3 17, +C4<00000000000000000000000001000000>;
 P_0x4 .param/l "FAST_INVERTED" 0 3 19, C4<0>;
+P_0xc .param/l "ACQUIRE_AFTER_QUARTER" 0 3 20, +C4<00000000000000000000000000100000>;
 P_0x5 .param/l "POWERUP_CYCLES" 0 3 14, +C4<00000000000000000000000000000010>;
 P_0x6 .param/l "RESET_RATE" 0 3 18, C4<00>;
 P_0x7 .param/l "ACQUIRE_LOW_POWER" 0 4 9, +C4<00000000000000000000000000010000>;
 P_0x8 .param/l "ACQUIRE_QUARTER" 0 4 10, +C4<00000000000000000000000001000000>;
+P_0xd .param/l "ACQUIRE_AFTER_QUARTER" 0 4 12, +C4<00000000000000000000000000100000>;
 P_0x9 .param/l "POWERUP_CYCLES" 0 4 6, +C4<00000000000000000000000000000010>;
 P_0xa .param/l "RESET_RATE" 0 4 11, C4<00>;
 P_0xb .param/l "SETTLE_CYCLES" 0 4 7, +C4<00000000000000000000000000001100>;
@@ -51,7 +54,7 @@ def with_counts(**changes):
 
 def test_counts_are_read_from_both_scopes():
     counts = quarter_trip.image_counts(IMAGE)
-    assert counts == with_counts(acquire_quarter=64)
+    assert counts == with_counts(acquire_quarter=64, acquire_after_quarter=32)
 
 
 def test_scopes_that_disagree_fail():
@@ -86,8 +89,7 @@ def test_unknown_bits_are_not_read_as_a_count():
 
 def test_built_image_matches_the_rtl_count():
     image = quarter_trip.IMAGE
-    if not image.is_file():
-        pytest.skip("the quarter image is built by make prepare")
+    assert image.is_file(), f"{image} is missing; make prepare builds it"
     rtl = (ROOT / "rtl" / "remlim_ctrl.sv").read_text()
     count = int(re.search(r"parameter\s+int\s+ACQUIRE_QUARTER\s*=\s*(\d+)", rtl).group(1))
     assert quarter_trip.image_counts(image.read_text(errors="replace")).acquire_quarter == count
@@ -101,9 +103,10 @@ def test_timeline_of_the_current_counts():
     timeline = quarter_trip.Timeline(COUNTS)
     assert (timeline.ready_lp_edge, timeline.quarter_change_edge, timeline.ready_quarter_edge,
             timeline.lp_change_edge, timeline.ready_back_edge) == (21, 27, 55, 66, 94)
-    times = (timeline.t_quarter_request, timeline.t_quarter_data, timeline.t_lp_request,
-             timeline.t_lp_data, timeline.t_stop)
-    assert times == pytest.approx((230e-9, 270e-9, 620e-9, 660e-9, 990e-9), abs=1e-15)
+    times = (timeline.t_quarter_request, timeline.t_quarter_change, timeline.t_quarter_data,
+             timeline.t_lp_request, timeline.t_lp_change, timeline.t_lp_data, timeline.t_stop)
+    assert times == pytest.approx((230e-9, 270e-9, 526.15e-9, 620e-9, 660e-9, 916.15e-9, 990e-9),
+                                  abs=1e-15)
     expected = timeline.expected()
     assert expected["ready_lp"] == pytest.approx(206.15e-9)
     assert expected["ready_quarter"] == pytest.approx(546.15e-9)
@@ -114,8 +117,8 @@ def test_windows_of_the_current_counts():
     windows = [segment.window() for segment in quarter_trip.Timeline(COUNTS).segments()]
     assert windows == [
         "rate=2.5e+09,prbs7=673,delay-first=1e-09,from-bit=0,gate=gate:1",
-        "rate=1.25e+09,prbs7=488,delay-first=2.7e-07,from-bit=0,gate=gate:2",
-        "rate=2.5e+09,prbs7=825,delay-first=6.6e-07,from-bit=0,gate=gate:3",
+        "rate=1.25e+09,prbs7=168,delay-first=5.2615e-07,from-bit=0,gate=gate:2",
+        "rate=2.5e+09,prbs7=185,delay-first=9.1615e-07,from-bit=0,gate=gate:3",
     ]
 
 
@@ -125,20 +128,21 @@ def test_quarter_count_moves_only_what_follows_it(count):
     timeline = quarter_trip.Timeline(with_counts(acquire_quarter=count))
     shift = (count - 16) * quarter_trip.PERIOD
     assert timeline.t_quarter_request == pytest.approx(base.t_quarter_request)
-    assert timeline.t_quarter_data == pytest.approx(base.t_quarter_data)
+    assert timeline.t_quarter_change == pytest.approx(base.t_quarter_change)
+    assert timeline.t_quarter_data == pytest.approx(base.t_quarter_data + shift)
     assert timeline.t_lp_request == pytest.approx(base.t_lp_request + shift)
     assert timeline.t_lp_data == pytest.approx(base.t_lp_data + shift)
     assert timeline.t_stop == pytest.approx(base.t_stop + shift)
     low1, quarter, low2 = timeline.segments()
     assert low1.bits == 673
-    assert low2.bits == 825
-    assert quarter.bits == math.ceil((timeline.t_lp_data - timeline.t_quarter_data) * 1.25e9 - 1e-6)
+    assert low2.bits == 185
+    assert quarter.bits == math.ceil((timeline.t_lp_change - timeline.t_quarter_data) * 1.25e9 - 1e-6)
 
 
 @pytest.mark.parametrize("count", [1, 16, 64, 200])
 def test_every_segment_covers_its_time_and_gate(count):
     timeline = quarter_trip.Timeline(with_counts(acquire_quarter=count))
-    ends = (timeline.t_quarter_data, timeline.t_lp_data, timeline.t_stop)
+    ends = (timeline.t_quarter_change, timeline.t_lp_change, timeline.t_stop)
     for segment, end in zip(timeline.segments(), ends):
         assert segment.delay + segment.bits / segment.rate >= end
         gated = timeline.gate_stop(segment.gate) - timeline.gate_start(segment.gate)
@@ -166,7 +170,7 @@ def test_short_hold_fails(monkeypatch):
 
 def test_segment_source_is_the_prbs7_card():
     segment = quarter_trip.Timeline(COUNTS).segments()[1]
-    expected = prbs.prbs7_stimulus(488, 1.25e9, 270e-9, hold=0.0).pwl_card("vqrt", "bits_quarter")
+    expected = prbs.prbs7_stimulus(168, 1.25e9, 526.15e-9, hold=0.0).pwl_card("vqrt", "bits_quarter")
     assert segment.source() == expected
 
 
@@ -198,7 +202,8 @@ def test_run_include_holds_times_offset_and_start(tmp_path):
     timeline = quarter_trip.Timeline(COUNTS)
     text = quarter_trip.run_include(timeline, LOW)
     assert ".param t_quarter_request=2.3e-07 t_lp_request=6.2e-07" in text
-    assert ".param t_quarter_data=2.7e-07 t_lp_data=6.6e-07 t_stop=9.9e-07" in text
+    assert ".param t_quarter_change=2.7e-07 t_lp_change=6.6e-07" in text
+    assert ".param t_quarter_data=5.2615e-07 t_lp_data=9.1615e-07 t_stop=9.9e-07" in text
     assert ".param offset=0.015" in text
     assert ".param corp_start=0.8127 corn_start=0.6636" in text
     assert ".param period=1e-08" in text
@@ -325,8 +330,7 @@ def test_command_without_signoff_fails(tmp_path):
 
 
 def test_failing_ngspice_exits_non_zero(tmp_path):
-    if not quarter_trip.IMAGE.is_file():
-        pytest.skip("the quarter image is built by make prepare")
+    assert quarter_trip.IMAGE.is_file(), f"{quarter_trip.IMAGE} is missing; make prepare builds it"
     tools = tmp_path / "tools"
     tools.mkdir()
     fake = tools / "ngspice"

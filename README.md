@@ -2,7 +2,8 @@
 
 REMLIM is a two-speed CMOS limiting post-amplifier on IHP SG13G2 (sg13_lv devices, 1.2 V). It takes
 a TIA's differential output and drives a CDR sampler (50 fF a side) with limited CML: 6 Gb/s in fast
-mode, 2.5 Gb/s in low-power mode, where the stages run at half current with doubled loads. Every gain
+mode, 2.5 Gb/s in low-power mode, where the stages run at half current with doubled loads, and
+1.25 Gb/s in quarter-rate mode, at a quarter of the current with four times the loads. Every gain
 stage is neutralized by cross-coupled capacitors: a cut-off sg13_lv dummy of half the pair's width,
 gate on one input and diffusion on the opposite output. An offset loop (a gm-C integrator on
 cap_cmim) cancels the input offset, and `acq` raises its gm for a fast acquisition. remlim_ctrl, a
@@ -11,8 +12,9 @@ acquisition and a `ready` flag.
 
 The input stage and first gain stage, with their neutralization devices, are drawn by a KLayout
 script from the kit's PCells, and every chain bench simulates that front extracted, with the other
-blocks as schematic with estimated wire loads. The whole circuit runs in ngspice with remlim_ctrl in
-Icarus through d_cosim. A Python model of the chain takes its parameters from block benches at each
+blocks as schematic with estimated wire loads. The front is simulated on its mended extraction,
+Magic's netlist with each C_N dummy given its drawn junctions (`make prepare`). The whole circuit
+runs in ngspice with remlim_ctrl in Icarus through d_cosim. A Python model of the chain takes its parameters from block benches at each
 corner and is compared with the transistors on the 6 Gb/s eye. The datasheet is
 [doc/datasheet.rst](doc/datasheet.rst). The fast-mode bandwidth is 2.5 % short at the slow corners
 (see below); that row and the stretch row f_low are listed in `signoff/pending`, which CI prints.
@@ -31,13 +33,16 @@ inn ─┘  centre  └─▶│ input    │─▶│ gain 1   │──▶│ 
 remlim_bias: beta-multiplier reference, 10 uA nbias, tail diode with two steal loops driven by
 remlim_replica (a balanced w = 4 stage): headroom loop (replica tail node >= 7 % of vdd) and
 swing clamp (output common mode >= 77 % of vdd, 0.55 V of swing at 1.2 V) -> vtail to every tail.
-fast: tail leg and load segment in every stage and the replica; gm of the offset integrator.
-acq:  acquisition pair of the offset integrator.
+fast, quarter: tail legs 1:1:2 and load segments 1:2:4 in every stage and the replica (leg c
+         and the lower bypass in fast mode, leg b and the upper bypass off in quarter mode);
+         gm and boost of the offset integrator. fast wins when both are high.
+acq:     acquisition pair of the offset integrator.
 
 remlim_ctrl (rtl/remlim_ctrl.sv, clk 100 MHz): rst_n, rate_req[1:0] -> fast, quarter, acq, ready
   reset -> wait 1000 cycles -> acq 16 cycles -> ready
   rate_req change -> 2-flip-flop synchroniser, 2-sample filter -> fast or quarter changes,
-  ready falls -> wait 12 cycles -> acq 16 cycles (the new mode's count) -> ready
+  ready falls -> wait 12 cycles -> acq 16 cycles (120 into quarter mode, 64 on leaving it)
+  -> ready
 ```
 
 Ports of `remlim` (cells/remlim.spice): `vdd vss inp inn outp outn fast quarter acq`. Ports of
@@ -113,7 +118,11 @@ the layout. The drawn front (`make layout`, 42.2 x 65.0 um) is shown below.
   eye at slow_hot and the offset over 50 mismatch samples, and draws the plots of doc/plots with
   model/plots.py.
 - `make layout` runs layout/remlim_front.py in KLayout, writing build/layout/remlim_front.gds and
-  doc/plots/layout_front.png. Every sign-off and chain target runs it first.
+  doc/plots/layout_front.png.
+- `make prepare` builds every file that a sign-off run needs: the GDS, the front's extraction with
+  `signoff extract`, its mended copy build/mended/remlim_front.spice (layout/dummy_junctions.py,
+  which gives each tied C_N dummy its drawn junctions) and the co-simulation images. Every
+  sign-off, chain and block target runs it first.
 - `make cosim` builds remlim_ctrl for d_cosim: build/cosim/remlim_ctrl_whole.vvp with a 2-cycle
   power-up wait for the whole bench, build/cosim/remlim_ctrl_powerup.vvp with the full 1000
   cycles for the power-up bench, and build/cosim/remlim_ctrl_quarter.vvp for the quarter_trip
@@ -128,12 +137,16 @@ the layout. The drawn front (`make layout`, 42.2 x 65.0 um) is shown below.
   replica, mode change, input common mode, overdrive, offset integrator, C_N/C_gd of the extracted
   front) and the device bench at typ, slow_hot and slow_cold.
 - `make crossings` runs each block's shortest bench, in both modes, at slow_cold and at the
-  crossings of signoff/remlim_crossings.toml. It runs outside CI; its figures are in design note 21.
+  crossings of signoff/remlim_crossings.toml, and in quarter-rate mode. It runs outside CI; its
+  figures are in design notes 21 and 32.
 - `make model-quarter` fits the model from quarter-mode block benches at typ and sets its
   1.25 Gb/s eye beside the transistor quarter-rate eye (benches/eye_quarter.sp), with the
   PRBS15 eye, bathtub width and sensitivity at that rate. It has no row and runs outside CI.
-- `make dummy-check` runs the chain's ac bench at the slow corners with the front's extraction
-  mended for the dummies' junctions (design note 19).
+- `make bandwidth` runs the chain's ac bench at slow_hot and slow_cold in fast mode.
+- `make acquire-search` runs the acquire bench with data through all six mode changes at the four
+  corners (`ACQUIRE_SEARCH=--schematic` takes the front as schematic). The rows of
+  signoff/remlim.toml run each change at the corner where it found it worst. It runs outside CI;
+  its figures are in the datasheet, section 11.
 - `python3 model/budget.py --levers` prices each bandwidth lever node by node at the named corners.
 - `python3 flow/ctrl_flow.py` runs remlim_ctrl through the stock OpenROAD flow (ORFS at
   `$FLOW_HOME`, platform ihp-sg13g2) and times it at the slow and fast corners with a 5 % derate.
@@ -160,8 +173,8 @@ end in `SIGNOFF PASS`; the chain (signoff/remlim.toml) ends in `SIGNOFF OPEN`.
 | rtl/ | remlim_ctrl.sv, the mode and acquisition sequencer |
 | tb/ | the Icarus testbench and reset test of remlim_ctrl, and ctrl_sim.py, which runs them for signoff |
 | flow/ | ctrl_flow.py with the ORFS configuration, SDC and hook scripts of remlim_ctrl |
-| layout/ | remlim_front.py (the drawn front, from the kit's PCells), dummy_junctions.py (the mended extraction of `make dummy-check`) |
-| benches/ | plain ngspice decks; front_*.sp and front_cn.py belong to the drawn front's configuration; remlim_ctrl_pins.sv carries remlim_ctrl into d_cosim; prbs7_*.inc, whole_*.inc and quarter_trip_*.inc are generated by model/prbs.py (command in their banner) |
+| layout/ | remlim_front.py (the drawn front, from the kit's PCells), dummy_junctions.py (the mended extraction of `make prepare`) |
+| benches/ | plain ngspice decks; front_*.sp and front_cn.py belong to the drawn front's configuration; remlim_ctrl_pins.sv carries remlim_ctrl into d_cosim; quarter_trip.py runs the quarter-rate round trip; prbs7_*.inc, whole_*.inc and acquire_*.inc are generated by model/prbs.py (command in their banner) |
 | model/ | chain.py (behavioural model and its bench), measure.py (eye, bandwidth, error count, loop gain, noise, S11 extractors), budget.py (stage budget and levers), prbs.py, plots.py, tables.py |
 | signoff/ | remlim.limits.toml and remlim_front.limits.toml (copies of the locked limits), remlim.toml, remlim_front.toml, remlim_crossings.toml, pending |
 | tests/ | pytest tests; tests/cases/ holds the project's own test inputs, tests/faults/ the deliberate-bug patches |
