@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/remlim.toml
 SIM     := build/sim
 
-.PHONY: all prepare chain model-quarter plots blocks crossings acquire-search quarter-trip bandwidth test signoff check clean
+.PHONY: all prepare chain model-quarter plots blocks crossings acquire-search quarter-trip offset-quarter bandwidth test signoff check clean
 
 all: prepare chain plots
 
@@ -93,7 +93,16 @@ crossings: prepare
 	cat build/crossings/*.txt
 
 # ----------------------------------------------------------------------------
-# Quarter-rate round trip at every corner (CI runs typ)
+# Quarter-rate offset over mismatch at the slow corners and fast_cold
+# ----------------------------------------------------------------------------
+
+offset-quarter: prepare
+	$(SIGNOFF) sim $(CONFIG) offset --corner slow_hot,slow_cold,fast_cold --at fast=0 --at quarter=1 \
+	  --samples 50 --out build/offset_quarter
+
+# ----------------------------------------------------------------------------
+# Quarter-rate round trip at every corner (outside CI)
+# ----------------------------------------------------------------------------
 # ----------------------------------------------------------------------------
 
 quarter-trip: prepare

@@ -21,8 +21,8 @@ REMLIM acquire with data: residual offset at ready after a mode change, 25 mVppd
 .param period=10n settle=12
 .param acquire_fast=16 acquire_low_power=16 acquire_quarter=120 acquire_after_quarter=64
 
-* Largest time steps: the residual is a slow figure, and these moved it by
-* less than 0.05 mV from runs at 2, 5 and 10 ps.
+* Largest time steps: the residual is a slow figure, and 2 ps into fast
+* mode and 5 ps into low-power mode moved it by less than 0.01 mV.
 .param step_fast=5p step_low_power=20p step_quarter=40p
 
 * the acquisition counts are remlim_ctrl's defaults

@@ -137,6 +137,11 @@ the fixed-seed samples (mean - 3 sigma and mean + 3 sigma for the offset
 rows). The margin is the distance of the worst value from the limit, in the
 row's unit. Rows marked stretch gate nothing.
 
+These tables predate the quarter rate and the mended extraction, and were
+not written again for this revision. The quarter-rate rows and the
+figures that moved are given with their runs in sections 6.3, 7, 11 and 12
+and in README.md.
+
 5.1 Chain (signoff/remlim.toml)
 -------------------------------
 
@@ -349,6 +354,16 @@ fast_cold   1173       1097       6.49    1020       1440       0.894        263
 
 .. image:: plots/bathtub_typ.png
 
+``make model-quarter`` fits the model from quarter-mode block benches and
+sets its 1.25 Gb/s eye beside the transistor quarter-rate eye bench. At typ
+(model_quarter bench, front extracted, dummy junctions mended, cells of
+commit 4815a04) the transistor eye is 1295 mV and the model's 1295 mV
+(0.05 %). Both are fully limited at this rate, so the agreement says
+little about the fitted poles. The model's PRBS15 eye at 1.25 Gb/s is
+1287 mV, its bathtub 0.891 UI wide at 1e-12, its input noise 134 uVrms
+and its sensitivity 2176 uVpp. The fit finds no second pole below 20 GHz
+in this mode.
+
 The planted fault gain_dummy_same_side puts each remlim_gain dummy on its
 own side's output. In the model at typ (model bench run by ``signoff sim``
 on a patched copy, fast mode), C_N/C_gd of gain stages 2 to 4 falls from 1.06 to 0, the
@@ -447,6 +462,11 @@ second, the chain's rows took 20 min 18 s, of which the four corners of
 the whole bench took 13 to 15 min and the power-up bench, run last, 3.6
 min; the planted faults took 4 min 26 s.
 
+- Quarter rate: the chain's quarter-rate rows (gain, bandwidth, peaking,
+  eye, power, offset and correction range under mismatch at typ, loops)
+  run in CI. The acquisition with data (11.2), the round trip at every
+  corner and the quarter-rate offset over mismatch at the other corners
+  are make targets outside CI and stand in signoff/pending.
 - Corners: every row at typ, slow_hot, slow_cold and fast_cold, in both
   modes where the row names them.
 - Crossings: each block's shortest bench at slow_cold, ss against bcs and
@@ -456,13 +476,16 @@ min; the planted faults took 4 min 26 s.
 - Mismatch: the offset rows (50 samples at typ, slow_hot and slow_cold),
   the correction range rows (50 samples) and acquisition (10 samples at
   typ), all with fixed seeds.
-- Faults: four planted faults, each a patch applied to a copy of the
+- Faults: five planted faults, each a patch applied to a copy of the
   project, each caught. startup_leg_missing removes the bias start-up
   device (caught by the startup row). front_dummy_wrong_input puts a drawn
   dummy on the wrong input (caught by LVS). gain_dummy_same_side puts the
   remlim_gain dummies on the same-side output (caught by bw_lp, and moves
   the model's figures as in section 7). ctrl_acq_early ends the acquisition
-  a cycle early (caught by ctrl_bench).
+  a cycle early (caught by ctrl_bench). gain_leg_b_wrong_pin switches
+  remlim_gain's tail leg b with fastb instead of nqrt, so it runs in
+  quarter mode (caught by power_quarter: 7.94 mW at typ, ``signoff sim``
+  on a patched copy).
 - Logic: the Icarus testbench checks every cycle against a reference model
   written in the testbench, through resets and request changes in every
   phase, short request pulses and 300,000 random cycles (seed 20260). The
@@ -473,20 +496,72 @@ min; the planted faults took 4 min 26 s.
   with the test or run that covers it, and doc/design_notes.rst every
   design failure met, with its cause and fix.
 
+11.1 CI budget
+--------------
+
+Each run was priced in core-minutes from a full ``make check`` of the
+working tree with every quarter-rate row in CI (front extracted, dummy
+junctions mended), which took about an hour on 8 cores. The runs that
+did not fit were moved out of CI into make targets.
+
+==================================== ====== ========== ============ ========
+Run                                  jobs   core-min   longest      in CI
+==================================== ====== ========== ============ ========
+whole bench (and its faults)         8      99.8       25.9 min     yes
+offset, all rows and samples         362    55.9       0.4 min      typ only
+acquire with data, six changes       6      55.2       15.0 min     no
+acquire, also under mismatch         28     39.8       1.9 min      yes
+power-up                             4      19.6       5.2 min      yes
+start-up                             8      16.2       2.1 min      yes
+model                                4      15.5       4.4 min      yes
+quarter-rate eye                     8      14.5       3.8 min      yes
+quarter-rate round trip, typ         1      12.9       12.9 min     no
+6 Gb/s eye                           8      8.3        2.1 min      yes
+loops, ac, noise, S11, logic         129    8.4        1.5 min      yes
+==================================== ====== ========== ============ ========
+
+11.2 Acquisition with data
+--------------------------
+
+``make acquire-search`` runs the acquire bench with 25 mVppd PRBS7 at the
+new mode's rate through all six mode changes at the four corners, from the
+old mode's correction of a 15 mV offset (front extracted, dummy junctions
+mended, cells of commit 4815a04, counts 16, 120 and 64). The residual at
+``ready`` in mV:
+
+================= ======= ======== ========= =========
+Change            typ     slow_hot slow_cold fast_cold
+================= ======= ======== ========= =========
+low power, fast   2.63    3.46     2.48      1.46
+quarter, fast     0.77    0.94     -0.74     0.83
+fast, low power   -0.24   0.30     0.32      -0.18
+quarter, low pow. 0.46    0.91     1.25      -0.13
+low power, quart. -0.76   -0.65    -1.29     -0.79
+fast, quarter     -0.97   -0.87    -1.53     -0.93
+================= ======= ======== ========= =========
+
+Low power to fast mode misses 2 mV at every corner but fast_cold: with
+6 Gb/s data the loop settles away from the correction that cancels the
+offset (design note 30).
+
 12. Figures pending
 ===================
 
-signoff/pending lists what is not met. Each row stays printed in every run.
+signoff/pending lists what is not met or not built. Each row stays printed
+in every run.
 
-- bw_fast: 2.92 GHz at slow_hot and 2.93 GHz at slow_cold in fast mode against 3 GHz, 3.36 GHz at typ. With the dummies' junctions as drawn
-  (``make dummy-check``) the chain reaches 3.02 GHz at both slow corners.
-  Magic misreads those junctions (design note 19), so the row is open as a
-  tool fault. Five attempts are recorded in design note 14.
 - f_low (stretch): 1509 kHz at fast_cold in low-power mode against
-  1000 kHz. Two attempts with about twice the integrating capacitance met it
-  (774 kHz) but left more than 2 mV after acquisition, at slow_hot or under
-  mismatch at typ, and were not kept (design note 25).
+  1000 kHz (clean-clone CI run of commit ab5cb81). Two attempts are
+  recorded in design note 25.
+- acquire_data: low power to fast mode leaves 3.46 mV at slow_hot with
+  data present (section 11.2), one attempt; the six changes run outside CI.
+- function_quarter: the round trip ran at typ only (0 bit errors, section
+  6.3), outside CI.
+- The quarter-rate offset over mismatch at slow_hot, slow_cold and
+  fast_cold is not run yet.
+- The trimmed C_N bank is not built yet.
 
-A release would still need bw_fast met on a correct extraction, or its
-out-of-reach record, f_low met or a third attempt recorded, and a layout
-of the remaining blocks and of the top level.
+bw_fast is met on the mended extraction: 3.007 GHz at slow_hot and
+3.021 GHz at slow_cold (design note 28). A release would still need the
+rows above met or their out-of-reach records, and a layout of the
+remaining blocks and of the top level.

@@ -652,12 +652,51 @@ the data's own imbalance sets. The attempts:
    and -3.61 mV was left at 40 cycles; the correction range fell from
    50 to 32 mV at slow_cold. Not kept.
 4. 120 cycles into quarter mode, and ACQUIRE_AFTER_QUARTER, 64 cycles,
-   for the first acquisition after it. Kept; the figures are the
-   acquire_data rows'.
+   for the first acquisition after it. Kept; the figures are in the
+   datasheet, section 11.2. Low power to fast mode still leaves 3.46 mV
+   at slow_hot: with 6 Gb/s data present the loop settles away from the
+   correction that cancels the offset, and the residual grows from
+   1.9 mV at the change, so a longer acquisition does not help. That
+   change stays in signoff/pending.
 
 31. Time step of the acquire bench
 ==================================
 
-The acquire bench's residual is a slow figure, so it runs at the largest
-steps that leave it alone: 5 ps into fast mode, 20 ps into low-power mode
-and 40 ps into quarter mode.
+The acquire bench's residual is a slow figure, so it runs at 5 ps into
+fast mode, 20 ps into low-power mode and 40 ps into quarter mode instead
+of the eye benches' 2, 5 and 10 ps. At typ, low power to fast mode gave
+2.628 mV at 2 ps (schematic front) and 2.629 mV at 5 ps (make
+acquire-search, extracted front); fast to low-power mode gave -0.244 mV
+at 5 ps (schematic front) and -0.242 mV at 20 ps (the search). The 40 ps
+step into quarter mode was compared only on eyes at 1.25 and 2.5 Gb/s
+(zero crossings within 2.6 ps of a 5 ps run, quarter_trip), not on the
+residual.
+
+32. Crossings in quarter-rate mode
+==================================
+
+``make crossings`` ran each block's shortest bench in quarter-rate mode
+at slow_cold and at the five crossings as well (cells of commit 4815a04,
+extracted front, dummy junctions mended; 21 min of
+wall time on 8 cores with other runs beside it). The chain's ac bench:
+
+============== ========= ========= ============ ==========
+Corner         gain (dB) bw (GHz)  peaking (dB) f_L (kHz)
+============== ========= ========= ============ ==========
+slow_cold      53.6      0.748     0.50         1441
+ss_bcs_hot     44.4      0.915     0.24         662
+ss_bcs_cold    52.2      0.870     0.52         1907
+ff_wcs_hot     47.5      0.814     0.28         764
+ff_wcs_cold    56.4      0.764     0.66         2317
+fast_hot_low   42.7      0.927     0.21         626
+============== ========= ========= ============ ==========
+
+Every figure meets the quarter-rate rows' limits (24 dB, 0.6 GHz,
+1.5 dB), and start-up settles within 1.05 us. The mode_settle bench, run
+with ``quarter`` high, changes the chain from quarter-rate to fast mode:
+when ``ready`` would rise, vtail is 2.0 % from its final value at
+ss_bcs_cold and 0.56 % at ss_bcs_hot, against 1 % for the change between
+fast and low-power mode (note 16). The acquisition after quarter mode
+lasts 64 cycles instead of 16, so the bias has about 480 ns more before
+``ready`` than this bench allows it; the acquire rows out of quarter mode
+judge the result with that count.

@@ -437,7 +437,8 @@ V4 concern the trimmed C_N bank, which is the next work.
        cycles on entering quarter mode and 64 on leaving it; the quarter
        integrator's boost is a quarter of low-power mode's (design notes
        29 and 30).
-     - acquire_data rows for the six changes; make acquire-search
+     - make acquire-search (outside CI, figures in the datasheet, section
+       11.2, and signoff/pending)
    * - V2
      - A switched C_N bank in every stage adds about 28 fF over the chain.
      - high
@@ -449,7 +450,7 @@ V4 concern the trimmed C_N bank, which is the next work.
      - high
      - The round trip is its own deck (quarter_trip) beside the whole
        bench; a CI budget table.
-     - quarter_trip bench; CI wall time
+     - quarter_trip bench (make quarter-trip, outside CI); CI wall time
    * - V4
      - A fixed C_N part of 0.75 times today's value is not drawable.
      - low
@@ -486,14 +487,14 @@ below.
        -4.8 mV at slow_cold.
      - high
      - 120 cycles (design note 30).
-     - acquire_data rows into quarter mode
+     - make acquire-search, changes into quarter mode
    * - A3
      - Leaving quarter mode with 16 cycles leaves 3.5 mV at slow_cold
        (low power) and slow_hot (fast).
      - high
      - ACQUIRE_AFTER_QUARTER, 64 cycles, for the first acquisition after
        quarter mode.
-     - acquire_data rows out of quarter mode; ctrl_bench
+     - make acquire-search, changes out of quarter mode; ctrl_bench
    * - A4
      - The bench's counts were not remlim_ctrl's.
      - high
@@ -502,8 +503,11 @@ below.
    * - A5
      - No row read the acquire bench with data.
      - medium
-     - One row for each of the six mode changes.
-     - acquire_data rows
+     - One row for each of the six mode changes was written, but the
+       six transients (55 core-minutes, one of 15 minutes) did not fit
+       CI's 30 minutes, so they run in make acquire-search and stand in
+       signoff/pending.
+     - make acquire-search
    * - A6
      - Every change at every corner and both signs is about 310
        core-minutes.

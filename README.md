@@ -51,6 +51,25 @@ Ports of `remlim` (cells/remlim.spice): `vdd vss inp inn outp outn fast quarter 
 
 ## Results
 
+The quarter rate and the mended extraction are new in this revision, and the table further below
+is still the clean-clone CI run of commit ab5cb81, before them. Figures of this revision, each from
+`signoff sim` with the front extracted and its dummy junctions mended (cells of commit 4815a04):
+
+| Row | Limit | Result | Status |
+|---|---|---|---|
+| bandwidth, fast mode | >= 3 GHz | 3.007 GHz (slow_hot), 3.021 GHz (slow_cold) | met |
+| gain where ss transistors meet bcs passives (own row) | >= 24 dB | 24.24 dB (85 C) | met |
+| gain, quarter rate (own row) | >= 24 dB | 45.2 dB (slow_hot) | met |
+| bandwidth, quarter rate (own row) | >= 0.6 GHz | 0.748 GHz (slow_cold) | met |
+| peaking, quarter rate (own row) | <= 1.5 dB | 0.68 dB (fast_cold) | met |
+| replica loop phase margin, quarter rate (own row) | >= 60 deg | 69.5 deg (fast_cold) | met |
+| acquisition with data, six mode changes (outside CI) | +-2 mV | 3.46 mV low power to fast (slow_hot); the other five within 1.53 mV | missed, pending |
+| bit errors, round trip to the quarter rate (outside CI) | 0 | 0 at typ; other corners not run | pending |
+
+The quarter-rate eye, power, offset, correction range and offset-loop rows run in CI; their figures
+are in the CI run's report.
+The model's 1.25 Gb/s eye agrees with the transistors' within 0.05 % at typ (datasheet, section 7).
+
 Figures of `signoff run` on the three configurations, as `.ci/run` ran them in a clean clone of
 commit ab5cb81 (18 min 41 s of wall time on 8 cores). The clean-clone run of commit 516a50a, with
 the same circuits, gave the same values (its tables written by model/tables.py match those from
