@@ -22,7 +22,7 @@ remlim_ctrl, a small synchronous block on a 100 MHz housekeeping clock,
 sequences the mode pin, the acquisition and a ``ready`` flag.
 
 The input stage and the first gain stage, with their neutralization
-devices, are drawn (remlim_front, 42.2 x 65.0 um). Every figure of the
+devices, are drawn (remlim_front, 42.2 x 67.4 um). Every figure of the
 chain in this datasheet is simulated with that front extracted
 (capacitance only) and the other blocks as schematic with estimated wire
 loads, unless it says otherwise.
@@ -179,7 +179,7 @@ Figure                           Value                        Source
 low-power mode power, typ        11.7 mW                      eye bench with fast = 0
                                                               (``signoff sim``), extracted
                                                               front
-drawn front area                 42.2 x 65.0 um (2743 um2)    layout/remlim_front.py
+drawn front area                 42.2 x 67.4 um (2844 um2)    layout/remlim_front.py
 C_N/C_gd, input stage and        0.986 and 1.006 at typ,      front_cn bench, extracted front
 gain stage 1                     0.985 and 1.018 at slow_hot
 input noise, typ                 196.5 and 150.3 uVrms in     model bench (.noise at the pins,
@@ -501,7 +501,7 @@ min; the planted faults took 4 min 26 s.
 
 Each run was priced in core-minutes from a full ``make check`` of the
 working tree with every quarter-rate row in CI (front extracted, dummy
-junctions mended), which took about an hour on 8 cores. The runs that
+junctions mended), stopped after 58 min on 8 cores. The runs that
 did not fit were moved out of CI into make targets.
 
 ==================================== ====== ========== ============ ========

@@ -700,3 +700,16 @@ fast and low-power mode (note 16). The acquisition after quarter mode
 lasts 64 cycles instead of 16, so the bias has about 480 ns more before
 ``ready`` than this bench allows it; the acquire rows out of quarter mode
 judge the result with that count.
+
+33. Two mismatch rows regressed
+===============================
+
+In the clean-clone CI run of commit 5a736ba (front extracted, dummy
+junctions mended) two rows that the landed design met failed under
+mismatch in fast mode: acquire_mismatch read 2.065 mV at typ (sample 6,
+against 2 mV; -1.76 mV before) and correction_range_mismatch 24.84 mV at
+slow_hot (sample 30, against 25 mV; 26.0 mV before). Both moved with this
+revision's stage changes (three tail legs with switches 1.5 times their
+width, three load segments and 1.55 w bypasses, note 28), which were
+priced on the nominal circuit only. The cause is not found yet and no fix
+has been tried; both rows stand in signoff/pending.

@@ -16,8 +16,9 @@ blocks as schematic with estimated wire loads. The front is simulated on its men
 Magic's netlist with each C_N dummy given its drawn junctions (`make prepare`). The whole circuit
 runs in ngspice with remlim_ctrl in Icarus through d_cosim. A Python model of the chain takes its parameters from block benches at each
 corner and is compared with the transistors on the 6 Gb/s eye. The datasheet is
-[doc/datasheet.rst](doc/datasheet.rst). The fast-mode bandwidth is 2.5 % short at the slow corners
-(see below); that row and the stretch row f_low are listed in `signoff/pending`, which CI prints.
+[doc/datasheet.rst](doc/datasheet.rst). The clean-clone CI run of commit 5a736ba is red: two mismatch rows that were met before regressed
+(see Results), and its 34.5 min of wall time is over the 30 min budget. What is not met or not
+built is listed in `signoff/pending`, which CI prints.
 
 ## Block diagram
 
@@ -127,7 +128,7 @@ The whole bench starts past power-up: its remlim_ctrl is built with a 2-cycle po
 wait from a supply ramp at a 2 ns step with no data and reaches `ready`.
 
 The plots of the datasheet (doc/plots) are drawn from the same CI run by model/plots.py, apart from
-the layout. The drawn front (`make layout`, 42.2 x 65.0 um) is shown below.
+the layout. The drawn front (`make layout`, 42.2 x 67.4 um) is shown below.
 
 ![Drawn front](doc/plots/layout_front.png)
 
