@@ -3,12 +3,15 @@
 # ============================================================================
 
 import re
+
+import pytest
 from pathlib import Path
 
 ROOT  = Path(__file__).resolve().parents[1]
 RTL   = ROOT / "rtl" / "remlim_ctrl.sv"
 BENCH = ROOT / "benches" / "acquire_data.sp"
 PINS  = ROOT / "benches" / "remlim_ctrl_pins.sv"
+TB    = ROOT / "tb" / "remlim_ctrl_tb.sv"
 
 PAIRS = {
     "ACQUIRE_FAST":          "acquire_fast",
@@ -42,14 +45,17 @@ def test_bench_uses_the_logic_counts():
         assert deck[name] == rtl[parameter], f"{name} = {deck[name]}, remlim_ctrl's {parameter} = {rtl[parameter]}"
 
 
-def test_cosim_wrapper_keeps_the_logic_defaults():
+
+
+@pytest.mark.parametrize("path", [PINS, TB], ids=["cosim wrapper", "testbench"])
+def test_copies_keep_the_logic_defaults(path):
     rtl = rtl_defaults(RTL.read_text())
-    wrapper = rtl_defaults(PINS.read_text())
+    wrapper = rtl_defaults(path.read_text())
     for parameter, value in wrapper.items():
         if parameter.startswith("ACQUIRE_"):
-            assert rtl.get(parameter) == value, f"the d_cosim wrapper sets {parameter} = {value}"
+            assert rtl.get(parameter) == value, f"{path.name} sets {parameter} = {value}"
     missing = {name for name in rtl if name.startswith("ACQUIRE_")} - set(wrapper)
-    assert not missing, f"the d_cosim wrapper does not pass {sorted(missing)}"
+    assert not missing, f"{path.name} does not pass {sorted(missing)}"
 
 
 def test_readers():
