@@ -49,7 +49,7 @@ $(COSIM)/remlim_ctrl_quarter.vvp: $(CTRL_RTL)
 # ----------------------------------------------------------------------------
 
 chain: prepare
-	$(SIGNOFF) sim $(CONFIG) ac eye whole model --corner typ --out $(SIM)
+	$(SIGNOFF) sim $(CONFIG) ac eye eye_quarter whole model --corner typ --out $(SIM)
 	$(SIGNOFF) sim $(CONFIG) eye --corner slow_hot --out $(SIM)_worst
 	$(SIGNOFF) sim $(CONFIG) offset --corner typ --samples 50 --out $(SIM)_samples
 
@@ -93,16 +93,15 @@ crossings: prepare
 	cat build/crossings/*.txt
 
 # ----------------------------------------------------------------------------
-# Quarter-rate offset over mismatch at the slow corners and fast_cold
+# Quarter-rate offset over mismatch at fast_cold, which no row runs
 # ----------------------------------------------------------------------------
 
 offset-quarter: prepare
-	$(SIGNOFF) sim $(CONFIG) offset --corner slow_hot,slow_cold,fast_cold --at fast=0 --at quarter=1 \
+	$(SIGNOFF) sim $(CONFIG) offset --corner fast_cold --at fast=0 --at quarter=1 \
 	  --samples 50 --out build/offset_quarter
 
 # ----------------------------------------------------------------------------
-# Quarter-rate round trip at every corner (outside CI)
-# ----------------------------------------------------------------------------
+# Quarter-rate round trip at every corner, as function_quarter runs it
 # ----------------------------------------------------------------------------
 
 quarter-trip: prepare

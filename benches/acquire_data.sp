@@ -11,12 +11,17 @@ REMLIM acquire with data: residual offset at ready after a mode change, 25 mVppd
 * quarter mode), ready as acq falls.
 * Data at the new mode's rate is present from 1 ns on.
 *
+* With uncorrected = 1 the chain runs in mode_to throughout, as after reset
+* into that mode: the correction starts at its centre (corp = corn =
+* 0.70 V), acq rises at 10 ns with the bias settled, as at the end of the
+* power-up wait, and stays high for mode_to's count. mode_from is ignored.
+*
 * The residual is the pin difference that the correction at ready leaves
 * uncancelled: the correction's distance from the settled correction of
 * mode_to for the same offset, over the correction's slope there. Both
 * come from a DC sweep of the offset in mode_to without data.
 
-.param mode_from=2 mode_to=0 sign=1
+.param mode_from=2 mode_to=0 sign=1 uncorrected=0
 .param amp=25m offset=15m
 .param period=10n settle=12
 .param acquire_fast=16 acquire_low_power=16 acquire_quarter=120 acquire_after_quarter=64
@@ -26,10 +31,11 @@ REMLIM acquire with data: residual offset at ready after a mode change, 25 mVppd
 .param step_fast=5p step_low_power=20p step_quarter=40p
 
 * the acquisition counts are remlim_ctrl's defaults
-.param cycles={mode_to==1?acquire_quarter:(mode_from==1?acquire_after_quarter:(mode_to==2?acquire_fast:acquire_low_power))}
-.param t_switch = 10n
-.param t_ready  = {t_switch + (settle + cycles)*period}
-.param t_acq    = {t_switch + settle*period}
+.param origin={uncorrected==1?mode_to:mode_from}
+.param cycles={mode_to==1?acquire_quarter:(origin==1?acquire_after_quarter:(mode_to==2?acquire_fast:acquire_low_power))}
+.param t_switch=10n
+.param t_acq={t_switch+(1-uncorrected)*settle*period}
+.param t_ready={t_acq+cycles*period}
 
 .include ../cells/remlim.spice
 .include acquire_6g.inc
@@ -42,9 +48,9 @@ vdd  vdd  0 {vdd}
 * Mode and acq pins, through kit inverters as remlim_ctrl drives them
 * ----------------------------------------------------------------------------
 
-vfr  fast_req 0 pwl(0 {(mode_from == 2 ? 0 : 1)*vdd} {t_switch} {(mode_from == 2 ? 0 : 1)*vdd}
+vfr  fast_req 0 pwl(0 {(origin == 2 ? 0 : 1)*vdd} {t_switch} {(origin == 2 ? 0 : 1)*vdd}
 +                   {t_switch+0.1n} {(mode_to == 2 ? 0 : 1)*vdd})
-vqr  qrt_req  0 pwl(0 {(mode_from == 1 ? 0 : 1)*vdd} {t_switch} {(mode_from == 1 ? 0 : 1)*vdd}
+vqr  qrt_req  0 pwl(0 {(origin == 1 ? 0 : 1)*vdd} {t_switch} {(origin == 1 ? 0 : 1)*vdd}
 +                   {t_switch+0.1n} {(mode_to == 1 ? 0 : 1)*vdd})
 vac  acq_req  0 pwl(0 {vdd} {t_acq} {vdd} {t_acq+0.1n} 0 {t_ready} 0 {t_ready+0.1n} {vdd})
 xif  fast    fast_req vdd 0 sg13g2_inv_1
@@ -83,6 +89,7 @@ cln  outn 0 50f
 .ic v(xdut.corp)={corp_old} v(xdut.corn)={corn_old}
 
 .csparam t_ready = {t_ready}
+.csparam from_centre = {uncorrected}
 .csparam old_mode = {mode_from}
 .csparam new_mode = {mode_to}
 .csparam pin_offset = {sign*offset}
@@ -100,12 +107,17 @@ save v(xdut.corp) v(xdut.corn) v(inp) v(inn) v(fast) v(quarter) v(acq) v(bits)
 * The operating point with the full offset does not converge at slow_cold
 * in quarter mode, so the offset is stepped up from zero, first in the old
 * mode and then with the pins held in the new mode from the start.
-dc vos 0 $&pin_offset $&offset_step
-let last = length(v(inp)) - 1
-let corp_old = v(xdut.corp)[last]
-let corn_old = v(xdut.corn)[last]
-set corp_old = "$&corp_old"
-set corn_old = "$&corn_old"
+if from_centre > 0
+  set corp_old = 0.7
+  set corn_old = 0.7
+else
+  dc vos 0 $&pin_offset $&offset_step
+  let last = length(v(inp)) - 1
+  let corp_old = v(xdut.corp)[last]
+  let corn_old = v(xdut.corn)[last]
+  set corp_old = "$&corp_old"
+  set corn_old = "$&corn_old"
+end
 
 set old_mode = "$&old_mode"
 alterparam mode_from = $&new_mode

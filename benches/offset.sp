@@ -6,6 +6,10 @@ REMLIM offset: input-referred offset after cancellation, correction range and lo
 .param fast=1 acq=0 quarter=0
 .include ../cells/remlim.spice
 
+* Plain Newton never reaches this closed loop's operating point, and each
+* of the three analyses needs one, so they go straight to gmin stepping.
+.option noopiter
+
 vdd  vdd  0 {vdd}
 vfst fast 0 {fast*vdd}
 vqtr quarter 0 {quarter*vdd}
@@ -24,19 +28,12 @@ cln  outn 0 50f
 
 .control
 set num_threads=1
-op
-let vout_mv = (v(outp)-v(outn))*1000
-let corr_v = v(xdut.corp)-v(xdut.corn)
-let corr_cm_v = (v(xdut.corp)+v(xdut.corn))/2
-print vout_mv corr_v corr_cm_v
-set vout_mv = "$&vout_mv"
 
 * mid-band gain refers the residual output offset to the pins
 ac lin 3 100meg 102meg
 let gain = mag(v(outp)-v(outn))/mag(v(inp)-v(inn))
 meas ac gain_mid find gain at=100meg
-let offset_mv = $vout_mv/gain_mid
-print gain_mid offset_mv
+print gain_mid
 set gain_mid = "$&gain_mid"
 
 * Correction range and DC loop gain: an offset added at the pins, in 5 mV
@@ -48,43 +45,60 @@ set gain_mid = "$&gain_mid"
 * falls short of it by up to a whole step. A range that reaches the sweep's
 * end is given as the end. The loop's DC gain is the added offset over the
 * residual's change across the centre, less one.
-dc vsp -0.1 0.1 0.005
+* The sweep runs outward from the operating point, one half each way. Its
+* far end, with the correction at its limit, can fail to converge from
+* scratch (quarter mode, slow_cold, under mismatch). The first half starts
+* at the operating point, whose output difference gives the residual offset.
+dc vsp 0 0.1 0.005
+let vout_mv = (v(outp)[0]-v(outn)[0])*1000
+let corr_v = v(xdut.corp)[0]-v(xdut.corn)[0]
+let corr_cm_v = (v(xdut.corp)[0]+v(xdut.corn)[0])/2
+let offset_mv = vout_mv/$gain_mid
+print vout_mv corr_v corr_cm_v offset_mv
+
 let vpin = v(inp)-v(inn)
 let vres = (v(outp)-v(outn))/$gain_mid
 let n = length(vpin)
-let mid = (n-1)/2
-let k = mid
+let k = 0
 while k < n-1
-  if abs(vres[k+1] - vres[mid]) > 1e-3
+  if abs(vres[k+1] - vres[0]) > 1e-3
     break
   end
   let k = k + 1
 end
-let range_pos_mv = vpin[k]*1000
+let range_mv = vpin[k]*1000
 if k < n-1
-  let inside = abs(vres[k] - vres[mid])
-  let outside = abs(vres[k+1] - vres[mid])
-  let range_pos_mv = (vpin[k] + (vpin[k+1] - vpin[k])*(1e-3 - inside)/(outside - inside))*1000
+  let inside = abs(vres[k] - vres[0])
+  let outside = abs(vres[k+1] - vres[0])
+  let range_mv = (vpin[k] + (vpin[k+1] - vpin[k])*(1e-3 - inside)/(outside - inside))*1000
 end
-let k = mid
-while k > 0
-  if abs(vres[k-1] - vres[mid]) > 1e-3
+set upward = $curplot
+
+dc vsp 0 -0.1 -0.005
+let vpin = v(inp)-v(inn)
+let vres = (v(outp)-v(outn))/$gain_mid
+let n = length(vpin)
+let k = 0
+while k < n-1
+  if abs(vres[k+1] - vres[0]) > 1e-3
     break
   end
-  let k = k - 1
+  let k = k + 1
 end
 let range_neg_mv = -vpin[k]*1000
-if k > 0
-  let inside = abs(vres[k] - vres[mid])
-  let outside = abs(vres[k-1] - vres[mid])
-  let range_neg_mv = -(vpin[k] + (vpin[k-1] - vpin[k])*(1e-3 - inside)/(outside - inside))*1000
+if k < n-1
+  let inside = abs(vres[k] - vres[0])
+  let outside = abs(vres[k+1] - vres[0])
+  let range_neg_mv = -(vpin[k] + (vpin[k+1] - vpin[k])*(1e-3 - inside)/(outside - inside))*1000
 end
+
+let range_pos_mv = {$upward}.range_mv
 let corr_range_mv = range_pos_mv
 if range_neg_mv < range_pos_mv
   let corr_range_mv = range_neg_mv
 end
-let dres = vres[mid+1] - vres[mid-1]
-let dpin = vpin[mid+1] - vpin[mid-1]
+let dres = {$upward}.vres[1] - vres[1]
+let dpin = {$upward}.vpin[1] - vpin[1]
 let loop_dc_gain = dpin/dres - 1
 print range_pos_mv range_neg_mv corr_range_mv loop_dc_gain
 .endc

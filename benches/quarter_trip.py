@@ -44,7 +44,7 @@ HOLD_LOW_POWER = 6
 HOLD_QUARTER   = 11
 HOLD_RETURN    = 5
 
-# Data stops at each mode change and starts again this long before ready:
+# Data starts this long before each ready and stops at the next mode change:
 # the acquisitions with data are the acquire_data bench's, and a quiet
 # input keeps the 2.5 us round trip affordable.
 DATA_LEAD      = 20e-9
@@ -178,6 +178,10 @@ class Timeline:
         return self.lp_change_edge * PERIOD
 
     @property
+    def t_first_data(self):
+        return self.gate_start(1) - DATA_LEAD
+
+    @property
     def t_quarter_data(self):
         return self.gate_start(2) - DATA_LEAD
 
@@ -209,8 +213,8 @@ class Timeline:
     def segments(self):
         low, quarter = chain.RATE_LOW, chain.RATE_QUARTER
         return (
-            Segment("vlp1", "bits_lp1", low, chain.FIRST_BIT,
-                    bits_between(chain.FIRST_BIT, self.t_quarter_change, low), 1),
+            Segment("vlp1", "bits_lp1", low, self.t_first_data,
+                    bits_between(self.t_first_data, self.t_quarter_change, low), 1),
             Segment("vqrt", "bits_quarter", quarter, self.t_quarter_data,
                     bits_between(self.t_quarter_data, self.t_lp_change, quarter), 2),
             Segment("vlp2", "bits_lp2", low, self.t_lp_data,

@@ -49,10 +49,12 @@ xia2 acq       acq_n     vdd 0 sg13g2_inv_1
 * Data through the round trip
 * ----------------------------------------------------------------------------
 
-* Each segment ends at its mode change, and the next starts 20 ns before
-* ready rises; the input is quiet in between.
-bsel bits 0 v = time < t_quarter_change ? v(bits_lp1) : (time < t_quarter_data ? 0 :
-+ (time < t_lp_change ? v(bits_quarter) : (time < t_lp_data ? 0 : v(bits_lp2))))
+* Each segment starts 20 ns before ready rises and ends at the next mode
+* change, so the input is quiet while acq runs. A source holds its last
+* bit's level, so an edge of its own ends it.
+vlp1on lp1_on     0 pwl(0 1 {t_quarter_change} 1 {t_quarter_change+30p} 0)
+vqrton quarter_on 0 pwl(0 1 {t_lp_change} 1 {t_lp_change+30p} 0)
+bsel bits 0 v = v(bits_lp1)*v(lp1_on) + v(bits_quarter)*v(quarter_on) + v(bits_lp2)
 
 * The operating point with the full offset can fall to a wrong state, so
 * the correction is held there at the low-power sweep's settled values.
@@ -68,9 +70,11 @@ save outp outn ready fast quarter acq xdut.corp xdut.corn
 
 * An op or dc before the tran runs the vvp to its end, and the tran then
 * holds every logic output at 0 without an error. The transient's first
-* point is therefore the operating point. Above a 40 ps step the eyes
-* gain no speed, and at 40 ps they are within 3 ps of a 5 ps run.
-tran 20p $&t_stop 0 40p
+* point is therefore the operating point. ngspice's own step control
+* resolves the 30 ps data edges, and the 400 ps limit lets the quiet
+* acquisitions pass quickly: the eyes cross zero within 0.4 ps of a 40 ps
+* run.
+tran 20p $&t_stop 0 400p
 
 * ready and mode pin times
 meas tran ready_lp_time when v(ready)=0.5 rise=1

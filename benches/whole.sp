@@ -17,9 +17,14 @@ vdd  vdd  0 {vdd}
 * The run starts past power-up: the vvp is built with a power-up wait of
 * 2 cycles instead of 1000, from an operating point with the bias settled
 * in fast mode. The power-up bench runs the full wait.
+* Clock edge k is at (k - 0.5) x 10 ns: ready rises on edge 21 (206 ns).
+* The low-power request falls half a period before edge 22, so the mode
+* changes on edge 25 (ready falls at 246 ns) and ready rises again on
+* edge 53 (526 ns), after the 12-cycle wait and the 16-cycle acquisition.
+* The run ends 64 ns later, past one PRBS7 period at 2.5 Gb/s.
 vclk clk 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
 vrst rst 0 pwl(0 0 2n 0 2.1n {vdd})
-vrq1 req1 0 pwl(0 {vdd} 232n {vdd} 232.1n 0)
+vrq1 req1 0 pwl(0 {vdd} 210n {vdd} 210.1n 0)
 vrq0 req0 0 0
 
 * equal thresholds: a band between them reads as X, and 0-X-1 is two
@@ -40,11 +45,16 @@ xia1 acq_n     acq_l     vdd 0 sg13g2_inv_1
 xia2 acq       acq_n     vdd 0 sg13g2_inv_1
 
 * ----------------------------------------------------------------------------
-* Data through the mode change
+* Data around the mode change
 * ----------------------------------------------------------------------------
 
-* The source moves to 2.5 Gb/s at 270 ns, after ready has fallen.
-bsel bits 0 v = time < 270n ? v(bits_fast) : v(bits_lp)
+* 6 Gb/s data from 20 ns before the first ready to the mode change at
+* 250 ns, then 2.5 Gb/s data through the wait, the acquisition and the
+* low-power window. The input is quiet only during the first acquisition,
+* which lets the run take long steps there. The 6 Gb/s source holds its
+* last bit's level, so fast_on ends it with an edge of its own.
+vfon fast_on 0 pwl(0 1 250n 1 250.03n 0)
+bsel bits 0 v = v(bits_fast)*v(fast_on) + v(bits_lp)
 vcm  cm   0 {vdd-0.1}
 esp  sp   cm bits 0 {amp/2}
 esn  sn   cm bits 0 {-amp/2}
@@ -62,8 +72,12 @@ set wr_singlescale
 set wr_vecnames
 save outp outn ready fast acq
 
-* d_cosim runs once, so the operating point is the transient's own
-tran 2p 642n 0 5p
+* d_cosim runs once, so the operating point is the transient's own.
+* ngspice's own step control resolves the 30 ps data edges, so the quiet
+* first acquisition can pass at up to 100 ps. That limit keeps the 6 Gb/s eye
+* within 1 mV and its crossings within 0.8 ps of a 5 ps run (typ,
+* slow_hot), where 400 ps lowered the eye by 9 mV at slow_hot.
+tran 2p 590n 0 100p
 meas tran ready_fast_time when v(ready)=0.5 rise=1
 meas tran mode_change_time when v(ready)=0.5 fall=1
 meas tran ready_lp_time when v(ready)=0.5 rise=2

@@ -28,15 +28,19 @@ xi2  in_p inn  itail vss sg13_lv_nmos w=24u l=0.13u ng=6 ad=4.56p as=6.68p pd=26
 xin1 in_p inp  in_p  vss sg13_lv_nmos w=12u l=0.13u ng=3 ad=2.28p as=2.28p pd=13.14u ps=13.14u
 xin2 in_n inn  in_n  vss sg13_lv_nmos w=12u l=0.13u ng=3 ad=2.28p as=2.28p pd=13.14u ps=13.14u
 
-* loads 22 % below the chain's 4.6 kohm.um, because the correction pair's
+* loads below the chain's 4.6 kohm.um, because the correction pair's
 * current also flows in them and the output common mode must match gain1's.
-* In quarter mode the correction keeps its low-power current, so the top
-* segment gives 3.45 times the fast load instead of 4 to hold the common
-* mode there too.
-xil1 in_p imidp vss rppd w=2u l=0.745u
-xil2 in_n imidn vss rppd w=2u l=0.745u
-xim1 imidp itopp vss rppd w=2u l=1.02u
-xim2 imidn itopn vss rppd w=2u l=1.02u
+* Fast mode carries three times the low-power correction current, so its
+* load is about 3.2 kohm.um: the lower segment is 0.145 um shorter and the
+* middle one as much longer, which leaves the low-power and quarter loads as
+* they were. The common mode then sits 0.029 V below gain1's output at
+* slow_hot instead of 0.049 V, and gain1's tail has more V_DS. In quarter
+* mode the correction keeps its low-power current, so the top segment gives
+* 3.9 times the fast load instead of 4 to hold the common mode there too.
+xil1 in_p imidp vss rppd w=2u l=0.60u
+xil2 in_n imidn vss rppd w=2u l=0.60u
+xim1 imidp itopp vss rppd w=2u l=1.165u
+xim2 imidn itopn vss rppd w=2u l=1.165u
 xiu1 itopp vdd  vss rppd w=2u l=1.81u
 xiu2 itopn vdd  vss rppd w=2u l=1.81u
 xib1 imidp fastb vdd vdd sg13_lv_pmos w=36u l=0.13u ng=6 ad=6.84p as=8.64p pd=38.28u ps=50.88u
@@ -60,20 +64,24 @@ xisw ilegc fast  vss   vss sg13_lv_nmos w=90u l=0.13u ng=18 ad=17.1p as=18.6p pd
 * Wide and near weak inversion, so its sources stay above 0.07 V with the
 * gates at 0.7 V. 2 kohm between the split tails keeps the steering linear
 * over about +-0.4 V. The cascodes (gate at vdd) hang 8 um of drain on the
-* input stage outputs instead of the pair's 32 um. The tails scale with the
-* stage tail legs, so the range stays at least 25 mV each way at the pins in
-* both modes (offset bench)
+* input stage outputs instead of the pair's 32 um.
 xc1  ccp  corp cs1 vss sg13_lv_nmos w=32u l=0.26u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
 xc2  ccn  corn cs2 vss sg13_lv_nmos w=32u l=0.26u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
 xcd  cs1  cs2  vss rppd w=1u l=7.5u
 xcc1 in_p vdd  ccp vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 xcc2 in_n vdd  ccn vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+* Leg a alone in low-power and quarter mode, where the range is 39 mV or
+* more. The range ends where the driven side's pair device and the other
+* side's tail leave saturation, near 0.4 V of corp - corn at slow_hot, and
+* inside that window it follows the pair's gm. Leg b is therefore twice leg
+* a, which takes fast mode from 36 to 45 mV at slow_hot (offset bench). A
+* lower degeneration widens it less for the same rise in loop gain.
 xct1a cs1 vtail vss   vss sg13_lv_nmos w=9.5u l=0.26u ng=2 ad=1.805p as=3.23p pd=10.26u ps=20.36u
-xct1b cs1 vtail clb1  vss sg13_lv_nmos w=9.5u l=0.26u ng=2 ad=1.805p as=3.23p pd=10.26u ps=20.36u
-xcs1  clb1 fast vss   vss sg13_lv_nmos w=9.5u l=0.13u ng=2 ad=1.805p as=3.23p pd=10.26u ps=20.36u
+xct1b cs1 vtail clb1  vss sg13_lv_nmos w=19u l=0.26u ng=4 ad=3.61p as=5.035p pd=20.52u ps=30.62u
+xcs1  clb1 fast vss   vss sg13_lv_nmos w=19u l=0.13u ng=4 ad=3.61p as=5.035p pd=20.52u ps=30.62u
 xct2a cs2 vtail vss   vss sg13_lv_nmos w=9.5u l=0.26u ng=2 ad=1.805p as=3.23p pd=10.26u ps=20.36u
-xct2b cs2 vtail clb2  vss sg13_lv_nmos w=9.5u l=0.26u ng=2 ad=1.805p as=3.23p pd=10.26u ps=20.36u
-xcs2  clb2 fast vss   vss sg13_lv_nmos w=9.5u l=0.13u ng=2 ad=1.805p as=3.23p pd=10.26u ps=20.36u
+xct2b cs2 vtail clb2  vss sg13_lv_nmos w=19u l=0.26u ng=4 ad=3.61p as=5.035p pd=20.52u ps=30.62u
+xcs2  clb2 fast vss   vss sg13_lv_nmos w=19u l=0.13u ng=4 ad=3.61p as=5.035p pd=20.52u ps=30.62u
 
 * ----------------------------------------------------------------------------
 * Gain stage 1, w = 24

@@ -146,15 +146,17 @@ xslan2 loadan2 qrt vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u 
 
 * Half B: four units a side (four fingers of half A's device), for five
 * times half A's gm in all. Its tail and loads are switched off in
-* low-power mode, and its gates are parted from the divider and pulled to
-* vss, so that the idle pair cannot join corp and corn through its floating
-* source.
-xgbp  gbp fast_b mp  vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xgbpo gbp fast_b vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xgbn  gbn fast_b mn  vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xgbno gbn fast_b vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmbp dn gbp sb vss sg13_lv_nmos w=8u l=4u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
-xmbn dp gbn sb vss sg13_lv_nmos w=8u l=4u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
+* low-power mode, and NMOS switches part its drains from the cascodes, so
+* that the idle pair cannot join corp and corn through its floating source.
+* The gates stay on the divider. Parted there by PMOS switches, the gates
+* were charged from vss through switches that hardly conduct at the taps'
+* 0.5 V at slow_cold: for 300 ns after each change into fast mode the half
+* stayed steered by a stale difference of up to 0.26 V and drove the
+* capacitors with 1.5 uA (acquire bench, slow_cold, low power to fast).
+xmbp dnb mp sb vss sg13_lv_nmos w=8u l=4u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
+xsdbp dn fast dnb vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmbn dpb mn sb vss sg13_lv_nmos w=8u l=4u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
+xsdbn dp fast dpb vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xswb sb fast tb vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmtb tb ntail ns_tb vss sg13_lv_nmos w=64u l=2u ng=8 ad=12.16p as=14.56p pd=67.04u ps=83.64u
 xrtb ns_tb vss vss rppd w=0.5u l=12u
@@ -173,8 +175,9 @@ xslbn loadbn fast_b vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u
 * Leg 1 (8 units a side) runs while acq is high, leg 2 (20 units) only
 * while acq and fast are both high: two switches in series. Eight units in
 * low-power mode slew the capacitors fast enough to remove 15 mV within the
-* 160 ns of acq at slow_hot; three did not. Its gates are gated like half
-* B's.
+* 160 ns of acq at slow_hot; three did not. Its drains are the outputs,
+* so its gates are parted from the taps and pulled to vss while acq is low.
+* The q taps sit near 0.8 V, where the PMOS switches conduct.
 xgqp  gqp acq_b qp  vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xgqpo gqp acq_b vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xgqn  gqn acq_b qn  vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -199,28 +202,35 @@ xrq2 ns_q2 vss vss rppd w=0.5u l=2.4u
 * W/L 2/1: the unit's ratio on a sixteenth of its gate area, so that the
 * loads hang little capacitance on vcmfb. At 8/4 they put 8 pF there, and
 * the common mode sagged by 0.25 V through the acquisition.
-xpq1p corp vcmfb ps_pq1p vdd sg13_lv_pmos w=4u l=1u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
-xrq1p lq1p ps_pq1p vss rppd w=0.5u l=115u
-xsq1p lq1p acq_b vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xpq1n corn vcmfb ps_pq1n vdd sg13_lv_pmos w=4u l=1u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
-xrq1n lq1n ps_pq1n vss rppd w=0.5u l=115u
-xsq1n lq1n acq_b vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xpq4p corp vcmfb ps_pq4p vdd sg13_lv_pmos w=12u l=1u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u
-xrq4p lq4p ps_pq4p vss rppd w=0.5u l=38.33u
-xsq4p lq4p acq_b lq4pa vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xsq5p lq4pa qrt vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xpq4n corn vcmfb ps_pq4n vdd sg13_lv_pmos w=12u l=1u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u
-xrq4n lq4n ps_pq4n vss rppd w=0.5u l=38.33u
-xsq4n lq4n acq_b lq4na vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xsq5n lq4na qrt vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xpq2p corp vcmfb ps_pq2p vdd sg13_lv_pmos w=40u l=1u ng=20 ad=7.6p as=8.2p pd=47.6u ps=52.2u
-xrq2p lq2p ps_pq2p vss rppd w=0.5u l=11.5u
-xsq2p lq2p acq_b lq2pa vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xsq3p lq2pa fast_b vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xpq2n corn vcmfb ps_pq2n vdd sg13_lv_pmos w=40u l=1u ng=20 ad=7.6p as=8.2p pd=47.6u ps=52.2u
-xrq2n lq2n ps_pq2n vss rppd w=0.5u l=11.5u
-xsq2n lq2n acq_b lq2na vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xsq3n lq2na fast_b vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* The switches sit between each load's drain and its output, and the
+* degeneration goes straight to vdd. Switched at the source, the loads'
+* sources rose 0.3 V when acq did, kicked vcmfb up through their gates and
+* started the loads at about 60 % of the tails' current: the common mode
+* then sagged 0.13 V, which starved the correction pair's low side, and
+* the residual grew back after the first 40 ns of acq (acquire bench, typ,
+* and acquire_data, slow_hot, low power to fast mode).
+xpq1p dq1p vcmfb ps_pq1p vdd sg13_lv_pmos w=4u l=1u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+xrq1p vdd ps_pq1p vss rppd w=0.5u l=115u
+xsq1p corp acq_b dq1p vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpq1n dq1n vcmfb ps_pq1n vdd sg13_lv_pmos w=4u l=1u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+xrq1n vdd ps_pq1n vss rppd w=0.5u l=115u
+xsq1n corn acq_b dq1n vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpq4p dq4p vcmfb ps_pq4p vdd sg13_lv_pmos w=12u l=1u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u
+xrq4p vdd ps_pq4p vss rppd w=0.5u l=38.33u
+xsq4p corp acq_b lq4pa vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xsq5p lq4pa qrt dq4p vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpq4n dq4n vcmfb ps_pq4n vdd sg13_lv_pmos w=12u l=1u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u
+xrq4n vdd ps_pq4n vss rppd w=0.5u l=38.33u
+xsq4n corn acq_b lq4na vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xsq5n lq4na qrt dq4n vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpq2p dq2p vcmfb ps_pq2p vdd sg13_lv_pmos w=40u l=1u ng=20 ad=7.6p as=8.2p pd=47.6u ps=52.2u
+xrq2p vdd ps_pq2p vss rppd w=0.5u l=11.5u
+xsq2p corp acq_b lq2pa vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xsq3p lq2pa fast_b dq2p vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xpq2n dq2n vcmfb ps_pq2n vdd sg13_lv_pmos w=40u l=1u ng=20 ad=7.6p as=8.2p pd=47.6u ps=52.2u
+xrq2n vdd ps_pq2n vss rppd w=0.5u l=11.5u
+xsq2n corn acq_b lq2na vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xsq3n lq2na fast_b dq2n vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * ----------------------------------------------------------------------------
 * Integrating capacitors

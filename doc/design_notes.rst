@@ -713,3 +713,77 @@ revision's stage changes (three tail legs with switches 1.5 times their
 width, three load segments and 1.55 w bypasses, note 28), which were
 priced on the nominal circuit only. The cause is not found yet and no fix
 has been tried; both rows stand in signoff/pending.
+
+34. Offset bench lost its operating point in quarter mode
+=========================================================
+
+In quarter mode at slow_cold the offset bench stopped on samples 2, 11 and
+16 of 20 (default seed) with "Transient op failed, timestep too small".
+The operating point itself converged every time. The correction-range
+sweep started at its far end, about -50 mV at the pins with the correction
+at its limit, and Newton's method from scratch failed there (gmin and
+source stepping too). The sweep now runs outward from the operating point
+in two halves, and the residual offset is read from its first point, so
+the separate operating point is gone. Every sample converges at slow_hot
+and slow_cold (50 samples each), and the figures of the other modes at
+typ agree with the old bench within 0.001 mV (offset bench, front
+extracted, dummy junctions mended).
+
+35. Time step of the whole and round-trip benches
+=================================================
+
+The whole bench ran at a fixed 5 ps step over 642 ns, about 137,000
+steps and 19.5 min a corner, which made it CI's long pole. ngspice's own
+step control resolves the 30 ps data edges, so the step limit only has to
+hold where the input is quiet. With the input quiet during the first
+acquisition and a 100 ps limit it takes about 3 min at typ, with the 6 Gb/s
+eye within 1 mV and its zero crossings within 0.8 ps of a 5 ps run (typ
+and slow_hot) and the same bit decisions. A 400 ps limit was faster but
+lowered the 6 Gb/s eye at slow_hot by 9 mV, so it was not kept for that
+bench. The round trip runs at 400 ps, where its eyes cross zero within
+0.4 ps of a 40 ps run, and takes 3 to 6 min a corner instead of 12.4 min.
+
+36. Correction range under mismatch
+===================================
+
+correction_range_mismatch fell from 26.0 to 24.84 mV at slow_hot in fast
+mode with the quarter-rate stage changes (note 33), though neither of its
+causes moved: the nominal range rose from 35.33 to 35.80 mV, and the
+spread of the samples' own offsets fell from 3.52 to 3.13 mV (offset
+bench, 50 samples, extracted front, cells of 627788a against 4fba445).
+Each change of the netlist deals the kit's mismatch draws to other
+devices, so every revision sees a new set of samples. Over 80 draws the
+input pair gives 41 % of the offset's variance, gain stage 1 23 %, the
+input stage's loads and bypasses 22 % and gain stages 2 to 4 12 %. A
+margin of about 11 mV beyond 25 mV was roughly 2.5 sigma, and the row had
+been met by the draw.
+
+The range ends where the driven side's correction device and the other
+side's tail leave saturation, near 0.4 V of corp - corn at slow_hot,
+inside the integrator's +-0.68 V. Within that window it follows the
+pair's transconductance. Three attempts were recorded (offset bench,
+slow_hot, fast mode, extracted front, worst of 50 samples):
+
+========================================== ========= =========== ===========
+Change                                     nominal   default     seed 23
+                                           (mV)      seed (mV)   (mV)
+========================================== ========= =========== ===========
+8 kohm switched across the degeneration    38.26     24.94       27.93
+4.7 kohm switched across the degeneration  39.89     30.41       25.43
+leg b twice leg a, lower load 0.60 um      44.96     31.91       37.37
+========================================== ========= =========== ===========
+
+A lower degeneration widens the range less for the same rise in loop
+gain. The extra tail current of the third attempt lowers the input
+stage's output common mode, and leg b at 1.5 times alone cost 0.46 dB of
+gain at the ss/bcs crossing (23.78 dB, ac bench, schematic). The shorter
+lower load segment (0.60 instead of 0.745 um, with the middle segment as
+much longer) restores the common mode and leaves the low-power and
+quarter loads as they were. The third attempt is kept. Priced on the
+extracted front: bw_fast 3.038 GHz at slow_hot and 3.053 GHz at slow_cold
+(from 3.007 and 3.020), the gain at the ss/bcs crossing 24.29 dB (from
+24.24), the replica loop gain at slow_cold unchanged at 3.89 dB, noise at
+slow_hot 242 uVrms (from 229), fast-mode power at typ 22.82 mW (from
+22.54) and the 6 Gb/s eye at slow_hot 537 mVppd (from 563). Low-power
+mode is unchanged and reads 25.74 mV at slow_cold on the default seed,
+from one sample with a 12.3 mV offset.

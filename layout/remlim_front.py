@@ -28,7 +28,8 @@ CASCODE_FINGER_W     = 4.0
 CASCODE_NG           = 2
 CASCODE_L            = 0.13
 CORRECTION_TAIL_W    = 4.75
-CORRECTION_TAIL_NG   = 2
+CORRECTION_TAIL_NG   = 2          # leg a
+CORRECTION_LEG_B_NG  = 4          # leg b and its switch
 
 BYPASS_FINGER_W      = 6.0
 BYPASS_NG            = 6
@@ -46,8 +47,8 @@ PULLUP_L             = 38.0
 DEGENERATION_W       = 1.0
 DEGENERATION_L       = 7.5
 LOAD_W               = 2.0
-INPUT_LOAD_LOW       = 0.745      # xil1, xil2
-INPUT_LOAD_MID       = 1.02       # xim1, xim2
+INPUT_LOAD_LOW       = 0.60       # xil1, xil2
+INPUT_LOAD_MID       = 1.165      # xim1, xim2
 INPUT_LOAD_UP        = 1.81       # xiu1, xiu2
 GAIN_LOAD_LOW        = 0.985      # xgl1, xgl2
 GAIN_LOAD_MID        = 1.34       # xgm1, xgm2
@@ -108,6 +109,12 @@ DECODE_N_Y           = 32.0
 DECODE_P_Y           = 35.7
 DECODE_TRACK         = {"fast": 33.45, "fastb": 34.0, "nqrt": 34.55, "quarter": 35.1}
 QRT_LINE             = (37.3, 37.6)
+
+# The correction pairs start CORRECTION_EDGE from the axis, and their
+# degeneration lies above row 4's upper tie row, reached on Metal3 risers.
+CORRECTION_EDGE      = 2.0
+CS_RISER_X           = 1.65
+DEGENERATION_Y       = 32.0
 
 CASCODE_X            = 5.68
 LOAD_X               = 6.6
@@ -535,16 +542,16 @@ for side, tag, cascode_source, correction in ((-1, "1", "ccp", "corp"), (1, "2",
     cs, clb = "cs" + tag, "clb" + tag
 
     # from the axis outwards: pair, tail leg b, switch, tail leg a
-    widths = [width_of(CORRECTION_NG, CORRECTION_L), width_of(CORRECTION_TAIL_NG, TAIL_L),
-              width_of(CORRECTION_TAIL_NG, SWITCH_L), width_of(CORRECTION_TAIL_NG, TAIL_L)]
-    places, edge = [], 4.6
+    widths = [width_of(CORRECTION_NG, CORRECTION_L), width_of(CORRECTION_LEG_B_NG, TAIL_L),
+              width_of(CORRECTION_LEG_B_NG, SWITCH_L), width_of(CORRECTION_TAIL_NG, TAIL_L)]
+    places, edge = [], CORRECTION_EDGE
     for width in widths:
         places.append(-edge - width if side < 0 else edge)
         edge += width + correction_gap
     pair = plain_device("nmos", CORRECTION_FINGER_W, CORRECTION_L, CORRECTION_NG, cs, cascode_source, correction,
                         places[0], y)
-    tail_b = plain_device("nmos", CORRECTION_TAIL_W, TAIL_L, CORRECTION_TAIL_NG, clb, cs, "vtail", places[1], y)
-    switch = plain_device("nmos", CORRECTION_TAIL_W, SWITCH_L, CORRECTION_TAIL_NG, "vss", clb, "fast", places[2], y)
+    tail_b = plain_device("nmos", CORRECTION_TAIL_W, TAIL_L, CORRECTION_LEG_B_NG, clb, cs, "vtail", places[1], y)
+    switch = plain_device("nmos", CORRECTION_TAIL_W, SWITCH_L, CORRECTION_LEG_B_NG, "vss", clb, "fast", places[2], y)
     tail_a = plain_device("nmos", CORRECTION_TAIL_W, TAIL_L, CORRECTION_TAIL_NG, "vss", cs, "vtail", places[3], y)
 
     # low buses: vss under tail a and the switch, cs under tail b and the pair
@@ -585,11 +592,16 @@ for side, tag, cascode_source, correction in ((-1, "1", "ccp", "corp"), (1, "2",
     edge_via("fast", strap[1], strap[3], side, "Metal1")
     correction_gates[correction] = pair.gate_strap(correction)
 
-degeneration = Resistor(DEGENERATION_W, DEGENERATION_L, DEGENERATION_L / 2, ROW_Y[3] + 0.5, rotation=1)
-for head, tag in ((degeneration.low, "1"), (degeneration.high, "2")):
+# degeneration above the tie row, on risers from the inner ends of the cs buses
+degeneration = Resistor(DEGENERATION_W, DEGENERATION_L, DEGENERATION_L / 2, DEGENERATION_Y, rotation=1)
+for side, head, tag in ((-1, degeneration.low, "1"), (1, degeneration.high, "2")):
     bus = cs_buses[tag]
-    rect("Metal2", head.left, bus[1], head.right, bus[3])
-    via("Metal1", "Metal2", head.left, max(head.bottom, bus[1]), head.right, min(head.top, bus[3]))
+    x = side * CS_RISER_X
+    via("Metal2", "Metal3", x - 0.15, bus[1] + 0.35, x + 0.15, bus[3] - 0.35)
+    vertical("Metal3", x, bus[1] + 0.35, head.top - 0.1)
+    via("Metal2", "Metal3", x - 0.15, head.bottom + 0.1, x + 0.15, head.top - 0.1)
+    rect("Metal2", min(x - 0.15, head.left), head.bottom + 0.1, max(x + 0.15, head.right), head.top - 0.1)
+    via("Metal1", "Metal2", head.left, head.bottom + 0.1, head.right, head.top - 0.1)
 
 # ----------------------------------------------------------------------------
 # Mode decode, under the centre tap capacitor on the left

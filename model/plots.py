@@ -18,12 +18,13 @@ import matplotlib.pyplot as plt  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import measure, prbs  # noqa: E402
 
-RATE     = 6e9
-BITS     = 254
-T_FIRST  = 1e-9
-FROM_BIT = 16
-SIZE     = (6.4, 3.6)
-DPI      = 100
+RATE         = 6e9
+QUARTER_RATE = 1.25e9
+BITS         = 254
+T_FIRST      = 1e-9
+FROM_BIT     = 16
+SIZE         = (6.4, 3.6)
+DPI          = 100
 
 
 class PlotError(Exception):
@@ -53,14 +54,15 @@ def _save(fig, out, name):
 
 def ac_plot(sim, out):
     fig, ax = plt.subplots(figsize=SIZE, dpi=DPI)
-    for fast, label in ((1, "fast mode"), (0, "low-power mode")):
-        data = _record(sim, "ac", f"typ_fast_{fast}", "ac.dat")
+    for run, label in (("typ_fast_1", "fast mode"), ("typ_fast_0", "low-power mode"),
+                       ("typ_fast_0_quarter_1", "quarter-rate mode")):
+        data = _record(sim, "ac", run, "ac.dat")
         gain = np.abs(data.columns["gain"])
         result = measure.bandwidth(data.scale, gain)
         ax.semilogx(data.scale, 20 * np.log10(gain),
                     label=f"{label}: {result.gain_db:.1f} dB, {result.bw_ghz:.2f} GHz")
     ax.set_xlim(1e4, 3e10)
-    ax.set_ylim(0, 55)
+    ax.set_ylim(0, 65)
     ax.set_xlabel("frequency (Hz)")
     ax.set_ylabel("differential gain (dB)")
     ax.set_title("chain, extracted front, typ, offset loop closed (ac bench)")
@@ -70,14 +72,14 @@ def ac_plot(sim, out):
 
 
 # ----------------------------------------------------------------------------
-# 6 Gb/s eye
+# Eyes at 6 and 1.25 Gb/s
 # ----------------------------------------------------------------------------
 
-def eye_plot(sim, out, corner):
-    data = _record(sim, "eye", corner, "eye.dat")
+def eye_plot(sim, out, corner, bench="eye", rate=RATE):
+    data = _record(sim, bench, corner, f"{bench}.dat")
     time = data.scale
     v = data.columns["vout"]
-    period = 1 / RATE
+    period = 1 / rate
     bits = np.array(prbs.prbs7(BITS))
     t_start = T_FIRST + FROM_BIT * period
     t_stop = T_FIRST + BITS * period
@@ -91,10 +93,10 @@ def eye_plot(sim, out, corner):
     ax.plot(phase * period * 1e12, v[keep] * 1e3, ",", color="tab:blue", alpha=0.5)
     ax.set_xlabel("time in two unit intervals (ps)")
     ax.set_ylabel("differential output (mV)")
-    ax.set_title(f"eye bench, {corner}, 6 Gb/s PRBS7, 25 mVppd: "
+    ax.set_title(f"{bench} bench, {corner}, {rate / 1e9:g} Gb/s, 25 mVppd: "
                  f"opening {opening * 1e3:.0f} mV")
     ax.grid(True, alpha=0.3)
-    _save(fig, out, f"eye_{corner}.png")
+    _save(fig, out, f"{bench}_{corner}.png")
 
 
 # ----------------------------------------------------------------------------
@@ -211,6 +213,7 @@ def main(argv=None):
         ac_plot(args.sim, args.out)
         eye_plot(args.sim, args.out, "typ")
         eye_plot(args.worst, args.out, "slow_hot")
+        eye_plot(args.sim, args.out, "typ", bench="eye_quarter", rate=QUARTER_RATE)
         timing_plot(args.sim, args.out)
         offset_plot(args.samples, args.out)
         bathtub_plot(args.sim, args.out)

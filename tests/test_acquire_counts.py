@@ -10,6 +10,7 @@ from pathlib import Path
 ROOT  = Path(__file__).resolve().parents[1]
 RTL   = ROOT / "rtl" / "remlim_ctrl.sv"
 BENCH = ROOT / "benches" / "acquire_data.sp"
+DC    = ROOT / "benches" / "acquire.sp"
 PINS  = ROOT / "benches" / "remlim_ctrl_pins.sv"
 TB    = ROOT / "tb" / "remlim_ctrl_tb.sv"
 
@@ -45,6 +46,13 @@ def test_bench_uses_the_logic_counts():
         assert deck[name] == rtl[parameter], f"{name} = {deck[name]}, remlim_ctrl's {parameter} = {rtl[parameter]}"
 
 
+def test_dc_bench_uses_the_logic_counts():
+    rtl = rtl_defaults(RTL.read_text())
+    deck = deck_parameters(DC.read_text())
+    for parameter in ("ACQUIRE_FAST", "ACQUIRE_LOW_POWER", "SETTLE_CYCLES"):
+        name = PAIRS[parameter]
+        assert name in deck, f"acquire.sp has no .param {name}"
+        assert deck[name] == rtl[parameter], f"{name} = {deck[name]}, remlim_ctrl's {parameter} = {rtl[parameter]}"
 
 
 @pytest.mark.parametrize("path", [PINS, TB], ids=["cosim wrapper", "testbench"])

@@ -103,10 +103,11 @@ def test_timeline_of_the_current_counts():
     timeline = quarter_trip.Timeline(COUNTS)
     assert (timeline.ready_lp_edge, timeline.quarter_change_edge, timeline.ready_quarter_edge,
             timeline.lp_change_edge, timeline.ready_back_edge) == (21, 27, 55, 66, 94)
-    times = (timeline.t_quarter_request, timeline.t_quarter_change, timeline.t_quarter_data,
-             timeline.t_lp_request, timeline.t_lp_change, timeline.t_lp_data, timeline.t_stop)
-    assert times == pytest.approx((230e-9, 270e-9, 526.15e-9, 620e-9, 660e-9, 916.15e-9, 990e-9),
-                                  abs=1e-15)
+    times = (timeline.t_first_data, timeline.t_quarter_request, timeline.t_quarter_change,
+             timeline.t_quarter_data, timeline.t_lp_request, timeline.t_lp_change,
+             timeline.t_lp_data, timeline.t_stop)
+    assert times == pytest.approx((186.15e-9, 230e-9, 270e-9, 526.15e-9, 620e-9, 660e-9, 916.15e-9,
+                                   990e-9), abs=1e-15)
     expected = timeline.expected()
     assert expected["ready_lp"] == pytest.approx(206.15e-9)
     assert expected["ready_quarter"] == pytest.approx(546.15e-9)
@@ -116,7 +117,7 @@ def test_timeline_of_the_current_counts():
 def test_windows_of_the_current_counts():
     windows = [segment.window() for segment in quarter_trip.Timeline(COUNTS).segments()]
     assert windows == [
-        "rate=2.5e+09,prbs7=673,delay-first=1e-09,from-bit=0,gate=gate:1",
+        "rate=2.5e+09,prbs7=210,delay-first=1.8615e-07,from-bit=0,gate=gate:1",
         "rate=1.25e+09,prbs7=168,delay-first=5.2615e-07,from-bit=0,gate=gate:2",
         "rate=2.5e+09,prbs7=185,delay-first=9.1615e-07,from-bit=0,gate=gate:3",
     ]
@@ -127,6 +128,7 @@ def test_quarter_count_moves_only_what_follows_it(count):
     base = quarter_trip.Timeline(COUNTS)
     timeline = quarter_trip.Timeline(with_counts(acquire_quarter=count))
     shift = (count - 16) * quarter_trip.PERIOD
+    assert timeline.t_first_data == pytest.approx(base.t_first_data)
     assert timeline.t_quarter_request == pytest.approx(base.t_quarter_request)
     assert timeline.t_quarter_change == pytest.approx(base.t_quarter_change)
     assert timeline.t_quarter_data == pytest.approx(base.t_quarter_data + shift)
@@ -134,7 +136,7 @@ def test_quarter_count_moves_only_what_follows_it(count):
     assert timeline.t_lp_data == pytest.approx(base.t_lp_data + shift)
     assert timeline.t_stop == pytest.approx(base.t_stop + shift)
     low1, quarter, low2 = timeline.segments()
-    assert low1.bits == 673
+    assert low1.bits == 210
     assert low2.bits == 185
     assert quarter.bits == math.ceil((timeline.t_lp_change - timeline.t_quarter_data) * 1.25e9 - 1e-6)
 
@@ -156,6 +158,7 @@ def test_requests_fall_between_clock_edges_and_after_ready():
                             (timeline.t_lp_request, timeline.lp_change_edge)):
         first = change - quarter_trip.REQUEST_EDGES
         assert timeline.edge(first - 1) < request < timeline.edge(first)
+    assert timeline.t_first_data < expected["ready_lp"]
     assert expected["ready_lp"] < timeline.t_quarter_request
     assert expected["ready_quarter"] < timeline.t_lp_request
     assert expected["quarter_change"] < timeline.t_quarter_data
@@ -225,7 +228,7 @@ def test_transient_deck_has_absolute_paths(tmp_path):
     assert f'sim_args=["{image}"]' in text
     assert "$ROOT" not in text
     assert ".ic v(xdut.corp)={corp_start} v(xdut.corn)={corn_start}" in lines
-    assert "tran 20p $&t_stop 0 40p" in lines
+    assert "tran 20p $&t_stop 0 400p" in lines
     assert "wrdata quarter_trip.dat vout gate fast_pin quarter_pin acq_pin" in lines
 
 
