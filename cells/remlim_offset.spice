@@ -2,20 +2,9 @@
 * remlim_offset.spice       offset loop: gm-C integrator into cap_cmim
 * ============================================================================
 *
-* senp/senn sense the buffer outputs through a resistor ladder; corp/corn
-* drive the correction pair of remlim_front. The integrator is non-inverting
-* from (senp - senn) to (corp - corn): the pair's drains are crossed.
-* Outputs sit near 0.70 V (the correction pair's centre) with +-0.68 V of
-* differential range.
-*
-* Figures of the offset_cell bench at typ (schematic), gm as 2 di/dv:
-*   fast mode       gm 3.4 uS, DC gain 38, R_out 11 Mohm, 11 uA
-*   low-power mode  gm 0.69 uS, DC gain 38, R_out 56 Mohm, 8.3 uA
-*   acq, fast mode  gm 31 uS (9x), 31 uA while acq is high
-*   acq, low-power  gm 14 uS (20x), 14 uA while acq is high
-* plus 3.1 uA drawn from each sense pin by the level shift. All currents are
-* copies of one unit, 0.32 uA at typ, so gm, R_out and the common mode
-* follow the beta multiplier.
+* The pair's drains are crossed, so the integrator is non-inverting from
+* senp - senn to corp - corn. Every current is a copy of one 0.32 uA unit
+* (typ) from the beta multiplier.
 
 .subckt remlim_offset vdd vss senp senn corp corn nbias fast quarter acq
 
@@ -61,22 +50,10 @@ xrnref  ns_ref vss vss rppd w=0.5u l=96u
 * ----------------------------------------------------------------------------
 * Input attenuator, also the isolation from the buffer outputs
 * ----------------------------------------------------------------------------
-* A ladder: series 33 kohm to the acquisition taps q, 2 x 14 kohm across
-* them, series 59 kohm to the main taps m, 2 x 32 kohm across those. The
-* shunts' centres are differential grounds, so only the difference is
-* divided: by 0.27 at q and 0.097 at m.
-* Dividing the input, not degenerating the pair, sets the small gm: a
-* degenerated pair's gm rises again above its source node's pole, and a
-* long-channel pair's drain transcapacitance fed the input through to the
-* capacitors above about 1 MHz, inside the loop.
-* The series arms also carry the level-shift current, so any mismatch
-* between the two sides is an input offset of the integrator. With every
-* arm in rhigh the ladder gave two thirds of the offset's variance at the
-* pins. The second arm and the main shunt are therefore rppd, which matches
-* about seven times better than rhigh of the same value (0.35 % against
-* 2.5 % sigma at 33 kohm). The first arm and the q shunt stay rhigh
-* (3.3 kohm/um at 0.5 um), because an rppd first arm hangs 2.6 fF more on
-* each buffer output.
+* ladder: 33 kohm to q, 2 x 14 kohm across, 59 kohm to m, 2 x 32 kohm
+* across; the difference is divided by 0.27 at q and 0.097 at m
+* first arm and q shunt rhigh (less capacitance on the buffer outputs),
+* second arm and main shunt rppd, which matches about seven times better
 xr1p senp qp vss rhigh w=0.5u l=10u
 xr1n senn qn vss rhigh w=0.5u l=10u
 xr3p qp   qc vss rhigh w=0.5u l=4.29u
@@ -85,16 +62,9 @@ xr2p qp   mp vss rppd  w=0.5u l=115.7u
 xr2n qn   mn vss rppd  w=0.5u l=115.7u
 xr4p mp   mc vss rppd  w=0.5u l=63.05u
 xr4n mn   mc vss rppd  w=0.5u l=63.05u
-* the sink on the shunt's centre draws 16 units through both series arms,
-* which shifts the q taps' common mode 0.10 V and the main taps' 0.27 V
-* below the outputs' (offset bench operating point, typ) and leaves the
-* difference alone. The unit current falls at cold, and the rppd arm does
-* not rise to make up for it as rhigh did. The second arm and the main
-* shunt are therefore 1.3 times the values that matched the rhigh ladder
-* at typ, which gives the main pair 0.13 V of V_DS at slow_cold instead of
-* 0.10 V. At 0.10 V the common mode sagged further through an acquisition
-* after a mode change, and the offset left at ready grew from 0.2 to
-* 1.2 mV (acquire bench).
+* 16 units through both series arms set the taps' common mode (q 0.10 V,
+* m 0.27 V below the outputs); the rppd values are 1.3 times the rhigh
+* match, for 0.13 V of V_DS on the main pair at slow_cold
 xsmc mc vdd mcs vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmmc mcs ntail ns_mc vss sg13_lv_nmos w=128u l=2u ng=16 ad=24.32p as=26.72p pd=134.08u ps=150.68u
 xrmc ns_mc vss vss rppd w=0.5u l=6u
@@ -102,21 +72,12 @@ xrmc ns_mc vss vss rppd w=0.5u l=6u
 * ----------------------------------------------------------------------------
 * Main pair: half A always, half B in fast mode
 * ----------------------------------------------------------------------------
-* Half A: W/L 2/4, one unit a side, near weak inversion. With the divider
-* it gives low-power mode's gm, where the chain gains about five times more
-* than in fast mode.
-* The pairs set most of the offset left at the pins (about 85 % of its
-* variance at L = 2 um). L = 4 um halves their share and lowers gm 14 %,
-* which lowers f_low. Their larger gates add phase lag near 10 MHz, which
-* raises the closed loop's bump above f_low from 0.29 to 0.52 dB at
-* slow_cold in fast mode (ac bench).
+* Half A: 2/4, one unit a side, near weak inversion, low-power mode's gm;
+* L = 4 um halves the pairs' share of the offset left at the pins
 xmap dn mp sa vss sg13_lv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xman dp mn sa vss sg13_lv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* two units of tail, each behind a switch that copies half B's: the units
-* run in weak inversion, where the threshold's width dependence would skew
-* any other ratio. The second unit is off in quarter mode, where the chain
-* gains about three times more than in low-power mode, which halves the
-* integrator's gm there.
+* two tail units behind switches that copy half B's; the second is off in
+* quarter mode, which halves gm there
 xswa  sa  vdd  ta  vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmta  ta  ntail ns_ta vss sg13_lv_nmos w=8u l=2u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xrta  ns_ta vss vss rppd w=0.5u l=96u
@@ -144,15 +105,8 @@ xmlan2 corn vcmfb ps_lan2 vdd sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u 
 xrlan2 loadan2 ps_lan2 vss rppd w=0.5u l=460u
 xslan2 loadan2 qrt vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* Half B: four units a side (four fingers of half A's device), for five
-* times half A's gm in all. Its tail and loads are switched off in
-* low-power mode, and NMOS switches part its drains from the cascodes, so
-* that the idle pair cannot join corp and corn through its floating source.
-* The gates stay on the divider. Parted there by PMOS switches, the gates
-* were charged from vss through switches that hardly conduct at the taps'
-* 0.5 V at slow_cold: for 300 ns after each change into fast mode the half
-* stayed steered by a stale difference of up to 0.26 V and drove the
-* capacitors with 1.5 uA (acquire bench, slow_cold, low power to fast).
+* Half B: four units a side, five times half A's gm in all; off in
+* low-power mode, with its drains parted from the cascodes by NMOS switches
 xmbp dnb mp sb vss sg13_lv_nmos w=8u l=4u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
 xsdbp dn fast dnb vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmbn dpb mn sb vss sg13_lv_nmos w=8u l=4u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
@@ -171,22 +125,17 @@ xslbn loadbn fast_b vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u
 * Acquisition pair (acq high): 17x the main pair's gm in low-power mode,
 * 8x in fast mode, sized for slew rate
 * ----------------------------------------------------------------------------
-* On the q taps, which carry 2.8 times more of the input than m. W/L 4/2.
-* Leg 1 (8 units a side) runs while acq is high, leg 2 (20 units) only
-* while acq and fast are both high: two switches in series. Eight units in
-* low-power mode slew the capacitors fast enough to remove 15 mV within the
-* 160 ns of acq at slow_hot; three did not. Its drains are the outputs,
-* so its gates are parted from the taps and pulled to vss while acq is low.
-* The q taps sit near 0.8 V, where the PMOS switches conduct.
+* On the q taps, W/L 4/2. Leg 1 (8 units a side) while acq is high, leg 2
+* (20 units) while acq and fast are; 8 units slew 15 mV away in 160 ns at
+* slow_hot. Gates parted from the taps and pulled to vss while acq is low
 xgqp  gqp acq_b qp  vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xgqpo gqp acq_b vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xgqn  gqn acq_b qn  vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xgqno gqn acq_b vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xmqp corn gqp sq vss sg13_lv_nmos w=4u l=2u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
 xmqn corp gqn sq vss sg13_lv_nmos w=4u l=2u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
-* Leg 1 is split 4:12, and its larger part is also off in quarter mode,
-* where the chain's gain raised the boosted loop's unity gain to 97 MHz and
-* left 42 degrees of margin at fast_cold (loop_offset bench).
+* leg 1 split 4:12, the larger part off in quarter mode for the boosted
+* loop's phase margin at fast_cold
 xsq1 sq acq tq1 vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmq1 tq1 ntail ns_q1 vss sg13_lv_nmos w=32u l=2u ng=4 ad=6.08p as=7.28p pd=35.04u ps=43.64u
 xrq1 ns_q1 vss vss rppd w=0.5u l=24u
@@ -198,17 +147,9 @@ xsq2 sq acq tq2a vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.6
 xsq3 tq2a fast tq2 vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmq2 tq2 ntail ns_q2 vss sg13_lv_nmos w=320u l=2u ng=40 ad=60.8p as=63.2p pd=335.2u ps=351.8u
 xrq2 ns_q2 vss vss rppd w=0.5u l=2.4u
-* PMOS loads, half of each leg a side, switched with their legs. A unit is
-* W/L 2/1: the unit's ratio on a sixteenth of its gate area, so that the
-* loads hang little capacitance on vcmfb. At 8/4 they put 8 pF there, and
-* the common mode sagged by 0.25 V through the acquisition.
-* The switches sit between each load's drain and its output, and the
-* degeneration goes straight to vdd. Switched at the source, the loads'
-* sources rose 0.3 V when acq did, kicked vcmfb up through their gates and
-* started the loads at about 60 % of the tails' current: the common mode
-* then sagged 0.13 V, which starved the correction pair's low side, and
-* the residual grew back after the first 40 ns of acq (acquire bench, typ,
-* and acquire_data, slow_hot, low power to fast mode).
+* PMOS loads, half of each leg a side: W/L 2/1 units, so that little
+* capacitance hangs on vcmfb; switched at the drain, so that acq does not
+* kick vcmfb through their gates
 xpq1p dq1p vcmfb ps_pq1p vdd sg13_lv_pmos w=4u l=1u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
 xrq1p vdd ps_pq1p vss rppd w=0.5u l=115u
 xsq1p corp acq_b dq1p vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -269,9 +210,7 @@ xrtbs ns_tbs vss vss rppd w=0.5u l=24u
 xsbr cmbr vdd cmtbr vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmtbr cmtbr ntail ns_tbr vss sg13_lv_nmos w=32u l=2u ng=4 ad=6.08p as=7.28p pd=35.04u ps=43.64u
 xrtbr ns_tbr vss vss rppd w=0.5u l=24u
-* vcmfb diode: eight PMOS units, so that at balance (the two reference
-* sides, four units each) it sits at
-* the loads' unit gate voltage
+* vcmfb diode: eight PMOS units, at the loads' unit gate voltage at balance
 xsfd cmdiode vss vdd vdd sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xmfd vcmfb vcmfb ps_fd vdd sg13_lv_pmos w=64u l=4u ng=8 ad=12.16p as=14.56p pd=67.04u ps=83.64u
 xrfd cmdiode ps_fd vss rppd w=0.5u l=28.75u

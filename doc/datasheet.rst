@@ -258,29 +258,30 @@ acq falls, ready rises                         D + 12 + count
 
 The whole bench runs the chain with remlim_ctrl in Icarus through
 ngspice's d_cosim and the kit's inverters on ``fast``, ``quarter`` and
-``acq``, while 25 mVppd PRBS7 data keeps arriving: 6 Gb/s until 270 ns,
-then 2.5 Gb/s.
-It starts past power-up, from an operating point with the bias settled, and
-its logic is built with a 2-cycle power-up wait, because the full 10 us at
-a 5 ps step would take over an hour a corner. Bit errors are counted while
-``ready`` is high. The power-up bench covers the full 1000-cycle wait at a
-2 ns step with no data.
+``acq``. 25 mVppd PRBS7 arrives at 6 Gb/s from 186 ns, 20 ns before the
+first ``ready``, until the mode change at 250 ns, and at 2.5 Gb/s from
+then on, through the wait, the acquisition and the low-power window. The
+input is quiet only during the first acquisition. The bench starts past
+power-up, from an operating point with the bias settled, and its logic is
+built with a 2-cycle power-up wait, because the full 10 us would cost more
+than CI allows. Bit errors are counted while ``ready`` is high. The
+power-up bench covers the full 1000-cycle wait at a 2 ns step with no
+data.
 
 .. image:: plots/timing_typ.png
 
 The edges measured in the whole bench at typ, with ``rate_req[1]``
-falling at 232 ns, are below (``signoff sim`` at typ, schematic front).
-The plot above predates the request filter and shows every edge after the
-change one cycle earlier.
+falling at 210 ns, are below (``signoff sim`` at typ, front extracted,
+dummy junctions mended).
 
 =================================== ==========
 Event                               Time
 =================================== ==========
 ready rises (fast mode)             206.1 ns
-ready falls (mode change)           266.1 ns
-fast pin falls, after the inverter  269.2 ns
-acq rises                           386.2 ns
-ready rises (low-power mode)        546.1 ns
+ready falls (mode change)           246.1 ns
+fast pin falls, after the inverter  250.4 ns
+acq rises                           366.2 ns
+ready rises (low-power mode)        526.1 ns
 =================================== ==========
 
 In the power-up bench the supply ramps from 0 in 1 us and ``rst_n`` is
@@ -296,28 +297,29 @@ low-power mode after a 2-cycle wait. It requests quarter mode once
 ``ready`` has been high for 6 cycles and low-power mode again 11 cycles
 after the quarter-mode ``ready``. Each segment carries 25 mVppd PRBS7 from
 20 ns before its ``ready`` to its mode change (2.5 Gb/s, 1.25 Gb/s, then
-2.5 Gb/s), at least one PRBS7 period while ``ready`` is high, and the input
-is quiet in between: the acquisitions with data are the acquire_data
-bench's (section 11.2), and a quiet input keeps the 2.5 us run to about a
-quarter of an hour. The residual is the offset at the pins that the
-correction leaves when ``ready`` rises, against the settled correction and
-its slope from a DC sweep of the offset in that mode. The figures below
-are from ``signoff sim`` at typ with the front extracted, dummy junctions
-mended (12.5 min of CPU time).
+2.5 Gb/s), at least one PRBS7 period while ``ready`` is high, and the
+input is quiet in between. The acquisitions with data are judged by the
+acquire_data bench (section 11.2). The residual is the offset at the pins
+that the correction leaves when ``ready`` rises, against the settled
+correction and its slope from a DC sweep of the offset in that mode. At
+typ ``ready`` rises at 206.1 ns in low-power mode, at 1586.1 ns in
+quarter mode and at 2456.1 ns back in low-power mode, and the ``fast``
+pin stays below 3 mV throughout.
 
-=================================== ============ ==================
-Event                               Time         Residual
-=================================== ============ ==================
-ready rises (low-power mode)        206.1 ns     0.01 mV
-ready falls, quarter pin rises      266.1 ns
-ready rises (quarter mode)          1586.1 ns    0.30 mV
-ready falls, quarter pin falls      1696.1 ns
-ready rises (low-power mode)        2456.1 ns    1.02 mV
-=================================== ============ ==================
+The function_quarter row runs the bench at every corner in CI. The
+figures below are from ``signoff sim`` with the front extracted, dummy
+junctions mended, on the cells before the repairs of design notes 36 and
+37 (the CI run's figures are in section 5).
 
-No bit is decided wrongly in the three windows, and the ``fast`` pin stays
-below 3 mV throughout. ``make quarter-trip`` runs the bench at every
-corner.
+=========== ========== =========================================
+Corner      bit errors residual at ready (mV): first, quarter,
+                       back in low-power mode
+=========== ========== =========================================
+typ         0          1.04, 0.30, 1.02
+slow_hot    0          0.98, 0.37, 1.13
+slow_cold   0          0.88, 0.39, 1.25
+fast_cold   0          1.26, 0.32, 1.20
+=========== ========== =========================================
 
 7. Behavioural model
 ====================
@@ -376,8 +378,8 @@ against 1.2 GHz).
 8. Typical performance
 ======================
 
-Gain against frequency in both modes at typ, with the offset loop closed
-(ac bench, extracted front):
+Gain against frequency in the three modes at typ, with the offset loop
+closed (ac bench, extracted front):
 
 .. image:: plots/ac_typ.png
 
@@ -387,6 +389,11 @@ the smallest opening (eye bench, extracted front):
 .. image:: plots/eye_typ.png
 
 .. image:: plots/eye_slow_hot.png
+
+The 1.25 Gb/s eye in quarter-rate mode for 25 mVppd PRBS7 at typ
+(eye_quarter bench, extracted front):
+
+.. image:: plots/eye_quarter_typ.png
 
 The input offset after cancellation over 50 fixed-seed mismatch samples
 at typ (offset bench, extracted front):
@@ -462,20 +469,19 @@ second, the chain's rows took 20 min 18 s, of which the four corners of
 the whole bench took 13 to 15 min and the power-up bench, run last, 3.6
 min; the planted faults took 4 min 26 s.
 
-- Quarter rate: the chain's quarter-rate rows (gain, bandwidth, peaking,
-  eye, power, offset and correction range under mismatch at typ, loops)
-  run in CI. The acquisition with data (11.2), the round trip at every
-  corner and the quarter-rate offset over mismatch at the other corners
-  are make targets outside CI and stand in signoff/pending.
+- Quarter rate: every quarter-rate row runs in CI, the round trip
+  (function_quarter) at every corner and the offset and correction range
+  over mismatch at typ, slow_hot and slow_cold. The acquisitions with data
+  (section 11.2) are make targets outside CI and stand in signoff/pending.
 - Corners: every row at typ, slow_hot, slow_cold and fast_cold, in both
   modes where the row names them.
 - Crossings: each block's shortest bench at slow_cold, ss against bcs and
   ff against wcs passives at both temperatures, and ff at 85 C and 1.08 V
   (``make crossings``, outside CI, design note 21). The gain where ss meets
   bcs at 85 C is a row of its own.
-- Mismatch: the offset rows (50 samples at typ, slow_hot and slow_cold),
-  the correction range rows (50 samples) and acquisition (10 samples at
-  typ), all with fixed seeds.
+- Mismatch: the offset rows (50 samples at typ, slow_hot and slow_cold, in
+  every mode), the correction range rows (50 samples at the same corners)
+  and acquisition (10 samples at typ), all with fixed seeds.
 - Faults: five planted faults, each a patch applied to a copy of the
   project, each caught. startup_leg_missing removes the bias start-up
   device (caught by the startup row). front_dummy_wrong_input puts a drawn
@@ -523,11 +529,11 @@ loops, ac, noise, S11, logic         129    8.4        1.5 min      yes
 11.2 Acquisition with data
 --------------------------
 
-``make acquire-search`` runs the acquire bench with 25 mVppd PRBS7 at the
-new mode's rate through all six mode changes at the four corners, from the
-old mode's correction of a 15 mV offset (front extracted, dummy junctions
-mended, cells of commit 4815a04, counts 16, 120 and 64). The residual at
-``ready`` in mV:
+``make acquire-search`` runs the acquire_data bench with 25 mVppd PRBS7 at
+the new mode's rate through all six mode changes at the four corners, from
+the old mode's correction of a 15 mV offset. Before the repair of design
+note 37 (cells of commit 4815a04, counts 16, 120 and 64) the residual at
+``ready`` in mV was:
 
 ================= ======= ======== ========= =========
 Change            typ     slow_hot slow_cold fast_cold
@@ -540,28 +546,42 @@ low power, quart. -0.76   -0.65    -1.29     -0.79
 fast, quarter     -0.97   -0.87    -1.53     -0.93
 ================= ======= ======== ========= =========
 
-Low power to fast mode misses 2 mV at every corner but fast_cold: with
-6 Gb/s data the loop settles away from the correction that cancels the
-offset (design note 30).
+With the acquisition loads switched at their drains (note 37), low power
+to fast mode at slow_hot leaves 1.18 mV with data and 1.06 mV without
+(acquire_data bench, front extracted, dummy junctions mended, before the
+correction tails of note 36). The other five changes were not run again
+on the repaired cells.
+
+The bench also starts from an uncorrected 15 mV offset (correction at its
+centre, ``uncorrected`` = 1), as the first acquisition after reset does,
+with data at the mode's rate and the mode's own count. Residuals in mV
+for both signs of the offset (same cells and front as above):
+
+=========== ================ ================
+Corner      fast mode, 16    low-power mode,
+            cycles           16 cycles
+=========== ================ ================
+typ         0.17, -1.00      3.79, -3.77
+slow_hot    0.31, -0.82      4.51, -4.43
+=========== ================ ================
+
+Low-power mode misses 2 mV from an uncorrected offset with data: at typ
+48 cycles leave 1.49 mV and 100 cycles 0.83 mV. A first acquisition after
+reset into low-power mode (RESET_RATE = 00) therefore needs a longer
+count than the 16 cycles of a change from fast mode. This is not sized
+yet, and quarter mode and the other corners were not run from an
+uncorrected offset. Both stand in signoff/pending.
 
 12. Figures pending
 ===================
 
-signoff/pending lists what is not met or not built. Each row stays printed
-in every run.
+signoff/pending lists what is not met or not built, and CI prints it.
 
-- f_low (stretch): 1509 kHz at fast_cold in low-power mode against
-  1000 kHz (clean-clone CI run of commit ab5cb81). Two attempts are
+- f_low (stretch): 1503 kHz at fast_cold in low-power mode against
+  1000 kHz (clean-clone CI run of commit 5a736ba). Two attempts are
   recorded in design note 25.
-- acquire_data: low power to fast mode leaves 3.46 mV at slow_hot with
-  data present (section 11.2), one attempt; the six changes run outside CI.
-- function_quarter: the round trip ran at typ only (0 bit errors, section
-  6.3), outside CI.
-- The quarter-rate offset over mismatch at slow_hot, slow_cold and
-  fast_cold is not run yet.
+- acquire_data: the acquisitions with data (section 11.2) run outside CI.
 - The trimmed C_N bank is not built yet.
 
-bw_fast is met on the mended extraction: 3.007 GHz at slow_hot and
-3.021 GHz at slow_cold (design note 28). A release would still need the
-rows above met or their out-of-reach records, and a layout of the
-remaining blocks and of the top level.
+A release would still need the rows above met or their out-of-reach
+records, and a layout of the remaining blocks and of the top level.

@@ -653,11 +653,12 @@ the data's own imbalance sets. The attempts:
    50 to 32 mV at slow_cold. Not kept.
 4. 120 cycles into quarter mode, and ACQUIRE_AFTER_QUARTER, 64 cycles,
    for the first acquisition after it. Kept; the figures are in the
-   datasheet, section 11.2. Low power to fast mode still leaves 3.46 mV
-   at slow_hot: with 6 Gb/s data present the loop settles away from the
-   correction that cancels the offset, and the residual grows from
-   1.9 mV at the change, so a longer acquisition does not help. That
-   change stays in signoff/pending.
+   datasheet, section 11.2. Low power to fast mode still left 3.46 mV
+   at slow_hot. The data were first given as the cause and a longer
+   acquisition as no help. Both were wrong: the bench left 3.45 mV with
+   no data (amp = 0) and 0.96 mV with a 64-cycle acquisition. The cause
+   was a kick of the integrator's common mode when ``acq`` rose, which
+   note 37 describes and removes.
 
 31. Time step of the acquire bench
 ==================================
@@ -711,8 +712,8 @@ against 2 mV; -1.76 mV before) and correction_range_mismatch 24.84 mV at
 slow_hot (sample 30, against 25 mV; 26.0 mV before). Both moved with this
 revision's stage changes (three tail legs with switches 1.5 times their
 width, three load segments and 1.55 w bypasses, note 28), which were
-priced on the nominal circuit only. The cause is not found yet and no fix
-has been tried; both rows stand in signoff/pending.
+priced on the nominal circuit only. Both rows are met again: the
+correction range by note 36, the acquisition by note 37.
 
 34. Offset bench lost its operating point in quarter mode
 =========================================================
@@ -787,3 +788,71 @@ slow_hot 242 uVrms (from 229), fast-mode power at typ 22.82 mW (from
 22.54) and the 6 Gb/s eye at slow_hot 537 mVppd (from 563). Low-power
 mode is unchanged and reads 25.74 mV at slow_cold on the default seed,
 from one sample with a 12.3 mV offset.
+
+37. Acquisition kicked the integrator's common mode
+===================================================
+
+The acquisition pair's PMOS loads were switched at their sources. When
+``acq`` rose, the loads' sources rose about 0.3 V, kicked vcmfb up through
+their gates and started the loads at about 60 % of the tails' current.
+The integrator's common mode then sagged 0.13 V, which starved the low
+side of the correction pair, and the residual grew back after the first
+40 ns of the acquisition. This is the transient that left 3.45 mV from
+low power to fast mode at slow_hot with and without data (note 30), and
+it slowed every acquisition, which is why acquire_mismatch read 2.065 mV
+at typ (acquire bench, sample 6). The switches now sit between each
+load's drain and its output, and the degeneration goes straight to vdd,
+so ``acq`` no longer moves vcmfb.
+
+The fast-mode half of the integrator pair had its gates parted from the
+divider by PMOS switches and pulled to vss while idle. At the taps' 0.5 V
+at slow_cold those switches hardly conduct, so for 300 ns after each
+change into fast mode the half stayed steered by a stale difference of up
+to 0.26 V and drove the capacitors with 1.5 uA (acquire bench, slow_cold,
+low power to fast mode). Its gates now stay on the divider, and NMOS
+switches part its drains from the cascodes instead.
+
+The acquisition counts were not changed (16 cycles in fast and low-power
+mode). With both repairs the acquire row reads 0.76 mV at typ in fast
+mode and acquire_mismatch -1.39 to +1.36 mV over its 10 samples (acquire
+bench, front extracted, dummy junctions mended, with the correction
+tails of note 36).
+
+38. Sizes of the offset integrator
+==================================
+
+The cell's comments give each device's reason in a line. The history
+behind them is kept here.
+
+Figures of the offset_cell bench at typ (schematic, before notes 36 and
+37, gm as 2 di/dv): in fast mode gm 3.4 uS, DC gain 38, R_out 11 Mohm and
+11 uA; in low-power mode 0.69 uS, 38, 56 Mohm and 8.3 uA; with ``acq``
+high 31 uS (9 times) in fast mode and 14 uS (20 times) in low-power mode.
+The level shift draws 3.1 uA from each sense pin.
+
+The input is divided, not the pair degenerated, to set the small gm: a
+degenerated pair's gm rises again above its source node's pole, and a
+long-channel pair's drain transcapacitance fed the input through to the
+capacitors above about 1 MHz, inside the loop. The ladder's series arms
+carry the level-shift current, so their mismatch is an input offset of
+the integrator. With every arm in rhigh the ladder gave two thirds of the
+offset's variance at the pins, so the second arm and the main shunt are
+rppd (0.35 % against 2.5 % sigma at 33 kohm). The first arm stays rhigh,
+because an rppd arm would hang 2.6 fF more on each buffer output. The
+unit current falls at cold and the rppd arm does not rise to make up for
+it as rhigh did, so the rppd values are 1.3 times those that matched the
+rhigh ladder at typ. That gives the main pair 0.13 V of V_DS at slow_cold
+instead of 0.10 V, where the common mode sagged through an acquisition
+after a mode change and the residual at ready grew from 0.2 to 1.2 mV
+(acquire bench).
+
+The main pairs set about 85 % of the offset's variance at the pins at
+L = 2 um. L = 4 um halves their share, lowers gm 14 % and raises the
+closed loop's bump above f_low from 0.29 to 0.52 dB at slow_cold in fast
+mode (ac bench). The tail units run in weak inversion, where the
+threshold's width dependence would skew any ratio other than whole
+units. Eight acquisition units slew the capacitors fast enough to remove
+15 mV within 160 ns at slow_hot in low-power mode, and three did not. At
+W/L 8/4 the acquisition loads put 8 pF on vcmfb, and the common mode
+sagged 0.25 V through the acquisition; at 2/1 they hang a sixteenth of
+that.

@@ -524,3 +524,165 @@ below.
      - Not changed. The row is judged on the nominal circuit, as in the
        other modes, and this spread is recorded here.
      - offset_loop_pm_quarter (nominal)
+
+8. Review of the landed quarter rate
+====================================
+
+The landed quarter rate (commit 4fba445) was read netlist by netlist, its
+clean-clone CI run repeated (32.7 min of wall time, SIGNOFF PASS on the
+front and the crossings, SIGNOFF OPEN on the chain), and the acquire bench
+run again at slow_hot with and without data. Its findings and their
+answers are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - acquire_mismatch (2.065 mV at typ, sample 6) and
+       correction_range_mismatch (24.84 mV at slow_hot, sample 30) were met
+       before the quarter-rate stage changes and missed after them. Both
+       stood in signoff/pending.
+     - high
+     - The row had been met by the draw of the samples (design note 36).
+       Leg b of the correction tails is twice leg a, with the input
+       stage's lower load segment shortened: 31.9 mV at worst. The
+       acquisition loads are switched at their drains (note 37):
+       acquire_mismatch -1.39 to +1.36 mV.
+     - acquire_mismatch and correction_range_mismatch in CI
+   * - W2
+     - From low-power to fast mode at slow_hot the acquire_data bench left
+       3.45 mV at ``ready`` with data and the same without, and 0.96 mV
+       with a 64-cycle acquisition. Design note 30 gave the data as the
+       cause and said that a longer acquisition does not help.
+     - high
+     - The cause was a kick of the integrator's common mode when ``acq``
+       rose, through the acquisition loads' gates, and a stale fast-mode
+       half of the integrator pair. Both are removed (note 37), and
+       note 30 is corrected: 1.18 mV with data, 1.06 mV without.
+     - acquire_data (make acquire-search, outside CI, signoff/pending);
+       acquire and acquire_mismatch in CI
+   * - W3
+     - CI took 32.7 min in a clean clone, the chain's rows 26 min and the
+       planted faults 5.5 min.
+     - medium
+     - The whole bench runs with a 100 ps step limit and a quiet first
+       acquisition, the round trip at 400 ps, the quarter eye at 100 ps,
+       and the offset bench without its separate operating point (design
+       notes 34 and 35). No row was dropped.
+     - CI wall time of the final commit (datasheet, section 11.1)
+   * - W4
+     - bw_fast has 0.24 % of margin at slow_hot and the gain at the ss/bcs
+       crossing 0.24 dB, while the C_N bank and the drawn path will load
+       the same nodes.
+     - high
+     - A guard band of 3.1 GHz and 24.5 dB as own rows, from the node
+       capacitance of the drawn signal path (next work, plan 9.6).
+     - waits: guard-band rows come with the drawn gain stages and buffer
+   * - W5
+     - The offset bench in quarter mode at slow_cold stopped on 3 of 20
+       mismatch samples with "timestep too small", so the quarter offset
+       rows ran at typ only.
+     - medium
+     - The correction-range sweep starts at the operating point and runs
+       outward in two halves (design note 34).
+     - offset_quarter and correction_range_mismatch_quarter at typ,
+       slow_hot and slow_cold
+   * - W6
+     - ``make`` on a fresh clone took 25.5 min and redrew seven plots
+       differently from the committed ones, none with the quarter rate.
+     - low
+     - The quarter rate was added to the ac plot and a quarter-rate eye plot
+       to model/plots.py. The plots were not redrawn from the final runs
+       (a ``make`` run beside CI timed out), so the committed plots are
+       still the older ones.
+     - ``make`` on a clean clone leaves doc/plots unchanged
+
+9. Review of the plan's fifth revision
+======================================
+
+The fifth revision of the plan (guard band, capacitance audit, drawn
+signal path, acquisition after a mode change) was read by one reviewer with
+no part in it. Its first finding removed the planned lever for the guard
+band, so its replacement was read by a second reviewer in the same way.
+Both worked by hand. Their findings and what answers them are below. The
+drawn signal path and the guard band are the next work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - At ss and 1.08 V the headroom loop sets the swing, so no bias can
+       hold g_m R_L. A load 4.8 % lower for 3.15 GHz takes the gain where
+       ss meets bcs to about 22.4 dB.
+     - high
+     - The bias lever is dropped. The guard band comes from about 4 % less
+       capacitance on every interstage node, through the drawing.
+     - waits: guard-band rows and the capacitance audit come with the
+       drawn signal path
+   * - X2
+     - A change that lowers the chain's gain raises the offset left after
+       cancellation and the acquisition's time constant by the same
+       ratio, so windows sized before it fall short after it.
+     - medium
+     - The acquisition counts were kept at 16 cycles after the repair of
+       note 37. From an uncorrected offset with data, low-power mode
+       needs about 48 cycles at typ; that count is not sized yet.
+     - acquire and acquire_mismatch at every corner; the acquisitions
+       with data of the datasheet, section 11.2
+   * - X3
+     - Low power to fast mode at slow_hot leaves the same residual with
+       and without data, which points to something that the loop does not
+       act on.
+     - medium
+     - The signed correction, the integrator's outputs and common mode and
+       vcmfb were recorded through the window: ``acq`` kicked vcmfb through
+       the acquisition loads' gates (note 37).
+     - acquire_data (make acquire-search, outside CI, signoff/pending);
+       acquire and acquire_mismatch in CI
+   * - X4
+     - A g_m reference's threshold mismatch is common to all six stages:
+       1.9 to 3.8 dB of 3 sigma in the chain's gain.
+     - medium
+     - No longer applies, because the bias lever was dropped.
+     - none needed
+   * - X5
+     - A round trip moved out of CI takes a row of the plan with it, and an
+       extracted signal path slows every chain bench.
+     - medium
+     - The round trip is its own deck per corner in CI (function_quarter),
+       first among the own rows so that it starts early.
+     - function_quarter at every corner; CI wall time
+   * - X6
+     - A load trim through the bypass's width follows the PMOS over
+       temperature, so a -5 % step sized hot gives -3.4 to -3.9 % at
+       slow_cold.
+     - high
+     - The trim is set aside. A later trim would short an rppd segment.
+     - later work
+   * - X7
+     - A guard band of 3.15 GHz and 25 dB leaves a window of 3.3 % of load
+       at ss and 85 C against a 3 % step, and the corners check only the
+       centre of each bin.
+     - high
+     - The trim is set aside. A later trim has three bits and is checked
+       at the edges of each bin.
+     - later work
+   * - X8
+     - The C_N bank's off units add about 2 fF on the input stage's output,
+       which takes bw_fast at slow_hot to about 2.995 GHz.
+     - high
+     - The bank follows the drawn signal path and is paid for from its
+       guard band, priced at code 4.
+     - waits: bw_fast and the guard-band rows at code 4
