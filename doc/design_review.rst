@@ -598,9 +598,9 @@ answers are below.
        differently from the committed ones, none with the quarter rate.
      - low
      - The quarter rate was added to the ac plot and a quarter-rate eye plot
-       to model/plots.py. The plots were not redrawn from the final runs
-       (a ``make`` run beside CI timed out), so the committed plots are
-       still the older ones.
+       to model/plots.py. The plots were redrawn by ``make`` on the
+       cells of commit 962e3c2. A second ``make`` on a clean clone was not
+       run, so the unchanged-plots check is still open.
      - ``make`` on a clean clone leaves doc/plots unchanged
 
 9. Review of the plan's fifth revision
