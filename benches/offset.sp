@@ -47,59 +47,49 @@ set gain_mid = "$&gain_mid"
 * residual's change across the centre, less one.
 * The sweep runs outward from the operating point, one half each way. Its
 * far end, with the correction at its limit, can fail to converge from
-* scratch (quarter mode, slow_cold, under mismatch). The first half starts
+* scratch (quarter mode, slow_cold, under mismatch). Each half starts
 * at the operating point, whose output difference gives the residual offset.
-dc vsp 0 0.1 0.005
+set sweep_stop = ( 0.1 -0.1 )
+set sweep_step = ( 0.005 -0.005 )
+set sweep_sign = ( 1 -1 )
+foreach s 1 2
+  dc vsp 0 $sweep_stop[$s] $sweep_step[$s]
+  let vpin = v(inp)-v(inn)
+  let vres = (v(outp)-v(outn))/$gain_mid
+  let n = length(vpin)
+  let k = 0
+  while k < n-1
+    if abs(vres[k+1] - vres[0]) > 1e-3
+      break
+    end
+    let k = k + 1
+  end
+  let range_mv = $sweep_sign[$s]*vpin[k]*1000
+  if k < n-1
+    let inside = abs(vres[k] - vres[0])
+    let outside = abs(vres[k+1] - vres[0])
+    let range_mv = $sweep_sign[$s]*(vpin[k] + (vpin[k+1] - vpin[k])*(1e-3 - inside)/(outside - inside))*1000
+  end
+  let pin_next = vpin[1]
+  let res_next = vres[1]
+  set range_$s = "$&range_mv"
+  set pin_next_$s = "$&pin_next"
+  set res_next_$s = "$&res_next"
+end
+
 let vout_mv = (v(outp)[0]-v(outn)[0])*1000
 let corr_v = v(xdut.corp)[0]-v(xdut.corn)[0]
 let corr_cm_v = (v(xdut.corp)[0]+v(xdut.corn)[0])/2
 let offset_mv = vout_mv/$gain_mid
 print vout_mv corr_v corr_cm_v offset_mv
 
-let vpin = v(inp)-v(inn)
-let vres = (v(outp)-v(outn))/$gain_mid
-let n = length(vpin)
-let k = 0
-while k < n-1
-  if abs(vres[k+1] - vres[0]) > 1e-3
-    break
-  end
-  let k = k + 1
-end
-let range_mv = vpin[k]*1000
-if k < n-1
-  let inside = abs(vres[k] - vres[0])
-  let outside = abs(vres[k+1] - vres[0])
-  let range_mv = (vpin[k] + (vpin[k+1] - vpin[k])*(1e-3 - inside)/(outside - inside))*1000
-end
-set upward = $curplot
-
-dc vsp 0 -0.1 -0.005
-let vpin = v(inp)-v(inn)
-let vres = (v(outp)-v(outn))/$gain_mid
-let n = length(vpin)
-let k = 0
-while k < n-1
-  if abs(vres[k+1] - vres[0]) > 1e-3
-    break
-  end
-  let k = k + 1
-end
-let range_neg_mv = -vpin[k]*1000
-if k < n-1
-  let inside = abs(vres[k] - vres[0])
-  let outside = abs(vres[k+1] - vres[0])
-  let range_neg_mv = -(vpin[k] + (vpin[k+1] - vpin[k])*(1e-3 - inside)/(outside - inside))*1000
-end
-
-let range_pos_mv = {$upward}.range_mv
+let range_pos_mv = $range_1
+let range_neg_mv = $range_2
 let corr_range_mv = range_pos_mv
 if range_neg_mv < range_pos_mv
   let corr_range_mv = range_neg_mv
 end
-let dres = {$upward}.vres[1] - vres[1]
-let dpin = {$upward}.vpin[1] - vpin[1]
-let loop_dc_gain = dpin/dres - 1
+let loop_dc_gain = ($pin_next_1 - $pin_next_2)/($res_next_1 - $res_next_2) - 1
 print range_pos_mv range_neg_mv corr_range_mv loop_dc_gain
 .endc
 .end

@@ -736,13 +736,19 @@ extracted, dummy junctions mended).
 The whole bench ran at a fixed 5 ps step over 642 ns, about 137,000
 steps and 19.5 min a corner, which made it CI's long pole. ngspice's own
 step control resolves the 30 ps data edges, so the step limit only has to
-hold where the input is quiet. With the input quiet during the first
-acquisition and a 100 ps limit it takes about 3 min at typ, with the 6 Gb/s
-eye within 1 mV and its zero crossings within 0.8 ps of a 5 ps run (typ
-and slow_hot) and the same bit decisions. A 400 ps limit was faster but
+hold where the input is quiet. With the input quiet during both
+acquisitions and a 100 ps limit it took about 3 min at typ, with the
+6 Gb/s eye within 1 mV and its zero crossings within 0.8 ps of a 5 ps run
+(typ and slow_hot) and the same bit decisions. The bench keeps 2.5 Gb/s
+data through the mode change and the second acquisition, because a mode
+change with data arriving is what an integrator will see, and then takes
+about 5 min at typ. A 400 ps limit was faster but
 lowered the 6 Gb/s eye at slow_hot by 9 mV, so it was not kept for that
 bench. The round trip runs at 400 ps, where its eyes cross zero within
 0.4 ps of a 40 ps run, and takes 3 to 6 min a corner instead of 12.4 min.
+Its first acquisition is now quiet as well, so the residual at the first
+``ready`` is that of a DC offset (1.04 mV at typ) instead of 0.01 mV with
+data.
 
 36. Correction range under mismatch
 ===================================
@@ -813,10 +819,10 @@ low power to fast mode). Its gates now stay on the divider, and NMOS
 switches part its drains from the cascodes instead.
 
 The acquisition counts were not changed (16 cycles in fast and low-power
-mode). With both repairs the acquire row reads 0.76 mV at typ in fast
-mode and acquire_mismatch -1.39 to +1.36 mV over its 10 samples (acquire
-bench, front extracted, dummy junctions mended, with the correction
-tails of note 36).
+mode). With both repairs and the correction tails of note 36, the acquire
+row reads 0.76 mV at typ in fast mode and -0.88 mV at worst (slow_hot),
+and acquire_mismatch -1.39 to +1.36 mV over its 10 samples (clean-clone
+CI run of commit 962e3c2, front extracted, dummy junctions mended).
 
 38. Sizes of the offset integrator
 ==================================

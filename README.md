@@ -52,13 +52,51 @@ Ports of `remlim` (cells/remlim.spice): `vdd vss inp inn outp outn fast quarter 
 ## Results
 
 The table gives the figures of `signoff run` on the three configurations in the clean-clone CI
-run of commit 962e3c2 (43 min of wall time on 8 cores, with other simulations running beside it; remlim_front, remlim and remlim_crossings all end in SIGNOFF PASS). Chain rows have the front extracted with its
-dummy junctions mended and the other blocks as schematic with wire estimates. Each figure is the
-worst over the corners typ, slow_hot, slow_cold and fast_cold, and over the modes that the row
-names, unless a corner is given. Mismatch rows use fixed seeds. The full tables, with min, typ,
-max and margins, are in section 5 of the datasheet.
+run of commit 962e3c2 (43 min of wall time on 8 cores, with other simulations running beside it).
+remlim_front, remlim and remlim_crossings all end in SIGNOFF PASS. Chain rows have the front
+extracted with its dummy junctions mended and the other blocks as schematic with wire estimates.
+Each figure is the worst over the corners typ, slow_hot, slow_cold and fast_cold, and over the modes
+that the row names, unless a corner is given. Mismatch rows use fixed seeds. The full tables, with
+min, typ, max and margins, are in section 5 of the datasheet. Rows marked own are the project's.
 
-Every row of signoff/remlim.toml, signoff/remlim_front.toml and signoff/remlim_crossings.toml was met in that run, with the four planted faults caught. Only the stretch row f_low misses (printed, gating nothing), and signoff/pending lists the acquisition with data from an uncorrected offset in low-power mode, which is not met and runs outside CI.
+| Row | Limit | Result | Status |
+|---|---|---|---|
+| gain, fast mode | >= 24 dB | 27.47 dB (slow_hot); 31.12 dB typ | met |
+| bandwidth, fast mode | >= 3 GHz | 3.038 GHz (slow_hot); 3.496 GHz typ | met |
+| bandwidth, low-power mode | >= 1.2 GHz | 1.489 GHz (slow_cold) | met |
+| peaking, fast and low-power mode | <= 1.5 dB | 0.41 dB (fast_cold, fast mode) | met |
+| eye, 25 mVppd PRBS7 at 6 Gb/s | >= 200 mVppd | 536.5 mVppd (slow_hot); 783 mVppd typ | met |
+| offset after cancellation, mean +- 3 sigma, typ | +-2 mV | -0.64 to +0.76 mV (50 samples) | met |
+| fast-mode power, typ | <= 24 mW | 22.82 mW | met |
+| bit errors, whole circuit with remlim_ctrl (6 Gb/s, mode change, 2.5 Gb/s) | 0 | 0 at every corner | met |
+| offset loop phase margin, both modes, acq high and low | >= 60 deg | 75.6 deg (fast_cold, acq, low power) | met |
+| replica loop phase margin, both modes | >= 60 deg | 72.8 deg (fast_cold, low power) | met |
+| start-up, 1 us and 100 us ramps, zero-current state | <= 10 us | 1.13 us (slow_hot) | met |
+| model eye against the transistor eye, 6 Gb/s | <= 15 % | 6.06 % (fast_cold) | met |
+| remlim_ctrl testbench failures, reset unknowns, router violations | 0 | 0, 0, 0 | met |
+| remlim_ctrl setup and hold slack, 5 % derate | >= 0 ns | 1.644 ns (slow), 0.117 ns (fast) | met |
+| S11 up to 3 GHz, chain and front (stretch) | >= 10 dB | 21.42 dB (slow_cold) | met |
+| input noise (stretch) | <= 250 uVrms | 241.6 uVrms (slow_hot, fast mode) | met |
+| offset loop low corner (stretch) | <= 1000 kHz | 1487 kHz (fast_cold, low power); 564 to 658 kHz typ | missed, pending |
+| gain at the ss/bcs crossing, 85 C (own) | >= 24 dB | 24.29 dB | met |
+| front alone, fast-mode bandwidth (own) | >= 3 GHz | 5.78 GHz (slow_hot) | met |
+| acquisition from 15 mV, also after a mode change (own) | +-2 mV | -0.88 mV (slow_hot, fast mode) | met |
+| acquisition under mismatch, 10 samples at typ (own) | +-2 mV | -1.39 mV (fast mode) | met |
+| offset at slow_hot and slow_cold, 50 samples (own) | +-2 mV | -0.98 to +1.18 mV (slow_hot) | met |
+| correction range each way (own) | >= 25 mV | 38.7 mV (slow_cold, low power) | met |
+| correction range beyond each sample's offset, 50 samples (own) | >= 25 mV | 31.9 mV fast, 25.7 mV low power (slow_cold), 43.2 mV quarter | met |
+| power-up to ready, full 1000-cycle wait (own) | <= 12 us | 11.39 us | met |
+| vtail error when acq first rises after power-up (own) | <= 1 % | 0.00013 % | met |
+| gain, quarter rate (own) | >= 24 dB | 45.2 dB (slow_hot) | met |
+| bandwidth, quarter rate (own) | >= 0.6 GHz | 0.750 GHz (slow_cold) | met |
+| peaking, quarter rate (own) | <= 1.5 dB | 0.87 dB (fast_cold) | met |
+| eye, 25 mVppd PRBS7 at 1.25 Gb/s (own) | >= 200 mVppd | 1198 mVppd (slow_cold) | met |
+| quarter-rate power, typ (own) | <= 7 mW | 6.38 mW | met |
+| quarter-rate offset, typ, slow_hot, slow_cold (own) | +-2 mV | -0.30 to +0.34 mV (slow_hot) | met |
+| quarter-rate offset loop and replica loop phase margin (own) | >= 60 deg | 65.3 and 69.4 deg (fast_cold) | met |
+| bit errors, round trip to the quarter rate, every corner (own) | 0 | 0 | met |
+| acquisition with data from an uncorrected offset, low-power mode (own, outside CI) | +-2 mV | 4.51 mV (slow_hot, acquire_data bench, not in this run) | missed, pending |
+| DRC and LVS of the drawn front | 0 errors, match | 0 errors, match | met |
 
 Faults planted by patches and caught in the same run: `startup_leg_missing` (startup row),
 `front_dummy_wrong_input` (LVS), `gain_dummy_same_side` (bw_lp), `gain_leg_b_wrong_pin`
