@@ -136,6 +136,10 @@ the fixed-seed samples (mean - 3 sigma and mean + 3 sigma for the offset
 rows). The margin is the distance of the worst value from the limit, in the
 row's unit. Rows marked stretch gate nothing.
 
+Gain is read at 100 MHz. The bandwidth is where the gain has fallen 3 dB
+below that value, and the peaking is the highest gain at any frequency
+less that value, so a rise of the gain below 100 MHz counts as peaking.
+
 5.1 Chain (signoff/remlim.toml)
 -------------------------------
 
@@ -589,9 +593,10 @@ uncorrected offset. Both stand in signoff/pending.
 
 signoff/pending lists what is not met or not built, and CI prints it.
 
-- f_low (stretch): 1487 kHz at fast_cold in low-power mode against
-  1000 kHz (clean-clone CI run of commit 962e3c2). Two attempts are
-  recorded in design note 25.
+- f_low (stretch), fast and low-power mode: 1487 kHz at fast_cold in
+  low-power mode against 1000 kHz (clean-clone CI run of commit 962e3c2).
+  Two attempts are recorded in design note 25. In quarter-rate mode the
+  low corner is higher and also misses 1000 kHz.
 - acquire_data: the acquisitions with data (section 11.2) run outside CI.
 - The trimmed C_N bank is not built yet.
 

@@ -58,6 +58,9 @@ extracted with its dummy junctions mended and the other blocks as schematic with
 Each figure is the worst over the corners typ, slow_hot, slow_cold and fast_cold, and over the modes
 that the row names, unless a corner is given. Mismatch rows use fixed seeds. The full tables, with
 min, typ, max and margins, are in section 5 of the datasheet. Rows marked own are the project's.
+Gain is read at 100 MHz. The bandwidth is where the gain has fallen 3 dB below that value, and the
+peaking is the highest gain at any frequency less that value, so a rise of the gain below 100 MHz
+counts as peaking.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
@@ -77,7 +80,7 @@ min, typ, max and margins, are in section 5 of the datasheet. Rows marked own ar
 | remlim_ctrl setup and hold slack, 5 % derate | >= 0 ns | 1.644 ns (slow), 0.117 ns (fast) | met |
 | S11 up to 3 GHz, chain and front (stretch) | >= 10 dB | 21.42 dB (slow_cold) | met |
 | input noise (stretch) | <= 250 uVrms | 241.6 uVrms (slow_hot, fast mode) | met |
-| offset loop low corner (stretch) | <= 1000 kHz | 1487 kHz (fast_cold, low power); 564 to 658 kHz typ | missed, pending |
+| offset loop low corner, fast and low-power mode (stretch) | <= 1000 kHz | 1487 kHz (fast_cold, low power); 564 to 658 kHz typ. In quarter-rate mode the low corner is higher and also misses 1000 kHz. | missed, pending |
 | gain at the ss/bcs crossing, 85 C (own) | >= 24 dB | 24.29 dB | met |
 | front alone, fast-mode bandwidth (own) | >= 3 GHz | 5.78 GHz (slow_hot) | met |
 | acquisition from 15 mV, also after a mode change (own) | +-2 mV | -0.88 mV (slow_hot, fast mode) | met |
