@@ -3,7 +3,7 @@ REMLIM ac: small-signal gain, bandwidth, peaking and low corner, loop closed
 * ac.sp                     chain AC response with the offset loop closed
 * ============================================================================
 
-.param fast=1 acq=0 quarter=0
+.param fast=1 acq=0 quarter=0 cm_below=0.1
 .include ../cells/remlim.spice
 
 * supply and mode pins
@@ -12,8 +12,8 @@ vfst fast 0 {fast*vdd}
 vqtr quarter 0 {quarter*vdd}
 vacq acq  0 {acq*vdd}
 
-* 50 ohm differential source, common mode 0.1 V below vdd
-vcm  cm   0 {vdd-0.1}
+* 50 ohm differential source, common mode cm_below under vdd (0 to 0.15 V)
+vcm  cm   0 {vdd-cm_below}
 vsp  sp   cm dc 0 ac 0.5
 vsn  sn   cm dc 0 ac -0.5
 rsp  sp   inp 50
