@@ -79,8 +79,8 @@ blocks: prepare
 # Crossings, once outside CI: each block's shortest bench
 # ----------------------------------------------------------------------------
 
-CROSSINGS      := slow_cold ss_bcs_hot ss_bcs_cold ff_wcs_hot ff_wcs_cold fast_hot_low
-BLOCK_BENCHES  := replica mode_settle gain_stage input_cm overdrive offset_cell startup ac
+CROSSINGS      := slow_cold ss_bcs_hot ss_bcs_cold fast_hot ff_wcs_hot ff_wcs_cold fast_hot_low
+BLOCK_BENCHES  := replica mode_settle gain_stage input_cm overdrive offset_cell startup ac loop_front
 
 crossings: prepare
 	mkdir -p build/crossings

@@ -57,7 +57,7 @@ cln  outn 0 50f
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(inp) v(inn) v(xdut.corp) v(xdut.corn) v(acq) v(xdut.vtail) v(xdut.xfront.gtail)
+save v(outp) v(outn) v(inp) v(inn) v(xdut.corp) v(xdut.corn) v(acq) v(xdut.vtail) v(xdut.gtail)
 
 * ----------------------------------------------------------------------------
 * Settled chain in the final mode
@@ -66,7 +66,7 @@ save v(outp) v(outn) v(inp) v(inn) v(xdut.corp) v(xdut.corn) v(acq) v(xdut.vtail
 * mid-band gain at the corrected operating point
 op
 let vtail_op = v(xdut.vtail)
-let gtail_op = v(xdut.xfront.gtail)
+let gtail_op = v(xdut.gtail)
 set vtail_op = "$&vtail_op"
 set gtail_op = "$&gtail_op"
 ac lin 3 100meg 102meg
@@ -122,7 +122,7 @@ foreach s 1 2
   meas tran vout_ready find vout at=$judge
   meas tran vout_settled find vout at=$late
   meas tran vtail_ready find v(xdut.vtail) at=$judge
-  meas tran gtail_ready find v(xdut.xfront.gtail) at=$judge
+  meas tran gtail_ready find v(xdut.gtail) at=$judge
   let res_ready = vout_ready/$gain_mid*1000
   let res_settled = vout_settled/$gain_mid*1000
   let tail_ready = (vtail_ready/$vtail_op - 1)*100

@@ -42,7 +42,7 @@ DECK = """front_cn: gate-to-drain capacitance of the front end stages
 vdd  vdd  0 {vdd}
 vfst fast 0 {vdd}
 
-xbias vdd 0 vtail nbias rout rtail remlim_bias
+xbias vdd 0 vtail nbias rout rtail gtail vtin remlim_bias
 xrep  vdd 0 vtail fast quarter rout rtail remlim_replica
 
 vcor  cor  0    0.70
@@ -55,7 +55,7 @@ vcm  cm   0  {input_cm}
 rsp  cm   inp 50
 rsn  cm   inn 50
 
-xdut  vdd 0 inp inn s1p s1n corp corn vtail nbias fast quarter {inner} remlim_front
+xdut  vdd 0 inp inn s1p s1n corp corn vtail vtin gtail nbias fast quarter {inner} remlim_front
 xnext vdd 0 s1p s1n s2p s2n vtail fast quarter remlim_gain w=24
 
 {holds}

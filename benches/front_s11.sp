@@ -16,7 +16,7 @@ vqtr quarter 0 {quarter*vdd}
 * Bias, correction inputs and the next stage
 * ----------------------------------------------------------------------------
 
-xbias vdd 0 vtail nbias rout rtail remlim_bias
+xbias vdd 0 vtail nbias rout rtail gtail vtin remlim_bias
 xrep  vdd 0 vtail fast quarter rout rtail remlim_replica
 
 * The integrator's outputs rest at 0.70 V with no correction. Each is held
@@ -27,7 +27,9 @@ xrcn  cor  corn 0 rppd w=0.5u l=38u
 xccp  corp 0    cap_cmim w=41u l=41u
 xccn  corn 0    cap_cmim w=41u l=41u
 
-xdut  vdd 0 inp inn s1p s1n corp corn vtail nbias fast quarter remlim_front
+xdut  vdd 0 inp inn s1p s1n corp corn vtail vtin gtail nbias fast quarter remlim_front
+cwti  vtin  0 20f
+cwgt  gtail 0 20f
 
 * the next stage, and one after it to give it its working gain
 xnext vdd 0 s1p s1n s2p s2n vtail fast quarter remlim_gain w=24

@@ -14,7 +14,8 @@ vacq acq  0 {acq*vdd}
 * Bias and replica
 * ----------------------------------------------------------------------------
 
-xbias vdd 0 vtail nbias rout rtail remlim_bias
+* no input stage here, so the input tail loop idles with gtail on rtail
+xbias vdd 0 vtail nbias rout rtail rtail vtin remlim_bias
 xrep  vdd 0 vtail fast quarter rout rtail remlim_replica
 
 * ideal drive at the replica's common mode, no source resistance

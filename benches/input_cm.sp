@@ -45,8 +45,8 @@ set num_threads=1
 op
 let itail_vds_cm015 = v(xcm015.xfront.itail)
 let itail_vds_cm000 = v(xcm000.xfront.itail)
-let gtail_vds_cm015 = v(xcm015.xfront.gtail)
-let gtail_vds_cm000 = v(xcm000.xfront.gtail)
+let gtail_vds_cm015 = v(xcm015.gtail)
+let gtail_vds_cm000 = v(xcm000.gtail)
 let vtail_cm015     = v(xcm015.vtail)
 let vtail_cm000     = v(xcm000.vtail)
 print itail_vds_cm015 itail_vds_cm000 gtail_vds_cm015 gtail_vds_cm000 vtail_cm015 vtail_cm000

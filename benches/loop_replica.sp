@@ -22,10 +22,12 @@ rsn  sn   inn 50
 
 * Instances and nets as in cells/remlim.spice, so that every chain tail
 * loads vtail on the bias side of the probe; only xrep moves to vrep.
-xbias   vdd 0 vtail nbias rout rtail remlim_bias
+xbias   vdd 0 vtail nbias rout rtail gtail vtin remlim_bias
 xrep    vdd 0 vrep fast quarter rout rtail remlim_replica
 
-xfront  vdd 0 inp inn s1p s1n corp corn vtail nbias fast quarter remlim_front
+xfront  vdd 0 inp inn s1p s1n corp corn vtail vtin gtail nbias fast quarter remlim_front
+cwti    vtin  0 20f
+cwgt    gtail 0 20f
 cw1p    s1p 0 5f
 cw1n    s1n 0 5f
 xgain2  vdd 0 s1p s1n s2p s2n vtail fast quarter remlim_gain w=24

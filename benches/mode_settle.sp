@@ -28,7 +28,7 @@ cln  outn 0 50f
 
 .control
 set num_threads=1
-save v(vdd) v(fast) v(xdut.vtail) v(xdut.rtail) v(xdut.xfront.gtail)
+save v(vdd) v(fast) v(xdut.vtail) v(xdut.rtail) v(xdut.gtail)
 
 * ----------------------------------------------------------------------------
 * Operating point of the new mode
@@ -43,7 +43,7 @@ alterparam fast = $mode_after
 reset
 op
 let vtail_new = v(xdut.vtail)
-let gtail_new = v(xdut.xfront.gtail)
+let gtail_new = v(xdut.gtail)
 let rtail_new = v(xdut.rtail)
 let fast_after = $mode_after
 print fast_after vtail_new gtail_new rtail_new
@@ -60,7 +60,7 @@ reset
 tran 0.5n 1.5u 0 2n
 let t_change = 20e-9
 meas tran vtail_ready find v(xdut.vtail) at=220n
-meas tran gtail_ready find v(xdut.xfront.gtail) at=220n
+meas tran gtail_ready find v(xdut.gtail) at=220n
 meas tran rtail_ready find v(xdut.rtail) at=220n
 let vtail_ready_pct = (vtail_ready/$vtail_new - 1)*100
 let gtail_ready_pct = (gtail_ready/$gtail_new - 1)*100
@@ -68,7 +68,7 @@ let rtail_ready_pct = (rtail_ready/$rtail_new - 1)*100
 print vtail_ready_pct gtail_ready_pct rtail_ready_pct
 
 * last sample outside 1 % of the new operating point, counted back
-set probe_node = ( xdut.vtail  xdut.rtail  xdut.xfront.gtail )
+set probe_node = ( xdut.vtail  xdut.rtail  xdut.gtail )
 set probe_new  = ( $vtail_new  $rtail_new  $gtail_new        )
 foreach c 1 2 3
   let err = abs(v($probe_node[$c])/$probe_new[$c] - 1)

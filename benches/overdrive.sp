@@ -30,7 +30,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save outp outn inp inn xdut.vtail xdut.rout xdut.rtail
-save xdut.xfront.itail xdut.xfront.gtail xdut.xgain2.tail xdut.xgain3.tail
+save xdut.xfront.itail xdut.gtail xdut.xgain2.tail xdut.xgain3.tail
 save xdut.xgain4.tail xdut.xbuffer.tail
 
 * ----------------------------------------------------------------------------
@@ -58,7 +58,7 @@ meas tran vtail_max max v(xdut.vtail) from=4n to=44n
 meas tran tail_min_replica min v(xdut.rtail) from=4n to=44n
 
 meas tran tail_min_input  min v(xdut.xfront.itail) from=4n to=44n
-meas tran tail_min_gain1  min v(xdut.xfront.gtail) from=4n to=44n
+meas tran tail_min_gain1  min v(xdut.gtail) from=4n to=44n
 meas tran tail_min_gain2  min v(xdut.xgain2.tail)  from=4n to=44n
 meas tran tail_min_gain3  min v(xdut.xgain3.tail)  from=4n to=44n
 meas tran tail_min_gain4  min v(xdut.xgain4.tail)  from=4n to=44n

@@ -48,7 +48,7 @@ print steal_head_v steal_clamp_v
 * ----------------------------------------------------------------------------
 
 let tail_vds_input  = v(xdut.xfront.itail)
-let tail_vds_gain1  = v(xdut.xfront.gtail)
+let tail_vds_gain1  = v(xdut.gtail)
 let tail_vds_gain2  = v(xdut.xgain2.tail)
 let tail_vds_gain3  = v(xdut.xgain3.tail)
 let tail_vds_gain4  = v(xdut.xgain4.tail)

@@ -32,7 +32,7 @@ cln  outn 0 50f
 
 .control
 set num_threads=1
-save v(xdut.vtail) v(xdut.xbias.ng)
+save v(xdut.vtail) v(xdut.xbias.ng) v(xdut.vtin)
 
 * ----------------------------------------------------------------------------
 * Conducting state at full supply
@@ -43,9 +43,11 @@ save v(xdut.vtail) v(xdut.xbias.ng)
 op
 let vtail_op = v(xdut.vtail)
 let vref_op = v(xdut.xbias.ng)
-print vtail_op vref_op
+let vtin_op = v(xdut.vtin)
+print vtail_op vref_op vtin_op
 set vtail_op = "$&vtail_op"
 set vref_op = "$&vref_op"
+set vtin_op = "$&vtin_op"
 
 * ----------------------------------------------------------------------------
 * Cases
@@ -96,6 +98,17 @@ foreach c 1 2 3
     echo "startup: case $c ends outside 1 % of the conducting state"
   end
   set settle_$c = "$&settle"
+
+  * vtin follows the offset integrator's common mode as it comes up, so it
+  * is timed apart: the last time outside 1 %
+  let input_err = abs(v(xdut.vtin)/$vtin_op - 1)
+  let input_end_pct = input_err[n-1]*100
+  let input_settle = (vecmax(time*(input_err gt 0.01)) - $case_t0[$c])*1e6
+  if input_settle < 0
+    let input_settle = 0
+  end
+  set input_end_$c = "$&input_end_pct"
+  set input_settle_$c = "$&input_settle"
 end
 
 * ----------------------------------------------------------------------------
@@ -122,6 +135,22 @@ if settle_dead_us > settle_us
   let settle_us = settle_dead_us
 end
 print end_error_pct settle_us
+
+let input_settle_us = $input_settle_1
+if $input_settle_2 > input_settle_us
+  let input_settle_us = $input_settle_2
+end
+if $input_settle_3 > input_settle_us
+  let input_settle_us = $input_settle_3
+end
+let input_end_error_pct = $input_end_1
+if $input_end_2 > input_end_error_pct
+  let input_end_error_pct = $input_end_2
+end
+if $input_end_3 > input_end_error_pct
+  let input_end_error_pct = $input_end_3
+end
+print input_settle_us input_end_error_pct
 rusage time
 .endc
 .end

@@ -6,10 +6,14 @@
 * remlim_front, remlim_gain, remlim_buffer, remlim_offset).
 .subckt remlim vdd vss inp inn outp outn fast quarter acq
 
-xbias   vdd vss vtail nbias rout rtail remlim_bias
+xbias   vdd vss vtail nbias rout rtail gtail vtin remlim_bias
 xrep    vdd vss vtail fast quarter rout rtail remlim_replica
 
-xfront  vdd vss inp inn s1p s1n corp corn vtail nbias fast quarter remlim_front
+xfront  vdd vss inp inn s1p s1n corp corn vtail vtin gtail nbias fast quarter remlim_front
+
+* routes between the bias and the front's tail rows, estimated
+cwti    vtin  vss 20f
+cwgt    gtail vss 20f
 
 * untapered: at 24 um a stage input is already close to the 50 fF load
 * route from the drawn front's outputs to gain stage 2: the front extracts

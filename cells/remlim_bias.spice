@@ -2,7 +2,7 @@
 * remlim_bias.spice         reference, replica and tail bias
 * ============================================================================
 
-.subckt remlim_bias vdd vss vtail nbias rout rtail
+.subckt remlim_bias vdd vss vtail nbias rout rtail gtail vtin
 
 .param rbl = 24
 
@@ -117,5 +117,32 @@ xcb  cb   nbias vss  vss sg13_lv_nmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68
 xcd2 cb   cb    cm1  vdd sg13_lv_pmos w=16u l=0.5u ng=4 ad=3.04p as=4.24p pd=19.04u ps=28.4u
 xcd1 cm1  cm1   vdd  vdd sg13_lv_pmos w=16u l=0.5u ng=4 ad=3.04p as=4.24p pd=19.04u ps=28.4u
 xcf  vss  cb    cout vdd sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* ----------------------------------------------------------------------------
+* Input stage tail: diode, feed and steal
+* ----------------------------------------------------------------------------
+
+* 10 times the reference into 4 um, a quarter more density than the tail
+* diode at its full feed, so that with no steal vtin lies above the highest
+* gate voltage that the input stage needs (vtail + 40 mV at ff_wcs_hot in
+* fast mode with the input at vdd - 0.15 V)
+xc6  vtin pg   vdd vdd sg13_lv_pmos w=40u l=1u ng=2 ad=7.6p as=11.4p pd=22.4u ps=33.7u
+xid  vtin vtin vss vss sg13_lv_nmos w=4u l=0.26u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xis  vtin iout vss vss sg13_lv_nmos w=30u l=0.26u ng=6 ad=5.7p as=7.2p pd=32.28u ps=42.88u
+xiv  vtin vss cap_cmim w=20u l=20u
+
+* ----------------------------------------------------------------------------
+* Input tail OTA: steals when gain stage 1's tail node falls below rtail
+* ----------------------------------------------------------------------------
+
+xc7  it   pg    vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xia  iout gtail it  vdd sg13_lv_pmos w=8u l=0.5u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.2u
+xib  id   rtail it  vdd sg13_lv_pmos w=8u l=0.5u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.2u
+* long mirror: iout settles about 0.1 V above id, and at L = 0.5 um that
+* difference left gtail 9 mV below rtail at ss with bcs passives
+xim1 id   id    vss vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xim2 iout id    vss vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* dominant pole of this loop
+xic  iout vss cap_cmim w=42u l=42u
 
 .ends remlim_bias

@@ -2,7 +2,7 @@
 * remlim_front.spice        termination, input stage and first gain stage
 * ============================================================================
 
-.subckt remlim_front vdd vss inp inn outp outn corp corn vtail nbias fast quarter
+.subckt remlim_front vdd vss inp inn outp outn corp corn vtail vtin gtail nbias fast quarter
 
 * ----------------------------------------------------------------------------
 * Termination
@@ -29,32 +29,34 @@ xin1 in_p inp  in_p  vss sg13_lv_nmos w=12u l=0.13u ng=3 ad=2.28p as=2.28p pd=13
 xin2 in_n inn  in_n  vss sg13_lv_nmos w=12u l=0.13u ng=3 ad=2.28p as=2.28p pd=13.14u ps=13.14u
 
 * loads below the chain's 4.6 kohm.um, because the correction pair's
-* current also flows in them and the output common mode must match gain1's.
-* Fast mode carries three times the low-power correction current, so its
-* load is about 3.2 kohm.um: the lower segment is 0.145 um shorter and the
-* middle one as much longer, which leaves the low-power and quarter loads as
-* they were. The common mode then sits 0.029 V below gain1's output at
-* slow_hot instead of 0.049 V, and gain1's tail has more V_DS. In quarter
-* mode the correction keeps its low-power current, so the top segment gives
-* 3.9 times the fast load instead of 4 to hold the common mode there too.
+* current also flows in them. The input tail loop sets this stage's current
+* so that its output common mode matches gain1's, so the loads set its gain.
+* Fast mode sees the lower segment, about 3.2 kohm.um. A longer middle
+* segment lowers the current that the loop settles at in low-power mode, and
+* with it the correction needed for each millivolt at the pins, but raises
+* the offset loop's low corner, and 1.5 um balances the two (design note
+* 39). The top segment is as much shorter, which leaves the quarter-mode
+* load as it was.
 xil1 in_p imidp vss rppd w=2u l=0.60u
 xil2 in_n imidn vss rppd w=2u l=0.60u
-xim1 imidp itopp vss rppd w=2u l=1.165u
-xim2 imidn itopn vss rppd w=2u l=1.165u
-xiu1 itopp vdd  vss rppd w=2u l=1.81u
-xiu2 itopn vdd  vss rppd w=2u l=1.81u
+xim1 imidp itopp vss rppd w=2u l=1.5u
+xim2 imidn itopn vss rppd w=2u l=1.5u
+xiu1 itopp vdd  vss rppd w=2u l=1.475u
+xiu2 itopn vdd  vss rppd w=2u l=1.475u
 xib1 imidp fastb vdd vdd sg13_lv_pmos w=36u l=0.13u ng=6 ad=6.84p as=8.64p pd=38.28u ps=50.88u
 xib2 imidn fastb vdd vdd sg13_lv_pmos w=36u l=0.13u ng=6 ad=6.84p as=8.64p pd=38.28u ps=50.88u
 xiq1 itopp qrt   vdd vdd sg13_lv_pmos w=36u l=0.13u ng=6 ad=6.84p as=8.64p pd=38.28u ps=50.88u
 xiq2 itopn qrt   vdd vdd sg13_lv_pmos w=36u l=0.13u ng=6 ad=6.84p as=8.64p pd=38.28u ps=50.88u
 
-* tail legs 1:1:2 as in the chain, three quarters of its width: the input
-* common mode sits higher, so this tail has more V_DS than the replica's and
-* would carry too much current at full width (replica bench, tail_vds_input)
-xita itail vtail vss   vss sg13_lv_nmos w=45u l=0.26u ng=9 ad=9.3p as=9.3p pd=53.72u ps=53.72u
-xitb itail vtail ilegb vss sg13_lv_nmos w=45u l=0.26u ng=9 ad=9.3p as=9.3p pd=53.72u ps=53.72u
+* tail legs 1:1:2 as in the chain, at three quarters of its width, gated by
+* vtin. The tail node follows the input common mode and the legs run near
+* triode, so their current would follow it too. remlim_bias servoes vtin
+* until gain stage 1's tail node (gtail) sits at the replica's, which holds
+* the input stage's output common mode at the chain's.
+xita itail vtin  vss   vss sg13_lv_nmos w=45u l=0.26u ng=9 ad=9.3p as=9.3p pd=53.72u ps=53.72u
+xitb itail vtin  ilegb vss sg13_lv_nmos w=45u l=0.26u ng=9 ad=9.3p as=9.3p pd=53.72u ps=53.72u
 xisb ilegb nqrt  vss   vss sg13_lv_nmos w=45u l=0.13u ng=9 ad=9.3p as=9.3p pd=53.72u ps=53.72u
-xitc itail vtail ilegc vss sg13_lv_nmos w=90u l=0.26u ng=18 ad=17.1p as=18.6p pd=96.84u ps=107.44u
+xitc itail vtin  ilegc vss sg13_lv_nmos w=90u l=0.26u ng=18 ad=17.1p as=18.6p pd=96.84u ps=107.44u
 xisw ilegc fast  vss   vss sg13_lv_nmos w=90u l=0.13u ng=18 ad=17.1p as=18.6p pd=96.84u ps=107.44u
 
 * ----------------------------------------------------------------------------

@@ -86,6 +86,7 @@ the replica's (replica bench: 0.16 V against 0.19 V at typ, 0.064 V against
 0.105 V at slow_hot, 0.077 V against 0.106 V at slow_cold, 0.24 V against
 0.28 V at fast_cold). That is still a little headroom short at slow_hot;
 making the loads a further 5 % lower won only 4 to 9 mV and was not kept.
+A loop now holds gain stage 1's tail node at the replica's (note 39).
 
 4. Five stages left slow_hot short of gain
 ==========================================
@@ -862,3 +863,117 @@ units. Eight acquisition units slew the capacitors fast enough to remove
 W/L 8/4 the acquisition loads put 8 pF on vcmfb, and the common mode
 sagged 0.25 V through the acquisition; at 2/1 they hang a sixteenth of
 that.
+
+39. Input stage current followed the input common mode
+=======================================================
+
+With the input common mode at vdd the chain gained 23.11 dB where ss
+transistors meet bcs passives at 85 C, against 24 dB (ac bench, fast mode,
+front extracted, dummy junctions mended). gain_fast_crossing had run at
+vdd - 0.1 V only (24.29 dB), and at vdd - 0.15 V the chain gained
+24.83 dB. The input stage's tail node follows the input common mode, from
+0.157 V at vdd - 0.15 V to 0.259 V at vdd at that crossing, and its legs
+run near triode (saturation voltage 0.24 V). The stage's current rose
+16 %, its output common mode fell 43 mV and gain stage 1's tail node fell
+from 57 to 45 mV. With triode tails each stage's common-mode gain is close
+to -1 there, so the error alternated down the whole chain (tails at 45,
+105, 44, 104 and 44 mV with the input at vdd) and every odd stage lost
+about 1 dB. At the corners of remlim.limits.toml the same step of the
+input moves the gain by 0.2 dB or less.
+
+Two static trims were priced first (ac and noise benches, schematic
+front). Both move the input stage's output common mode up over the whole
+input range, and both cost input-stage gain, which the input-referred
+noise at slow_hot shows against its stretch row of 250 uVrms:
+
+================================================ ============ ============ ===========
+Change                                           ss_bcs_hot,  ss_bcs_hot,  noise,
+                                                 vdd-0.15 V   vdd          slow_hot
+                                                 (dB)         (dB)         (uVrms)
+================================================ ============ ============ ===========
+none                                             24.83        23.11        244.6
+tail legs 8 and 16 fingers instead of 9 and 18   25.14        24.19        253.8
+tail legs 7 and 14 fingers                       25.17        24.83        266.6
+legs 8 and 16, lower fast-mode load 0.50 um      25.11        24.58        262.6
+================================================ ============ ============ ===========
+
+An ideal servo of gain stage 1's tail node onto the replica's (a
+behavioural source on the input stage's leg gates, scratch deck) gave
+24.95 to 25.19 dB over the range, so the common-mode error was the whole
+loss and a static trim can at best centre it. Neither trim was kept.
+
+The input stage's legs now take their gate from vtin, which remlim_bias
+makes as it makes vtail: a diode fed from the reference and a steal
+device, driven by a third OTA that compares gain stage 1's tail node
+(gtail) with the replica's (rtail). Gain stage 1 then runs at the
+replica's operating point, and the stages after it see the chain's own
+common mode whatever the input common mode and whatever the input stage's
+tracking error over the corners. The OTA's NMOS mirror was first 16/0.5 um
+as in the headroom loop. Its output rests about 0.1 V above the mirror's
+diode, and at L = 0.5 um that left gtail 9 mV below rtail at ss_bcs_hot
+and the gain at 24.5 dB. At 4/2 um gtail sits within 1.5 mV of rtail at
+every corner, mode and input common mode. The output capacitor is
+42 x 42 um: at 30 x 30 um the phase margin was 66 degrees at fast_cold in
+low-power mode and 57.7 degrees with ff transistors and bcs passives at
+1.32 V and 85 C (design review, V2).
+
+Where the input stage used to run below the balance, at typ and slow_hot
+in low-power mode, the loop raises its current and with it the input
+pair's gm. The correction needed for each millivolt at the pins is the
+ratio of the input pair's gm to the correction pair's, so the first
+acquisition after reset into low-power mode (acquire_data bench,
+uncorrected 15 mV, 16 cycles, with data) left 17 to 18 % more than before,
+on a figure that signoff/pending lists. A longer middle segment of the
+input stage's load lowers the current at balance in low-power mode, but
+raises the offset loop's gain and with it the low corner, the other listed
+figure. The residual is the worse of the two signs, and f_low is read at
+fast_cold in low-power mode (ac bench):
+
+=================================== ========== ========= ========= ==========
+Input stage loads                   front      typ (mV)  slow_hot  f_low
+                                                         (mV)      (kHz)
+=================================== ========== ========= ========= ==========
+without the loop                    extracted  3.78      4.51      1487
+loop, middle segment 1.165 um       extracted  4.48      5.27      1456
+loop, middle segment 1.165 um       schematic  4.59      5.35      1459
+loop, middle segment 1.45 um        schematic  4.25      4.99      1598
+loop, middle segment 1.5 um         extracted  4.09      4.85      1616
+loop, middle segment 1.75 um        schematic  3.91      4.64      1744
+=================================== ========== ========= ========= ==========
+
+The middle segment is 1.5 um and the top segment 0.335 um shorter, so the
+quarter-mode load is unchanged. Both listed figures then stay within 9 %
+of their values without the loop. From low-power to fast mode at slow_hot
+with data the residual fell from 1.45 to 1.29 mV.
+
+With the loop and the longer middle segment, ``make signoff`` on this
+revision (front extracted, dummy junctions mended) gives 25.02 to
+25.26 dB where ss meets bcs at 85 C over the input range, and 29.99 to
+30.18 dB at -40 C. gtail sits 0.2 to 1.8 mV below rtail wherever the
+loop-gain bench runs in CI, and up to 2.1 mV below at the crossings. The loop's phase margin is at least 73.1 degrees at
+the four corners (fast_cold, low-power mode) and 68.7 degrees with ff
+transistors, bcs passives, 1.32 V and 85 C. Fast-mode power at typ rose
+from 22.82 to 23.54 mW: the feed and the OTA take about 0.25 mW, and the
+input stage carries more current at typ than it did. bw_fast at slow_hot
+is 3.031 GHz (3.038 GHz before), the noise at slow_hot 243.4 uVrms
+(241.6 uVrms) and quarter-rate power 6.81 mW (6.38 mW). After power-up
+vtin follows the offset integrator's common mode as it comes up, and is
+within 1 % after 12.4 us at worst (slow_cold, low-power mode), and in
+quarter-rate mode at slow_cold it is still 1.5 % off after 20 us (``make
+crossings``). The startup row times vtail and the reference, and the
+startup bench prints vtin's time apart.
+
+``make crossings`` ran again on this revision, with fast_hot (ff
+transistors, bcs passives, 1.32 V, 85 C) added to the crossings. Every
+block started and every loop closed in all three modes. The least
+fast-mode gain is 24.86 dB (ff with bcs passives at 1.08 V and 85 C, input
+at vdd), and the bias settles within 1.13 us. At fast_hot the target
+stops at the quarter-mode offset_cell run: with ``acq`` high the
+integrator alone gains 0.66 at DC there, so its unity-gain measure finds
+nothing, although the chain's offset loop keeps 43.7 dB of DC gain and
+80 degrees of margin in that mode (loop_offset bench). The remaining
+corners were run by hand with the same commands. At fast_hot the
+correction range beyond each sample's own offset falls to 19.5 mV in
+fast mode (offset bench, 50 samples, 19.9 mV before the loop), which no
+row runs. Both stand in signoff/pending (fast_hot_crossing).
+

@@ -686,3 +686,46 @@ drawn signal path and the guard band are the next work.
      - The bank follows the drawn signal path and is paid for from its
        guard band, priced at code 4.
      - waits: bw_fast and the guard-band rows at code 4
+
+10. Review of the input tail loop
+=================================
+
+The first row below is the fault that led to the loop of design note 39.
+The loop changes the bias scheme, so the change was read by one reviewer
+with no part in it, given only the specification and the changed part of
+the plan, who simulated a schematic prototype with a 30 x 30 um output
+capacitor (about 50 runs, schematic front). The other rows are its
+findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - With the input at vdd the chain gained 23.11 dB where ss meets bcs
+       at 85 C, against 24 dB. gain_fast_crossing ran at vdd - 0.1 V only.
+     - high
+     - Input tail loop (design note 39).
+     - gain_fast_crossing over the input common-mode range
+   * - V2
+     - ff transistors, bcs passives, 1.32 V, 85 C, low-power mode, input
+       at vdd: the loop's phase margin was 57.7 degrees at 46 MHz, against
+       the 60 degrees the change claimed at every corner.
+     - medium
+     - The output capacitor grew to 42 x 42 um. The corner (fast_hot) is
+       now one of the crossings.
+     - input_loop_pm, input_loop_pm_quarter and input_loop_pm_crossing
+   * - V3
+     - A static 1 Vppd input for 200 ns, then 25 mVppd PRBS7 at ss_bcs_hot:
+       the eye fell to 127 mVppd 90 ns after release, because the offset
+       loop had wandered. With the input stage on vtail it fell to
+       78 mVppd, so the loop does not cause it.
+     - low
+     - None. No row of the specification covers a static overdrive, and
+       the eye row is for PRBS7.
+     - none, recorded here

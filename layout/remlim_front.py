@@ -48,8 +48,8 @@ DEGENERATION_W       = 1.0
 DEGENERATION_L       = 7.5
 LOAD_W               = 2.0
 INPUT_LOAD_LOW       = 0.60       # xil1, xil2
-INPUT_LOAD_MID       = 1.165      # xim1, xim2
-INPUT_LOAD_UP        = 1.81       # xiu1, xiu2
+INPUT_LOAD_MID       = 1.5        # xim1, xim2
+INPUT_LOAD_UP        = 1.475      # xiu1, xiu2
 GAIN_LOAD_LOW        = 0.985      # xgl1, xgl2
 GAIN_LOAD_MID        = 1.34       # xgm1, xgm2
 GAIN_LOAD_UP         = 3.168      # xgu1, xgu2
@@ -498,9 +498,9 @@ edge_via("fast", strap[1], strap[3], +1, "Metal1")
 y = ROW_Y[2]
 input_quarter_switch, input_leg_b, input_leg_c, input_leg_a = tail_row(y, [
     (SWITCH_L, INPUT_LEG_NG, "vss", "ilegb", "nqrt"),
-    (TAIL_L, INPUT_LEG_NG, "ilegb", "itail", "vtail"),
-    (TAIL_L, INPUT_FAST_LEG_NG, "ilegc", "itail", "vtail"),
-    (TAIL_L, INPUT_LEG_NG, "vss", "itail", "vtail")], ROW_GAP)
+    (TAIL_L, INPUT_LEG_NG, "ilegb", "itail", "vtin"),
+    (TAIL_L, INPUT_FAST_LEG_NG, "ilegc", "itail", "vtin"),
+    (TAIL_L, INPUT_LEG_NG, "vss", "itail", "vtin")], ROW_GAP)
 for leg in (input_leg_b, input_leg_c, input_leg_a):
     leg.strip_bus("itail", *TAIL_BUS_HIGH)
 rect("Metal2", input_leg_b.x0, y + TAIL_BUS_HIGH[0], input_leg_a.x1, y + TAIL_BUS_HIGH[1])
@@ -513,10 +513,13 @@ input_leg_b.strip_bus("ilegb", *TAIL_BUS_LOW, left=input_quarter_switch.x1 - 0.2
 input_leg_c.strip_bus("ilegc", *TAIL_BUS_LOW)
 
 lane_strap(input_quarter_switch, "nqrt")
-strap = input_leg_b.gate_strap("vtail", right=EDGE["vtail"][1])
+# vtin ends in a Metal2 pad under the vtail trunk, where the bias's route
+# lands
+strap = input_leg_b.gate_strap("vtin", right=EDGE["vtail"][1])
 input_leg_c.gate_pads(range(INPUT_FAST_LEG_NG))
 input_leg_a.gate_pads(range(INPUT_LEG_NG))
-edge_via("vtail", strap[1], strap[3], +1, "Metal1")
+via("Metal1", "Metal2", EDGE["vtail"][0], strap[1], EDGE["vtail"][1], strap[3])
+vtin_pad = rect("Metal2", EDGE["vtail"][0] - 0.4, strap[1], EDGE["vtail"][1], strap[3])
 
 # leg links: glegb and glegc from row 1 up to row 2, ilegc from row 2 up to row 3
 for first, second, (low, high) in (
@@ -976,6 +979,8 @@ for name, box in signal_bars.items():
 for name, box in correction_gates.items():
     label("Metal1", name, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
 label("Metal3", "vtail", -sum(EDGE["vtail"]) / 2, 5.0)
+label("Metal2", "vtin", (vtin_pad[0] + vtin_pad[2]) / 2, (vtin_pad[1] + vtin_pad[3]) / 2)
+label("Metal2", "gtail", (gain_leg_a.x0 + gain_leg_a.x1) / 2, ROW_Y[0] + sum(TAIL_BUS_LOW) / 2)
 label("Metal3", "fast", -sum(EDGE["fast"]) / 2, 5.0)
 label("Metal2", "quarter", quarter_wire[0] + 0.3, (quarter_wire[1] + quarter_wire[3]) / 2)
 

@@ -349,13 +349,15 @@ PROBES = {
     "output": ("outp", "outn"),
 }
 
-# inner nets that become ports so that the capacitance probes reach them
+# inner nets that become ports so that the capacitance probes reach them;
+# gain stage 1's tail (gtail) is a port of the front already
 EXPOSED = {
-    "remlim_front":  ["in_p", "in_n", "itail", "gtail"],
+    "remlim_front":  ["in_p", "in_n", "itail"],
     "remlim_gain":   ["tail"],
     "remlim_buffer": ["tail"],
 }
 TAILS = {"xgain2": "tail2", "xgain3": "tail3", "xgain4": "tail4", "xbuffer": "tailb"}
+FRONT_TAILS = ["itail", "gtail"]
 
 CAP_FREQUENCY = 100e6
 SWEEP_SOURCE  = 0.8         # V, open-circuit differential at each end of the DC sweep
@@ -530,7 +532,7 @@ def held_nodes():
     nodes = []
     for p, n in PROBES.values():
         nodes += [p, n]
-    return nodes + EXPOSED["remlim_front"][2:] + list(TAILS.values())
+    return nodes + FRONT_TAILS + list(TAILS.values())
 
 
 def cap_runs():

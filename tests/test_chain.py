@@ -336,8 +336,9 @@ def test_open_top_breaks_the_loop_and_exposes_the_probes():
     assert "corp_open" in lines["xoffset"] and "corp" not in lines["xoffset"]
     assert "corp" in lines["xfront"]
     front = lines["xfront"]
-    assert front[front.index("remlim_front") - 4:front.index("remlim_front")] == \
-        ["in_p", "in_n", "itail", "gtail"]
+    assert front[front.index("remlim_front") - 3:front.index("remlim_front")] == \
+        ["in_p", "in_n", "itail"]
+    assert "gtail" in front and "gtail" in lines["xbias"]
     assert lines["xgain3"][lines["xgain3"].index("remlim_gain") - 1] == "tail3"
     assert all("vss" not in words for words in lines.values())
 

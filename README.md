@@ -32,7 +32,10 @@ inn ─┘  centre  └─▶│ input    │─▶│ gain 1   │──▶│ 
                                       (resistor divider, cap_cmim, acq boost)
 remlim_bias: beta-multiplier reference, 10 uA nbias, tail diode with two steal loops driven by
 remlim_replica (a balanced w = 4 stage): headroom loop (replica tail node >= 7 % of vdd) and
-swing clamp (output common mode >= 77 % of vdd, 0.55 V of swing at 1.2 V) -> vtail to every tail.
+swing clamp (output common mode >= 77 % of vdd, 0.55 V of swing at 1.2 V) -> vtail to every tail
+but the input stage's. Input tail loop: a third diode and steal, whose OTA holds gain stage 1's
+tail node (gtail) at the replica's -> vtin to the input stage's tail, whose node follows the
+input common mode.
 fast, quarter: tail legs 1:1:2 and load segments 1:2:4 in every stage and the replica (leg c
          and the lower bypass in fast mode, leg b and the upper bypass off in quarter mode);
          gm and boost of the offset integrator. fast wins when both are high.
@@ -51,8 +54,8 @@ Ports of `remlim` (cells/remlim.spice): `vdd vss inp inn outp outn fast quarter 
 
 ## Results
 
-The table gives the figures of `signoff run` on the three configurations in the clean-clone CI
-run of commit 962e3c2 (43 min of wall time on 8 cores, with other simulations running beside it).
+The table gives the figures of `signoff run` on the three configurations, run by `make signoff` on
+the committed tree of this revision (36 min of wall time on 8 cores, not a clean clone).
 remlim_front, remlim and remlim_crossings all end in SIGNOFF PASS. Chain rows have the front
 extracted with its dummy junctions mended and the other blocks as schematic with wire estimates.
 Each figure is the worst over the corners typ, slow_hot, slow_cold and fast_cold, and over the modes
@@ -64,41 +67,42 @@ counts as peaking.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| gain, fast mode | >= 24 dB | 27.47 dB (slow_hot); 31.12 dB typ | met |
-| bandwidth, fast mode | >= 3 GHz | 3.038 GHz (slow_hot); 3.496 GHz typ | met |
-| bandwidth, low-power mode | >= 1.2 GHz | 1.489 GHz (slow_cold) | met |
-| peaking, fast and low-power mode | <= 1.5 dB | 0.41 dB (fast_cold, fast mode) | met |
-| eye, 25 mVppd PRBS7 at 6 Gb/s | >= 200 mVppd | 536.5 mVppd (slow_hot); 783 mVppd typ | met |
-| offset after cancellation, mean +- 3 sigma, typ | +-2 mV | -0.64 to +0.76 mV (50 samples) | met |
-| fast-mode power, typ | <= 24 mW | 22.82 mW | met |
+| gain, fast mode | >= 24 dB | 27.50 dB (slow_hot); 31.98 dB typ | met |
+| bandwidth, fast mode | >= 3 GHz | 3.031 GHz (slow_hot); 3.489 GHz typ | met |
+| bandwidth, low-power mode | >= 1.2 GHz | 1.461 GHz (slow_cold) | met |
+| peaking, fast and low-power mode | <= 1.5 dB | 0.40 dB (fast_cold, fast mode) | met |
+| eye, 25 mVppd PRBS7 at 6 Gb/s | >= 200 mVppd | 537.5 mVppd (slow_hot); 845 mVppd typ | met |
+| offset after cancellation, mean +- 3 sigma, typ | +-2 mV | -0.83 to +0.81 mV (50 samples) | met |
+| fast-mode power, typ | <= 24 mW | 23.54 mW | met |
 | bit errors, whole circuit with remlim_ctrl (6 Gb/s, mode change, 2.5 Gb/s) | 0 | 0 at every corner | met |
-| offset loop phase margin, both modes, acq high and low | >= 60 deg | 75.6 deg (fast_cold, acq, low power) | met |
-| replica loop phase margin, both modes | >= 60 deg | 72.8 deg (fast_cold, low power) | met |
+| offset loop phase margin, both modes, acq high and low | >= 60 deg | 74.4 deg (fast_cold, acq, low power) | met |
+| replica loop phase margin, both modes | >= 60 deg | 75.6 deg (fast_cold, low power) | met |
 | start-up, 1 us and 100 us ramps, zero-current state | <= 10 us | 1.13 us (slow_hot) | met |
-| model eye against the transistor eye, 6 Gb/s | <= 15 % | 6.06 % (fast_cold) | met |
+| model eye against the transistor eye, 6 Gb/s | <= 15 % | 6.50 % (fast_cold) | met |
 | remlim_ctrl testbench failures, reset unknowns, router violations | 0 | 0, 0, 0 | met |
 | remlim_ctrl setup and hold slack, 5 % derate | >= 0 ns | 1.644 ns (slow), 0.117 ns (fast) | met |
 | S11 up to 3 GHz, chain and front (stretch) | >= 10 dB | 21.42 dB (slow_cold) | met |
-| input noise (stretch) | <= 250 uVrms | 241.6 uVrms (slow_hot, fast mode) | met |
-| offset loop low corner, fast and low-power mode (stretch) | <= 1000 kHz | 1487 kHz (fast_cold, low power); 564 to 658 kHz typ. In quarter-rate mode the low corner is higher and also misses 1000 kHz. | missed, pending |
-| gain at the ss/bcs crossing, 85 C (own) | >= 24 dB | 24.29 dB | met |
-| front alone, fast-mode bandwidth (own) | >= 3 GHz | 5.78 GHz (slow_hot) | met |
-| acquisition from 15 mV, also after a mode change (own) | +-2 mV | -0.88 mV (slow_hot, fast mode) | met |
-| acquisition under mismatch, 10 samples at typ (own) | +-2 mV | -1.39 mV (fast mode) | met |
-| offset at slow_hot and slow_cold, 50 samples (own) | +-2 mV | -0.98 to +1.18 mV (slow_hot) | met |
-| correction range each way (own) | >= 25 mV | 38.7 mV (slow_cold, low power) | met |
-| correction range beyond each sample's offset, 50 samples (own) | >= 25 mV | 31.9 mV fast, 25.7 mV low power (slow_cold), 43.2 mV quarter | met |
+| input noise (stretch) | <= 250 uVrms | 243.4 uVrms (slow_hot, fast mode) | met |
+| offset loop low corner, fast and low-power mode (stretch) | <= 1000 kHz | 1616 kHz (fast_cold, low power); 609 to 652 kHz typ. In quarter-rate mode the low corner is higher and also misses 1000 kHz. | missed, pending |
+| gain at the ss/bcs crossings, input common mode vdd - 0.15 V to vdd (own) | >= 24 dB | 25.02 dB (85 C, input at vdd) | met |
+| input tail loop phase margin, fast and low-power mode, input common mode at both ends (own) | >= 60 deg | 73.1 deg (fast_cold, low power); 68.7 deg with ff, bcs passives, 1.32 V, 85 C | met |
+| front alone, fast-mode bandwidth (own) | >= 3 GHz | 5.74 GHz (slow_hot) | met |
+| acquisition from 15 mV, also after a mode change (own) | +-2 mV | 0.85 mV (slow_hot, fast mode) | met |
+| acquisition under mismatch, 10 samples at typ (own) | +-2 mV | 1.47 mV (fast mode) | met |
+| offset at slow_hot and slow_cold, 50 samples (own) | +-2 mV | -1.40 to +1.37 mV (slow_hot) | met |
+| correction range each way (own) | >= 25 mV | 38.4 mV (slow_cold, low power) | met |
+| correction range beyond each sample's offset, 50 samples (own) | >= 25 mV | 33.3 mV fast (typ), 28.5 mV low power (slow_cold), 40.2 mV quarter | met |
 | power-up to ready, full 1000-cycle wait (own) | <= 12 us | 11.39 us | met |
-| vtail error when acq first rises after power-up (own) | <= 1 % | 0.00013 % | met |
-| gain, quarter rate (own) | >= 24 dB | 45.2 dB (slow_hot) | met |
-| bandwidth, quarter rate (own) | >= 0.6 GHz | 0.750 GHz (slow_cold) | met |
-| peaking, quarter rate (own) | <= 1.5 dB | 0.87 dB (fast_cold) | met |
+| vtail error when acq first rises after power-up (own) | <= 1 % | 0.00017 % | met |
+| gain, quarter rate (own) | >= 24 dB | 46.6 dB (slow_hot) | met |
+| bandwidth, quarter rate (own) | >= 0.6 GHz | 0.752 GHz (slow_cold) | met |
+| peaking, quarter rate (own) | <= 1.5 dB | 0.85 dB (fast_cold) | met |
 | eye, 25 mVppd PRBS7 at 1.25 Gb/s (own) | >= 200 mVppd | 1198 mVppd (slow_cold) | met |
-| quarter-rate power, typ (own) | <= 7 mW | 6.38 mW | met |
-| quarter-rate offset, typ, slow_hot, slow_cold (own) | +-2 mV | -0.30 to +0.34 mV (slow_hot) | met |
-| quarter-rate offset loop and replica loop phase margin (own) | >= 60 deg | 65.3 and 69.4 deg (fast_cold) | met |
+| quarter-rate power, typ (own) | <= 7 mW | 6.81 mW | met |
+| quarter-rate offset, typ, slow_hot, slow_cold (own) | +-2 mV | -0.24 to +0.27 mV (slow_hot) | met |
+| quarter-rate offset, replica and input tail loop phase margin (own) | >= 60 deg | 66.0, 72.1 and 77.4 deg (fast_cold) | met |
 | bit errors, round trip to the quarter rate, every corner (own) | 0 | 0 | met |
-| acquisition with data from an uncorrected offset, low-power mode (own, outside CI) | +-2 mV | 4.51 mV (slow_hot, acquire_data bench, not in this run) | missed, pending |
+| acquisition with data from an uncorrected offset, low-power mode (own, outside CI) | +-2 mV | 4.85 mV (slow_hot, acquire_data bench, run apart from the sign-off) | missed, pending |
 | DRC and LVS of the drawn front | 0 errors, match | 0 errors, match | met |
 
 Faults planted by patches and caught in the same run: `startup_leg_missing` (startup row),
@@ -140,7 +144,8 @@ layout, which `make layout` draws. The drawn front is shown below.
   front) and the device bench at typ, slow_hot and slow_cold.
 - `make crossings` runs each block's shortest bench, in both modes, at slow_cold and at the
   crossings of signoff/remlim_crossings.toml, and in quarter-rate mode. It runs outside CI; its
-  figures are in design notes 21 and 32.
+  figures are in design notes 21, 32 and 39. It stops at fast_hot's quarter-mode offset_cell run,
+  whose unity-gain measure finds nothing (signoff/pending).
 - `make model-quarter` fits the model from quarter-mode block benches at typ and sets its
   1.25 Gb/s eye beside the transistor quarter-rate eye (benches/eye_quarter.sp), with the
   PRBS15 eye, bathtub width and sensitivity at that rate. It has no row and runs outside CI.
@@ -168,8 +173,11 @@ The project needs the `signoff` command (with ngspice, Icarus Verilog, KLayout, 
 OpenROAD with ORFS and the IHP SG13G2 kit under `$PDK_ROOT`). It is the project's sign-off; the
 project writes no check of its own for what it judges. Only a last line of `SIGNOFF PASS` is signed
 off. `SIGNOFF OPEN` means that everything that failed is on the pending list in `signoff/pending`.
-The drawn front (signoff/remlim_front.toml) and the crossing rows (signoff/remlim_crossings.toml)
-end in `SIGNOFF PASS`; the chain (signoff/remlim.toml) ends in `SIGNOFF OPEN`.
+The drawn front (signoff/remlim_front.toml), the chain (signoff/remlim.toml) and the crossing rows
+(signoff/remlim_crossings.toml) each end in `SIGNOFF PASS`. The stretch row f_low is missed and
+printed, and gates nothing. The pending list also holds the acquisitions with data, which run
+outside CI, the correction range under mismatch at the fast_hot crossing (19.5 mV against 25 mV),
+which no row runs, and the C_N bank, which is not built yet.
 
 ## Layout of the repository
 
