@@ -66,6 +66,8 @@ set case_stop  = ( 20u  120u  20u  )
 set case_step  = ( 10n  100n  10n  )
 set case_max   = ( 10n  20n   10n  )
 
+set input_settle_max = 0
+set input_end_max = 0
 foreach c 1 2 3
   alterparam ramp = $case_ramp[$c]
   alterparam start = $case_start[$c]
@@ -107,8 +109,12 @@ foreach c 1 2 3
   if input_settle < 0
     let input_settle = 0
   end
-  set input_end_$c = "$&input_end_pct"
-  set input_settle_$c = "$&input_settle"
+  if input_settle > $input_settle_max
+    set input_settle_max = "$&input_settle"
+  end
+  if input_end_pct > $input_end_max
+    set input_end_max = "$&input_end_pct"
+  end
 end
 
 * ----------------------------------------------------------------------------
@@ -136,20 +142,8 @@ if settle_dead_us > settle_us
 end
 print end_error_pct settle_us
 
-let input_settle_us = $input_settle_1
-if $input_settle_2 > input_settle_us
-  let input_settle_us = $input_settle_2
-end
-if $input_settle_3 > input_settle_us
-  let input_settle_us = $input_settle_3
-end
-let input_end_error_pct = $input_end_1
-if $input_end_2 > input_end_error_pct
-  let input_end_error_pct = $input_end_2
-end
-if $input_end_3 > input_end_error_pct
-  let input_end_error_pct = $input_end_3
-end
+let input_settle_us = $input_settle_max
+let input_end_error_pct = $input_end_max
 print input_settle_us input_end_error_pct
 rusage time
 .endc

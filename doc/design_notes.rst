@@ -879,7 +879,8 @@ from 57 to 45 mV. With triode tails each stage's common-mode gain is close
 to -1 there, so the error alternated down the whole chain (tails at 45,
 105, 44, 104 and 44 mV with the input at vdd) and every odd stage lost
 about 1 dB. At the corners of remlim.limits.toml the same step of the
-input moves the gain by 0.2 dB or less.
+input moves the gain by 0.2 dB or less (scratch deck of the chain,
+schematic front).
 
 Two static trims were priced first (ac and noise benches, schematic
 front). Both move the input stage's output common mode up over the whole
@@ -911,11 +912,13 @@ common mode whatever the input common mode and whatever the input stage's
 tracking error over the corners. The OTA's NMOS mirror was first 16/0.5 um
 as in the headroom loop. Its output rests about 0.1 V above the mirror's
 diode, and at L = 0.5 um that left gtail 9 mV below rtail at ss_bcs_hot
-and the gain at 24.5 dB. At 4/2 um gtail sits within 1.5 mV of rtail at
-every corner, mode and input common mode. The output capacitor is
-42 x 42 um: at 30 x 30 um the phase margin was 66 degrees at fast_cold in
-low-power mode and 57.7 degrees with ff transistors and bcs passives at
-1.32 V and 85 C (design review, V2).
+and the gain at 24.5 dB (scratch deck, schematic front). At 4/2 um gtail
+sits within 1.5 mV of rtail at every corner, mode and input common mode
+(same deck). The output capacitor is 42 x 42 um: at 30 x 30 um the phase
+margin was 66 degrees at fast_cold in low-power mode (loop_front bench
+run with ``signoff sim``, front extracted) and 57.7 degrees with ff
+transistors and bcs passives at 1.32 V and 85 C (the review's schematic
+prototype, design review V2).
 
 Where the input stage used to run below the balance, at typ and slow_hot
 in low-power mode, the loop raises its current and with it the input
@@ -927,7 +930,8 @@ on a figure that signoff/pending lists. A longer middle segment of the
 input stage's load lowers the current at balance in low-power mode, but
 raises the offset loop's gain and with it the low corner, the other listed
 figure. The residual is the worse of the two signs, and f_low is read at
-fast_cold in low-power mode (ac bench):
+fast_cold in low-power mode (acquire_data and ac benches run with
+``signoff sim``, on the front named in each row):
 
 =================================== ========== ========= ========= ==========
 Input stage loads                   front      typ (mV)  slow_hot  f_low
@@ -946,11 +950,12 @@ quarter-mode load is unchanged. Both listed figures then stay within 9 %
 of their values without the loop. From low-power to fast mode at slow_hot
 with data the residual fell from 1.45 to 1.29 mV.
 
-With the loop and the longer middle segment, ``make signoff`` on this
-revision (front extracted, dummy junctions mended) gives 25.02 to
+With the loop and the longer middle segment, the clean-clone CI run of
+commit 2c09425 (front extracted, dummy junctions mended) gives 25.02 to
 25.26 dB where ss meets bcs at 85 C over the input range, and 29.99 to
 30.18 dB at -40 C. gtail sits 0.2 to 1.8 mV below rtail wherever the
-loop-gain bench runs in CI, and up to 2.1 mV below at the crossings. The loop's phase margin is at least 73.1 degrees at
+loop-gain bench runs in CI, and up to 2.1 mV below at the crossings
+(``make crossings``). The loop's phase margin is at least 73.1 degrees at
 the four corners (fast_cold, low-power mode) and 68.7 degrees with ff
 transistors, bcs passives, 1.32 V and 85 C. Fast-mode power at typ rose
 from 22.82 to 23.54 mW: the feed and the OTA take about 0.25 mW, and the
@@ -958,12 +963,14 @@ input stage carries more current at typ than it did. bw_fast at slow_hot
 is 3.031 GHz (3.038 GHz before), the noise at slow_hot 243.4 uVrms
 (241.6 uVrms) and quarter-rate power 6.81 mW (6.38 mW). After power-up
 vtin follows the offset integrator's common mode as it comes up, and is
-within 1 % after 12.4 us at worst (slow_cold, low-power mode), and in
+within 1 % after 12.4 us at worst (slow_cold, low-power mode, startup
+bench in the same run), and in
 quarter-rate mode at slow_cold it is still 1.5 % off after 20 us (``make
 crossings``). The startup row times vtail and the reference, and the
 startup bench prints vtin's time apart.
 
-``make crossings`` ran again on this revision, with fast_hot (ff
+``make crossings`` ran again on the cells of commit 2c09425 (front
+extracted, dummy junctions mended), with fast_hot (ff
 transistors, bcs passives, 1.32 V, 85 C) added to the crossings. Every
 block started and every loop closed in all three modes. The least
 fast-mode gain is 24.86 dB (ff with bcs passives at 1.08 V and 85 C, input
@@ -977,3 +984,9 @@ correction range beyond each sample's own offset falls to 19.5 mV in
 fast mode (offset bench, 50 samples, 19.9 mV before the loop), which no
 row runs. Both stand in signoff/pending (fast_hot_crossing).
 
+With gtail a port of the front, the node is xdut.gtail and no longer
+xdut.xfront.gtail. The acquire, mode_settle, overdrive, replica and
+input_cm benches still probed the old name. This was found while the
+first sign-off run of the loop was under way, and that run was stopped
+before the acquire rows ran.
+Every bench now probes the port.

@@ -54,8 +54,8 @@ Ports of `remlim` (cells/remlim.spice): `vdd vss inp inn outp outn fast quarter 
 
 ## Results
 
-The table gives the figures of `signoff run` on the three configurations, run by `make signoff` on
-the committed tree of this revision (36 min of wall time on 8 cores, not a clean clone).
+The table gives the figures of `signoff run` on the three configurations in the clean-clone CI
+run of commit 2c09425 (38 min of wall time on 8 cores, nothing else running).
 remlim_front, remlim and remlim_crossings all end in SIGNOFF PASS. Chain rows have the front
 extracted with its dummy junctions mended and the other blocks as schematic with wire estimates.
 Each figure is the worst over the corners typ, slow_hot, slow_cold and fast_cold, and over the modes
@@ -102,7 +102,7 @@ counts as peaking.
 | quarter-rate offset, typ, slow_hot, slow_cold (own) | +-2 mV | -0.24 to +0.27 mV (slow_hot) | met |
 | quarter-rate offset, replica and input tail loop phase margin (own) | >= 60 deg | 66.0, 72.1 and 77.4 deg (fast_cold) | met |
 | bit errors, round trip to the quarter rate, every corner (own) | 0 | 0 | met |
-| acquisition with data from an uncorrected offset, low-power mode (own, outside CI) | +-2 mV | 4.85 mV (slow_hot, acquire_data bench, run apart from the sign-off) | missed, pending |
+| acquisition with data from an uncorrected offset, low-power mode (own, outside CI) | +-2 mV | 4.85 mV (slow_hot, acquire_data bench with `signoff sim` on the cells of commit 2c09425, extracted front) | missed, pending |
 | DRC and LVS of the drawn front | 0 errors, match | 0 errors, match | met |
 
 Faults planted by patches and caught in the same run: `startup_leg_missing` (startup row),
@@ -176,8 +176,8 @@ off. `SIGNOFF OPEN` means that everything that failed is on the pending list in 
 The drawn front (signoff/remlim_front.toml), the chain (signoff/remlim.toml) and the crossing rows
 (signoff/remlim_crossings.toml) each end in `SIGNOFF PASS`. The stretch row f_low is missed and
 printed, and gates nothing. The pending list also holds the acquisitions with data, which run
-outside CI, the correction range under mismatch at the fast_hot crossing (19.5 mV against 25 mV),
-which no row runs, and the C_N bank, which is not built yet.
+outside CI, the correction range under mismatch at the fast_hot crossing (19.5 mV against 25 mV,
+offset bench on the cells of commit 2c09425, front extracted), which no row runs, and the C_N bank, which is not built yet.
 
 ## Layout of the repository
 
